@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG = signoff/cestra.toml
+
+.PHONY: test pytest signoff stage bank-switch input-cm fit clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+stage:
+	signoff sim $(CONFIG) leakage --corner tt --at fast=1
+
+fit:
+	$(PYTHON) -m cestra.lattice_fit
+
+bank-switch:
+	$(PYTHON) tools/bank_switch.py
+
+input-cm:
+	$(PYTHON) tools/input_cm.py
+
+clean:
+	rm -rf build
