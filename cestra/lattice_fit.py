@@ -1,0 +1,528 @@
+import argparse
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize
+
+# stage
+MODES = ("fast", "slow")
+CLOCK_HZ = {"fast": 100e6, "slow": 50e6}
+BAND_HZ = {"fast": 20e6, "slow": 10e6}
+TONE_HZ = {"fast": 19.53e6, "slow": 9.77e6}
+EXCESS_DELAY = 0.5e-9
+TONE_AMPLITUDE = 0.4456
+STAGE2_FULL_SCALE = 0.5
+FLASH_THRESHOLDS = (0.125, 0.375)
+DAC_STEP = 0.25
+
+# summing node
+PIN_RESISTANCE = 4000.0
+SOURCE_RESISTANCE = 50.0
+SUMMING_CAP = 0.5e-12
+FEEDBACK_R = 8000.0
+FEEDBACK_C = {"fast": 1.0e-12, "slow": 2.0e-12}
+
+# The OTA is not designed yet. Its differential gain is taken as one pole with 60 dB at DC
+# and a 400 MHz unity-gain frequency, halved in slow mode with its bias. Replace this with
+# the OTA's own closed-loop input impedance once it exists, because the fit depends on it.
+OTA_DC_GAIN = 1000.0
+OTA_UNITY_HZ = {"fast": 400e6, "slow": 200e6}
+
+# line
+LOAD_RATIO = (1.5, 2.0)
+RC_SPREAD = (0.76, 1.30)
+MIM_BUDGET = 76e-12
+
+# res_high_po_2p85 and cap_mim_m3_1 at typical and 27 C, measured in ngspice
+RES_DEVICE = "sky130_fd_pr__res_high_po_2p85"
+RES_WIDTH = 2.85
+RES_HEAD = 143.23
+RES_PER_UM = 113.90
+RES_MIN_LENGTH = 2.0
+RES_CAP_PER_UM2 = 0.053e-15
+MIM_CAP_PER_UM2 = 2.0e-15
+MIM_EDGE = 0.15
+MIM_MAX_SIDE = 20.0
+MIM_MIN_SIDE = 1.0
+
+# Bank switch unit: nfet_01v8_lvt 2/0.15 beside pfet_01v8_lvt 6/0.35, bodies on the capacitor
+# side. On resistance at 0.9 V on typical and the worst over 0.65 to 1.15 V at ss, 1.71 V and
+# -40 C (python3 tools/bank_switch.py), gate load when on and coupling when off.
+SWITCH_NFET = (2.0, 0.15)
+SWITCH_PFET = (6.0, 0.35)
+SWITCH_RON_TT = 749.0
+SWITCH_RON_WORST = 1686.0
+SWITCH_CAP_ON = 19.4e-15
+SWITCH_CAP_OFF = 4.5e-15
+SWITCH_CAP_OFF_SHUNT = 0.6e-15
+SWITCH_WRC_DESIGN = 0.04
+
+
+def quantizer_gain(amplitude):
+    fundamental = sum(DAC_STEP * math.sqrt(1 - (t / amplitude) ** 2)
+                      for t in FLASH_THRESHOLDS if t < amplitude)
+    return 4 * fundamental / (math.pi * amplitude)
+
+
+def trim_grid():
+    low, high = 1 / RC_SPREAD[1], 1 / RC_SPREAD[0]
+    step = (high - low) / 6
+    return low - step / 2, step
+
+
+GQ = quantizer_gain(TONE_AMPLITUDE)
+M0, STEP = trim_grid()
+CODES = range(8)
+TYPICAL_CODE = round((1 - M0) / STEP)
+
+
+def multiplier(code):
+    return M0 + code * STEP
+
+
+def dac_path(f, mode):
+    period = 1 / CLOCK_HZ[mode]
+    return GQ * np.sinc(f * period) * np.exp(-2j * np.pi * f * (1.5 * period + EXCESS_DELAY))
+
+
+def amplifier(f, mode):
+    return 1 / (1 + 1j * f / BAND_HZ[mode])
+
+
+def leakage_pct(g, f, mode):
+    """f[0] must be near DC, where g is normalised."""
+    error = np.abs(g / g[0] - dac_path(f, mode))
+    return 100 * np.abs(amplifier(f, mode)) * 2 * TONE_AMPLITUDE * error / STAGE2_FULL_SCALE
+
+
+def frequencies(mode, points=40):
+    band = BAND_HZ[mode]
+    return np.concatenate([[1e3], np.linspace(band / points, band, points), [TONE_HZ[mode]]])
+
+
+# two-ports in differential voltage and pin current
+
+def abcd(a, b, c, d):
+    return np.stack([np.stack([a, b], -1), np.stack([c, d], -1)], -2)
+
+
+def series(z):
+    return abcd(np.ones_like(z), z, np.zeros_like(z), np.ones_like(z))
+
+
+def shunt(y):
+    return abcd(np.ones_like(y), np.zeros_like(y), y, np.ones_like(y))
+
+
+def node(y):
+    """Equal admittances y from both wires of a pair to ground."""
+    return shunt(y / 2)
+
+
+def lattice(za, zb):
+    d = zb - za
+    return abcd((zb + za) / d, 2 * za * zb / d, 2 / d, (zb + za) / d)
+
+
+# network description
+
+@dataclass
+class Branch:
+    name: str
+    capacitance: float
+    enable: str | None
+    band: float
+    units: float = 1.0
+
+
+@dataclass
+class Section:
+    resistance: float
+    branches: list
+    resistor_area: float = 0.0
+
+
+def switch_units(capacitance, band, integer):
+    units = 2 * np.pi * band * SWITCH_RON_WORST * capacitance / SWITCH_WRC_DESIGN
+    return max(1, math.ceil(units)) if integer else max(1.0, units)
+
+
+def arrays(c_fast, c_slow):
+    """Capacitors of one cross arm at m = 1 split into the fixed, trim and slow arrays."""
+    extra = max(c_slow - c_fast, 0.0)
+    rows = [("fixed", M0 * c_fast, None, 0.0)]
+    rows += [(f"t{b}", 2 ** b * STEP * c_fast, f"t{b}", BAND_HZ["fast"]) for b in range(3)]
+    rows += [("slow", M0 * extra, "s", BAND_HZ["slow"])]
+    rows += [(f"s{b}", 2 ** b * STEP * extra, f"s{b}", BAND_HZ["slow"]) for b in range(3)]
+    return rows
+
+
+def resistor_length(r):
+    return (r - RES_HEAD) / RES_PER_UM
+
+
+def sections_from(r, c_fast, c_slow, integer=False):
+    out = []
+    for i in range(4):
+        branches = [Branch(name, c, enable, band, switch_units(c, band, integer) if enable else 0)
+                    for name, c, enable, band in arrays(c_fast[i], c_slow[i])]
+        value = r[i] / 2 if i == 3 else r[i]
+        area = RES_WIDTH * (max(resistor_length(value), 0.0) + 2.08)
+        out.append(Section(r[i], branches, area))
+    return out
+
+
+def enabled(enable, mode, code):
+    if enable is None:
+        return True
+    if enable == "s":
+        return mode == "slow"
+    on = (code >> int(enable[1])) & 1
+    return bool(on) and (enable[0] == "t" or mode == "slow")
+
+
+def cross_arm(section, mode, code, s):
+    """Admittance of one cross arm, and the switch load on the section's input wires."""
+    y = np.zeros_like(s)
+    y_input = np.zeros_like(s)
+    for branch in section.branches:
+        c = branch.capacitance
+        if branch.enable is None:
+            y = y + s * c
+        elif enabled(branch.enable, mode, code):
+            y = y + 1 / (SWITCH_RON_TT / branch.units + 1 / (s * c))
+            y_input = y_input + s * SWITCH_CAP_ON * branch.units
+        else:
+            y = y + 1 / (1 / (s * SWITCH_CAP_OFF * branch.units) + 1 / (s * c))
+            y_input = y_input + s * SWITCH_CAP_OFF_SHUNT * branch.units
+    return y, y_input
+
+
+def network(sections, mode, code, f):
+    s = 2j * np.pi * f
+    total = np.broadcast_to(np.eye(2, dtype=complex), f.shape + (2, 2))
+    for i, section in enumerate(sections):
+        y_arm, y_input = cross_arm(section, mode, code, s)
+        r = section.resistance + 0 * s
+        y_end = s * RES_CAP_PER_UM2 * section.resistor_area / 2
+        if i < 3:
+            stage = node(y_input + y_end) @ lattice(r, 1 / y_arm) @ node(y_end)
+        else:
+            # last section 1:2:1, all-pass into the virtual ground
+            stage = (node(y_end) @ series(r) @ node(y_input + 2 * y_end) @ lattice(r, 1 / y_arm)
+                     @ node(2 * y_end) @ series(r) @ node(y_end))
+        total = total @ stage
+    return total
+
+
+def summing_node(f, mode, unity=None):
+    s = 2j * np.pi * f
+    unity = OTA_UNITY_HZ[mode] if unity is None else unity
+    gain = OTA_DC_GAIN / (1 + s * OTA_DC_GAIN / (2 * np.pi * unity))
+    feedback = FEEDBACK_R / (1 + s * FEEDBACK_R * FEEDBACK_C[mode])
+    z_input = feedback / (1 + gain)
+    return 2 / (1 / z_input + s * SUMMING_CAP)
+
+
+def response(sections, mode, code, f, load="summing", unity=None):
+    """Current into the summing nodes per volt at the pins, G = 1/(B + A ZL).
+
+    The flash sees the same pin voltage, and the leakage bench sets the level at the pins,
+    so the 50 ohm driver drops out of G and only sets the source level.
+    """
+    total = network(sections, mode, code, f)
+    z_load = summing_node(f, mode, unity) if load == "summing" else 0
+    return 1 / (total[..., 0, 1] + total[..., 0, 0] * z_load)
+
+
+def input_impedance(sections, mode, code, f):
+    total = network(sections, mode, code, f)
+    z_load = summing_node(f, mode)
+    return ((total[..., 0, 0] * z_load + total[..., 0, 1])
+            / (total[..., 1, 0] * z_load + total[..., 1, 1]))
+
+
+# fit
+
+def resistances(ratios):
+    """Arm resistances with the line behind each of the first three sections at the given
+    multiple of its own arm, 4 kohm from pin to summing node."""
+    dc = [1.0]
+    for ratio in ratios[::-1]:
+        dc.insert(0, sum(dc) / ratio)
+    dc = np.array(dc) * PIN_RESISTANCE / sum(dc)
+    dc[3] /= 2
+    return dc
+
+
+def unpack(x):
+    x = np.clip(x, -40, 40)
+    ratios = LOAD_RATIO[0] + (LOAD_RATIO[1] - LOAD_RATIO[0]) / (1 + np.exp(-x[:3]))
+    return resistances(ratios), np.exp(x[3:7]), np.exp(x[7:11])
+
+
+def installed_mim(sections):
+    return 2 * sum(b.capacitance for section in sections for b in section.branches)
+
+
+def cost(x):
+    sections = sections_from(*unpack(x))
+    total = 0.0
+    for mode in MODES:
+        f = frequencies(mode)
+        leak = leakage_pct(response(sections, mode, TYPICAL_CODE, f), f, mode)
+        total += leak[-1] ** 2 + np.mean(leak[1:-1] ** 2)
+    excess = max(0.0, installed_mim(sections) - MIM_BUDGET) / 1e-12
+    return total + 100 * excess ** 2 if np.isfinite(total) else 1e9
+
+
+def fit():
+    # start with the delay shared by the first and last sections, where loading costs least
+    r = resistances(np.full(3, np.mean(LOAD_RATIO)))
+    delay = np.array([9e-9, 0.3e-9, 0.3e-9, 6e-9])
+    c_fast = delay / (2 * r * np.array([1, 1, 1, 1]))
+    start = np.concatenate([np.zeros(3), np.log(c_fast), np.log(2 * c_fast)])
+    result = optimize.minimize(cost, start, method="L-BFGS-B")
+    return unpack(result.x)
+
+
+# layout of the fitted values
+
+@dataclass
+class Resistor:
+    strips: int
+    length: float
+
+    @property
+    def value(self):
+        return (RES_HEAD + RES_PER_UM * self.length) / self.strips
+
+    @property
+    def area(self):
+        return self.strips * RES_WIDTH * (self.length + 2.08)
+
+
+def resistor(r):
+    strips = 1
+    while resistor_length(r * strips) < RES_MIN_LENGTH:
+        strips += 1
+    return Resistor(strips, round(resistor_length(r * strips), 2))
+
+
+@dataclass
+class Capacitor:
+    count: int
+    side: float
+
+    @property
+    def value(self):
+        return self.count * MIM_CAP_PER_UM2 * (self.side + MIM_EDGE) ** 2
+
+
+def square(c, count=1):
+    largest = MIM_CAP_PER_UM2 * (MIM_MAX_SIDE + MIM_EDGE) ** 2
+    while c / count > largest:
+        count += 1
+    side = math.sqrt(c / count / MIM_CAP_PER_UM2) - MIM_EDGE
+    return Capacitor(count, round(max(side, MIM_MIN_SIDE), 2))
+
+
+@dataclass
+class Layout:
+    resistors: list
+    capacitors: list = field(default_factory=list)
+    sections: list = field(default_factory=list)
+
+
+def lay_out(r, c_fast, c_slow):
+    """Rounded device sizes; trim bits are copies of one unit capacitor."""
+    resistors, capacitors, sections = [], [], []
+    for i in range(4):
+        halves = i == 3
+        res = resistor(r[i] / 2 if halves else r[i])
+        arm = res.value * (2 if halves else 1)
+        caps = {}
+        extra = max(c_slow[i] - c_fast[i], 0.0)
+        unit_fast = square(STEP * c_fast[i])
+        unit_slow = square(STEP * extra)
+        caps["fixed"] = square(M0 * c_fast[i])
+        caps["slow"] = square(M0 * extra)
+        for b in range(3):
+            caps[f"t{b}"] = Capacitor(2 ** b * unit_fast.count, unit_fast.side)
+            caps[f"s{b}"] = Capacitor(2 ** b * unit_slow.count, unit_slow.side)
+        branches = []
+        for name, _, enable, band in arrays(c_fast[i], c_slow[i]):
+            c = caps[name].value
+            branches.append(Branch(name, c, enable, band, switch_units(c, band, True) if enable else 0))
+        resistors.append(res)
+        capacitors.append(caps)
+        sections.append(Section(arm, branches, res.area))
+    return Layout(resistors, capacitors, sections)
+
+
+# report
+
+def delay_ns(g, f):
+    return -np.angle(g[1] / g[0]) / (2 * np.pi * (f[1] - f[0])) * 1e9
+
+
+def report(r, c_fast, c_slow, layout):
+    sections = layout.sections
+    print(f"quantizer gain at -1 dBFS: {GQ:.4f}")
+    print()
+    print("section  arm (ohm)  resistor (um)       C fast (pF)  C slow (pF)")
+    for i, res in enumerate(layout.resistors):
+        strips = f"{res.strips} x " if res.strips > 1 else ""
+        where = "half arm" if i == 3 else "arm"
+        print(f"{i + 1:7d}  {sections[i].resistance:9.1f}  {where} {strips}l={res.length:<8g}"
+              f"{c_fast[i] * 1e12:11.3f}  {c_slow[i] * 1e12:11.3f}")
+    print()
+    print(f"trim grid: m0 = {M0:.4f}, step = {STEP:.4f}, typical code {TYPICAL_CODE}")
+    for code in CODES:
+        m = multiplier(code)
+        print(f"  code {code}: m = {m:.4f}, RC {1 / (m + STEP / 2):.3f} to {1 / (m - STEP / 2):.3f}")
+    print()
+    for mode in MODES:
+        f = frequencies(mode)
+        g = response(sections, mode, TYPICAL_CODE, f)
+        leak = leakage_pct(g, f, mode)
+        worst = 1 + int(np.argmax(leak[1:-1]))
+        ideal = response(sections, mode, TYPICAL_CODE, f, load="ground")
+        z_in = input_impedance(sections, mode, TYPICAL_CODE, f[-1:])[0]
+        print(f"{mode}: leakage {leak[-1]:.2f} % at {TONE_HZ[mode] / 1e6:.2f} MHz, "
+              f"worst in band {leak[worst]:.2f} % at {f[worst] / 1e6:.2f} MHz, "
+              f"low-frequency delay {delay_ns(g, f):.2f} ns")
+        print(f"  ideal virtual ground: leakage {leakage_pct(ideal, f, mode)[-1]:.2f} % at the tone")
+        print(f"  input impedance at the tone {abs(z_in):.0f} ohm differential, "
+              f"pin level {20 * np.log10(abs(z_in / (z_in + 2 * SOURCE_RESISTANCE))):.2f} dB "
+              f"of the source")
+        for unity in (0.5, 2.0):
+            u = unity * OTA_UNITY_HZ[mode]
+            best = min(CODES, key=lambda code: leakage_pct(
+                response(sections, mode, code, f, unity=u), f, mode)[-1])
+            value = leakage_pct(response(sections, mode, best, f, unity=u), f, mode)[-1]
+            print(f"  OTA unity gain at {u / 1e6:.0f} MHz: {value:.2f} % with code {best}")
+    print()
+    print(f"installed MIM: {installed_mim(sections) * 1e12:.2f} pF "
+          f"(budget {MIM_BUDGET * 1e12:.0f} pF)")
+
+
+# netlist
+
+PORTS = "inp inn outp outn t0 t0b t1 t1b t2 t2b s sb s0 s0b s1 s1b s2 s2b vdd vss"
+COMMAND = "python3 -m cestra.lattice_fit --netlist spice/cestra_lattice.spice"
+
+
+def mos(name, drain, gate, source, body, device, size, units):
+    w, length = size
+    diffusion = round(w * 0.29, 4)
+    perimeter = round(2 * (w + 0.29), 4)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{device} w={w:g} l={length:g} "
+            f"ad={diffusion:g} as={diffusion:g} pd={perimeter:g} ps={perimeter:g} m={units}")
+
+
+def netlist(layout):
+    enables = {f"t{b}": (f"t{b}", f"t{b}b") for b in range(3)}
+    enables.update({f"s{b}": (f"s{b}", f"s{b}b") for b in range(3)})
+    enables["slow"] = ("s", "sb")
+    wires = [("inp", "inn"), ("a1p", "a1n"), ("a2p", "a2n"), ("a3p", "a3n"), ("outp", "outn")]
+    lines = [f"* generated by {COMMAND}", "* edit the fit, not this file", "",
+             f".subckt cestra_lattice {PORTS}"]
+
+    for i, section in enumerate(layout.sections):
+        k = i + 1
+        res = layout.resistors[i]
+        (xp, xn), (yp, yn) = wires[i], wires[i + 1]
+        lines.append("")
+        if i < 3:
+            lines.append(f"* section {k} arms, {section.resistance:.0f} ohm fitted")
+            arms = [(f"xr{k}p", xp, yp), (f"xr{k}n", xn, yn)]
+        else:
+            lines.append(f"* section {k} split 1:2:1, {section.resistance / 2:.0f} ohm on each side "
+                         f"of a {section.resistance:.0f} ohm lattice arm")
+            arms = [(f"xr{k}ap", xp, "b4p"), (f"xr{k}an", xn, "b4n"),
+                    (f"xr{k}bp", "b4p", "m4p"), (f"xr{k}bn", "b4n", "m4n"),
+                    (f"xr{k}cp", "m4p", "c4p"), (f"xr{k}cn", "m4n", "c4n"),
+                    (f"xr{k}dp", "c4p", yp), (f"xr{k}dn", "c4n", yn)]
+            (xp, xn), (yp, yn) = ("b4p", "b4n"), ("c4p", "c4n")
+        for name, a, b in arms:
+            strips = res.strips
+            for j in range(strips):
+                suffix = f"_{j}" if strips > 1 else ""
+                lines.append(f"{name}{suffix} {a} {b} vss {RES_DEVICE} l={res.length:g}")
+
+        caps = layout.capacitors[i]
+        for branch in section.branches:
+            cap = caps[branch.name]
+            if branch.enable is None:
+                lines.append(f"* section {k} fixed cross capacitors, {M0:.3f} of the fitted "
+                             f"{branch.capacitance / M0 * 1e12:.3f} pF at the bottom of the trim grid")
+            elif branch.name == "slow":
+                lines.append(f"* section {k} slow bank, {branch.units} switch units for wRonC "
+                             f"{SWITCH_WRC_DESIGN} at {branch.band / 1e6:.0f} MHz")
+            else:
+                array = "trim" if branch.name[0] == "t" else "slow trim"
+                lines.append(f"* section {k} {array} bit {branch.name[1]}, {cap.count} x unit "
+                             f"capacitor, {branch.units} switch units for wRonC "
+                             f"{SWITCH_WRC_DESIGN} at {branch.band / 1e6:.0f} MHz")
+            for side, source, target in (("p", xp, yn), ("n", xn, yp)):
+                plate = source
+                if branch.enable is not None:
+                    plate = f"k{k}{side}_{branch.name}"
+                    gate, gate_bar = enables[branch.name]
+                    stem = f"xs{k}{side}_{branch.name}"
+                    lines.append(mos(stem + "n", plate, gate, source, plate,
+                                     "nfet_01v8_lvt", SWITCH_NFET, branch.units))
+                    lines.append(mos(stem + "p", plate, gate_bar, source, plate,
+                                     "pfet_01v8_lvt", SWITCH_PFET, branch.units))
+                for j in range(cap.count):
+                    suffix = f"_{j}" if cap.count > 1 else ""
+                    lines.append(f"xc{k}{side}_{branch.name}{suffix} {plate} {target} "
+                                 f"sky130_fd_pr__cap_mim_m3_1 w={cap.side:g} l={cap.side:g}")
+
+    lines += ["", ".ends cestra_lattice", ""]
+    return "\n".join(lines)
+
+
+def plot(layout, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 1, figsize=(6, 5), sharex=False)
+    for mode in MODES:
+        f = np.linspace(1e3, BAND_HZ[mode], 200)
+        g = response(layout.sections, mode, TYPICAL_CODE, f)
+        leak = leakage_pct(g, f, mode)
+        axes[0].plot(f / 1e6, np.abs(g / g[0]), label=f"{mode}, network")
+        axes[0].plot(f / 1e6, np.abs(dac_path(f, mode)), "--", label=f"{mode}, DAC path")
+        axes[1].plot(f / 1e6, leak, label=mode)
+    axes[0].set_ylabel("|G/G(0)|")
+    axes[1].set_ylabel("leakage, % of full scale")
+    axes[1].set_xlabel("frequency, MHz")
+    for axis in axes:
+        axis.grid(True)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the delay line to the DAC path.")
+    parser.add_argument("--netlist", help="write the subcircuit here")
+    parser.add_argument("--plot", help="write a PNG of the fitted response here")
+    args = parser.parse_args()
+
+    r, c_fast, c_slow = fit()
+    layout = lay_out(r, c_fast, c_slow)
+    report(r, c_fast, c_slow, layout)
+    if args.netlist:
+        with open(args.netlist, "w") as out:
+            out.write(netlist(layout))
+    if args.plot:
+        plot(layout, args.plot)
+
+
+if __name__ == "__main__":
+    main()
