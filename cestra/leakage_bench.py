@@ -1,0 +1,350 @@
+"""Leakage bench: trim search, source level, whole-stage transient and the tone fit."""
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cestra import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+COMMON_MODE = 0.9
+DRIVER_COMMON_MODE = float(os.environ.get("CESTRA_COMMON_MODE", COMMON_MODE))
+SOURCE_OHMS = 50
+LOAD_FARADS = 1e-12
+SETTLE_CYCLES = 60
+MEASURED_CYCLES = 128
+TONE_BINS = 25
+SEARCH_VDD = 1.8
+SEARCH_TEMPS = (-40, 27, 105)
+PATH_CYCLES = 8 + MEASURED_CYCLES
+CODES = range(8)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Mode:
+    fast: int
+
+    @property
+    def clock(self):
+        return 100e6 if self.fast else 50e6
+
+    @property
+    def period(self):
+        return 1 / self.clock
+
+    @property
+    def tone(self):
+        return self.clock * TONE_BINS / MEASURED_CYCLES
+
+    @property
+    def pole(self):
+        return 20e6 if self.fast else 10e6
+
+
+def pin_peak():
+    return measure.FULL_SCALE_PEAK * 10 ** (measure.PIN_LEVEL_DBFS / 20)
+
+
+def control_levels(code, fast, vdd):
+    """DC levels of the stage's fast and trim pins."""
+    levels = {"fast": vdd * fast}
+    for bit in range(3):
+        levels[f"trim{bit}"] = vdd * ((code >> bit) & 1)
+    return levels
+
+
+def lattice_gates(code, fast, vdd):
+    """Gate levels of the lattice banks, as the top cell's drivers set them."""
+    gates = {}
+    slow = 1 - fast
+    for bit in range(3):
+        on = (code >> bit) & 1
+        gates[f"t{bit}"], gates[f"t{bit}b"] = vdd * on, vdd * (1 - on)
+        gates[f"s{bit}"], gates[f"s{bit}b"] = vdd * (on & slow), vdd * (1 - (on & slow))
+    gates["s"], gates["sb"] = vdd * slow, vdd * fast
+    return gates
+
+
+LATTICE_PINS = "t0 t0b t1 t1b t2 t2b s sb s0 s0b s1 s1b s2 s2b"
+
+
+class Simulator:
+    def __init__(self, directory, header, netlist):
+        self.directory = Path(directory)
+        self.header = header
+        self.netlist = netlist
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+
+    def run(self, name, body, control):
+        deck = self.directory / f"{name}.sp"
+        deck.write_text(
+            f"cestra leakage bench, {name}\n"
+            f".include {self.header}\n"
+            f".include {self.netlist}\n"
+            f".include {KIT_CELLS}\n"
+            f".include {ROOT / 'spice/cestra_flash.spice'}\n"
+            f".include {ROOT / 'spice/cestra.spice'}\n"
+            f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        log = self.directory / f"{name}.log"
+        errors = self.directory / f"{name}.err"
+        with open(log, "w") as output, open(errors, "w") as messages:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory,
+                                    stdout=output, stderr=messages)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "simulation(s) aborted" in text:
+            raise BenchError(f"ngspice failed on {deck}, see {log} and {errors}")
+        return text
+
+
+def printed(text, name):
+    """Values of 'name = number' lines, in order."""
+    values = []
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            values.append(float(parts[1].split()[0].rstrip(",")))
+    return values
+
+
+RESIDUE_PATH = f"""
+xlattice inp inn sp sn {LATTICE_PINS} vdd 0 cestra_lattice
+xdac sp sn vdd vdd 0 0 0 0 vdd vdd ibdacin vdd 0 cestra_dac
+xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
+vdacbias ibdac ibdacin 0
+xflashload ibflash ibflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xota sn sp voutp voutn vcm ibota fast fastb vdd 0 cestra_ota
+xfeedback voutp voutn sp sn fast fastb vdd 0 cestra_feedback
+cw_sp sp 0 40f
+cw_sn sn 0 40f
+cloadp voutp 0 {LOAD_FARADS}
+cloadn voutn 0 {LOAD_FARADS}
+"""
+
+
+def residue_search(simulator, mode):
+    """Residue path AC at the tone for every code and search temperature.
+
+    Returns, for each (temperature, code), the output per volt at the pins through the delay line
+    and the output per ampere of DAC current into the summing nodes, and for each temperature the
+    DAC's reference current.
+    """
+    gates = "\n".join(f"vg_{pin} {pin} 0 0" for pin in LATTICE_PINS.split())
+    body = f"""
+vsupply vdd 0 {SEARCH_VDD}
+vfast fast 0 {SEARCH_VDD * mode.fast}
+vfastb fastb 0 {SEARCH_VDD * (1 - mode.fast)}
+vp srcp 0 dc {COMMON_MODE} ac 0.5
+vn srcn 0 dc {COMMON_MODE} ac 0.5 180
+rp srcp inp {SOURCE_OHMS}
+rn srcn inn {SOURCE_OHMS}
+iinjectp 0 sp dc 0 ac 0
+iinjectn 0 sn dc 0 ac 0 180
+{gates}
+{RESIDUE_PATH}
+"""
+    lines = []
+    for temp in SEARCH_TEMPS:
+        lines += [f"option temp={temp}", "op", "let reference = i(vdacbias)", "print reference"]
+        for code in CODES:
+            for pin, level in lattice_gates(code, mode.fast, SEARCH_VDD).items():
+                lines.append(f"alter @vg_{pin}[dc]={level}")
+            lines += [
+                "alter @vp[acmag]=0.5", "alter @vn[acmag]=0.5",
+                "alter @iinjectp[acmag]=0", "alter @iinjectn[acmag]=0",
+                f"ac lin 1 {mode.tone} {mode.tone}",
+                "let lattice = (v(voutp) - v(voutn)) / (v(inp) - v(inn))",
+                "print real(lattice) imag(lattice)",
+                "alter @vp[acmag]=0", "alter @vn[acmag]=0",
+                "alter @iinjectp[acmag]=0.5", "alter @iinjectn[acmag]=0.5",
+                f"ac lin 1 {mode.tone} {mode.tone}",
+                "let transimpedance = (v(voutp) - v(voutn)) / 0.5",
+                "print real(transimpedance) imag(transimpedance)",
+            ]
+    text = simulator.run("residue_search", body, "\n".join(lines))
+    lattice = [complex(a, b) for a, b in zip(printed(text, "real(lattice)"), printed(text, "imag(lattice)"))]
+    transimpedance = [complex(a, b) for a, b in zip(printed(text, "real(transimpedance)"),
+                                                     printed(text, "imag(transimpedance)"))]
+    reference = printed(text, "reference")
+    count = len(SEARCH_TEMPS) * len(CODES)
+    if len(lattice) != count or len(transimpedance) != count or len(reference) != len(SEARCH_TEMPS):
+        raise BenchError("the residue search did not print every code")
+    keys = [(temp, code) for temp in SEARCH_TEMPS for code in CODES]
+    return dict(zip(keys, zip(lattice, transimpedance))), dict(zip(SEARCH_TEMPS, reference))
+
+
+def stimulus(mode, vdd, code, source_peak=None):
+    """Sources, pin drivers and loads shared by the decks; no source_peak gives AC sources."""
+    period = mode.period
+    level = DRIVER_COMMON_MODE
+    if source_peak is None:
+        tone_p, tone_n = f"dc {level} ac 0.5", f"dc {level} ac -0.5"
+    else:
+        tone_p = f"sin({level} {source_peak / 2} {mode.tone} 0 0 0)"
+        tone_n = f"sin({level} {-source_peak / 2} {mode.tone} 0 0 0)"
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"vdriver vdrv 0 {vdd}",
+        f"vclock clksrc 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "xclockdrv clksrc 0 0 vdrv vdrv clkpin sky130_fd_sc_hd__clkbuf_4",
+        f"vp srcp 0 {tone_p}",
+        f"vn srcn 0 {tone_n}",
+        f"rp srcp vinp {SOURCE_OHMS}",
+        f"rn srcn vinn {SOURCE_OHMS}",
+    ]
+    for pin, level in control_levels(code, mode.fast, vdd).items():
+        lines.append(f"v{pin}src {pin}src 0 {level}")
+        lines.append(f"x{pin}drv {pin}src 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+STAGE = f"""xstage vinp vinn voutp voutn clkpin fast trim0 trim1 trim2 d0 d1 d2 d3 vdd 0 cestra
+cloadp voutp 0 {LOAD_FARADS}
+cloadn voutn 0 {LOAD_FARADS}
+cdigital0 d0 0 10f
+cdigital1 d1 0 10f
+cdigital2 d2 0 10f
+cdigital3 d3 0 10f
+"""
+
+
+def path_transient(simulator, mode, source_peak):
+    """Tone gain of the flash, flip-flop and DAC path into a held virtual ground, at 1.8 V and 27 C.
+
+    The clock buffer and its wire load copy the top cell's, so that the path keeps its excess delay.
+    """
+    stop = PATH_CYCLES * mode.period
+    body = stimulus(mode, SEARCH_VDD, 0, source_peak) + f"""
+vsp sp 0 {COMMON_MODE}
+vsn sn 0 {COMMON_MODE}
+xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
+xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+cw_clkf clkf 0 30f
+xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
+"""
+    start = (PATH_CYCLES - MEASURED_CYCLES) * mode.period
+    control = f"""option temp=27
+tran 20p {stop} {start} 100p
+set wr_singlescale
+set wr_vecnames
+let idac = (i(vsp) - i(vsn)) / 2
+let vpins = v(vinp) - v(vinn)
+wrdata path.txt vpins idac
+"""
+    simulator.run("path", body, control)
+    table = measure.read_table(simulator.directory / "path.txt")
+    table = measure.resample(table, mode.period / 64)
+    pins = measure.fit_tone(table["time"], table["vpins"], mode.tone)
+    current = measure.fit_tone(table["time"], table["idac"], mode.tone)
+    return cmath.rect(current.amplitude / pins.amplitude, current.phase - pins.phase)
+
+
+def predicted_leakage(search, path_gain):
+    """Leakage in percent of stage-2 full scale from the two paths' outputs at the tone."""
+    lattice, transimpedance = search
+    return 100 * pin_peak() * abs(lattice + transimpedance * path_gain) / measure.FULL_SCALE_PEAK
+
+
+def choose_code(search, reference, path_gain):
+    """The code whose worst predicted leakage over the search temperatures is least.
+
+    The path's gain was measured at 27 C, and the DAC's current follows its reference over
+    temperature.
+    """
+    scores = {}
+    for code in CODES:
+        per_temp = {temp: predicted_leakage(search[(temp, code)], path_gain * reference[temp] / reference[27])
+                    for temp in SEARCH_TEMPS}
+        scores[code] = measure.worst(per_temp)[1]
+    code = min(scores, key=lambda item: (scores[item], item))
+    return code, scores
+
+
+def input_gain(simulator, mode, code, vdd):
+    """Pin amplitude over source amplitude at the tone, for the whole input network at the corner."""
+    body = stimulus(mode, vdd, code) + STAGE
+    control = f"ac lin 1 {mode.tone} {mode.tone}\nlet pingain = mag(v(vinp) - v(vinn))\nprint pingain"
+    values = printed(simulator.run("input", body, control), "pingain")
+    if not values:
+        raise BenchError("no pin gain printed by the input network's AC run")
+    return values[0]
+
+
+def stage_transient(simulator, mode, vdd, code, source_peak):
+    stop = (SETTLE_CYCLES + MEASURED_CYCLES) * mode.period
+    start = SETTLE_CYCLES * mode.period
+    body = stimulus(mode, vdd, code, source_peak) + STAGE
+    control = f"""tran 20p {stop} {start} 100p
+set wr_singlescale
+set wr_vecnames
+let supply = -i(vsupply)
+wrdata stage.txt v(vinp) v(vinn) v(voutp) v(voutn) supply
+rusage totaltime
+"""
+    simulator.run("stage", body, control)
+    table = measure.read_table(simulator.directory / "stage.txt")
+    return {name.replace("v(", "").replace(")", ""): values for name, values in table.items()}
+
+
+def average_power_mw(table, vdd):
+    time, current = table["time"], table["supply"]
+    return 1e3 * vdd * np.trapezoid(current, time) / (time[-1] - time[0])
+
+
+def main():
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        mode = Mode(int(float(os.environ["SIGNOFF_FAST"])))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"leakage bench: {missing} is not set", file=sys.stderr)
+        return 2
+
+    simulator = Simulator(directory, header, netlist)
+    try:
+        search, reference = residue_search(simulator, mode)
+        path = path_transient(simulator, mode, pin_peak())
+        code, scores = choose_code(search, reference, path)
+        source_peak = pin_peak() / input_gain(simulator, mode, code, vdd)
+        table = stage_transient(simulator, mode, vdd, code, source_peak)
+        figures = measure.leakage(table, mode.tone, SETTLE_CYCLES * mode.period, mode.period / 64)
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"leakage bench: {error}", file=sys.stderr)
+        return 1
+
+    delay = (-cmath.phase(-path) / (2 * math.pi * mode.tone)) % (1 / mode.tone)
+    print(f"trim_code = {code}")
+    print(f"predicted_leakage_pct = {scores[code]:.4g}")
+    print(f"path_delay_ns = {delay * 1e9:.4g}")
+    print(f"path_gain_us = {abs(path) * 1e6:.4g}")
+    print(f"source_peak_v = {source_peak:.5g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    print(f"power_mw = {average_power_mw(table, vdd):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
