@@ -1,9 +1,10 @@
 import argparse
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 # stage
 MODES = ("fast", "slow")
@@ -16,21 +17,16 @@ STAGE2_FULL_SCALE = 0.5
 FLASH_THRESHOLDS = (0.125, 0.375)
 DAC_STEP = 0.25
 
-# summing node
+# summing node, measured by python3 tools/summing_node.py
 PIN_RESISTANCE = 4000.0
 SOURCE_RESISTANCE = 50.0
-SUMMING_CAP = 0.5e-12
-FEEDBACK_R = 8000.0
-FEEDBACK_C = {"fast": 1.0e-12, "slow": 2.0e-12}
-
-# The OTA is not designed yet. Its differential gain is taken as one pole with 60 dB at DC
-# and a 400 MHz unity-gain frequency, halved in slow mode with its bias. Replace this with
-# the OTA's own closed-loop input impedance once it exists, because the fit depends on it.
-OTA_DC_GAIN = 1000.0
-OTA_UNITY_HZ = {"fast": 400e6, "slow": 200e6}
+SUMMING_NODE_DATA = Path(__file__).with_name("summing_node.csv")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 # line
 LOAD_RATIO = (1.5, 2.0)
+CORNER_WEIGHT = 0.5
+TRIM_SEARCH = (0.75, 1.3)
 RC_SPREAD = (0.76, 1.30)
 MIM_BUDGET = 76e-12
 
@@ -216,24 +212,46 @@ def network(sections, mode, code, f):
     return total
 
 
-def summing_node(f, mode, unity=None):
-    s = 2j * np.pi * f
-    unity = OTA_UNITY_HZ[mode] if unity is None else unity
-    gain = OTA_DC_GAIN / (1 + s * OTA_DC_GAIN / (2 * np.pi * unity))
-    feedback = FEEDBACK_R / (1 + s * FEEDBACK_R * FEEDBACK_C[mode])
-    z_input = feedback / (1 + gain)
-    return 2 / (1 / z_input + s * SUMMING_CAP)
+def load_summing_node(path=SUMMING_NODE_DATA):
+    """Splines of the measured differential impedance over log frequency, per corner and mode."""
+    table = np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
+    x = np.log(table["frequency_hz"])
+    splines = {}
+    for corner in CORNERS:
+        for mode in MODES:
+            z = table[f"{corner}_{mode}_z_re"] + 1j * table[f"{corner}_{mode}_z_im"]
+            splines[corner, mode] = (x[0], x[-1], interpolate.CubicSpline(x, z))
+    return splines
 
 
-def response(sections, mode, code, f, load="summing", unity=None):
+SUMMING_NODE = load_summing_node()
+
+
+def summing_node(f, mode, corner="tt"):
+    low, high, spline = SUMMING_NODE[corner, mode]
+    x = np.log(np.asarray(f, dtype=float))
+    if np.any(x < low - 1e-9) or np.any(x > high + 1e-9):
+        raise ValueError("frequency outside the measured summing-node sweep")
+    return spline(x)
+
+
+def response(sections, mode, code, f, load="summing", corner="tt"):
     """Current into the summing nodes per volt at the pins, G = 1/(B + A ZL).
 
     The flash sees the same pin voltage, and the leakage bench sets the level at the pins,
     so the 50 ohm driver drops out of G and only sets the source level.
     """
     total = network(sections, mode, code, f)
-    z_load = summing_node(f, mode, unity) if load == "summing" else 0
+    z_load = summing_node(f, mode, corner) if load == "summing" else 0
     return 1 / (total[..., 0, 1] + total[..., 0, 0] * z_load)
+
+
+def best_code(sections, mode, corner):
+    f = frequencies(mode)
+    leak = {code: leakage_pct(response(sections, mode, code, f, corner=corner), f, mode)[-1]
+            for code in CODES}
+    code = min(leak, key=leak.get)
+    return code, leak[code]
 
 
 def input_impedance(sections, mode, code, f):
@@ -266,24 +284,64 @@ def installed_mim(sections):
     return 2 * sum(b.capacitance for section in sections for b in section.branches)
 
 
-def cost(x):
-    sections = sections_from(*unpack(x))
+def scaled(sections, factor):
+    return [replace(section, branches=[replace(b, capacitance=b.capacitance * factor)
+                                       for b in section.branches])
+            for section in sections]
+
+
+def trimmed_leakage(sections, mode, corner):
+    """Leakage at the tone after a continuous trim of every capacitor, which leaves the part
+    of the corner's error that the trim cannot remove."""
+    f = np.array([1e3, TONE_HZ[mode]])
+
+    def leak(factor):
+        g = response(scaled(sections, factor), mode, TYPICAL_CODE, f, corner=corner)
+        return leakage_pct(g, f, mode)[-1]
+
+    return optimize.minimize_scalar(leak, bounds=TRIM_SEARCH, method="bounded",
+                                    options={"xatol": 1e-4}).fun
+
+
+def delay_shares(r, c_fast):
+    tau = 2 * r * c_fast
+    return tau / tau.sum()
+
+
+def objective(sections):
     total = 0.0
     for mode in MODES:
         f = frequencies(mode)
         leak = leakage_pct(response(sections, mode, TYPICAL_CODE, f), f, mode)
         total += leak[-1] ** 2 + np.mean(leak[1:-1] ** 2)
+        total += CORNER_WEIGHT * sum(trimmed_leakage(sections, mode, corner) ** 2
+                                     for corner in CORNERS[1:])
+    if not np.isfinite(total):
+        return 1e9
     excess = max(0.0, installed_mim(sections) - MIM_BUDGET) / 1e-12
-    return total + 100 * excess ** 2 if np.isfinite(total) else 1e9
+    return total + 100 * excess ** 2
+
+
+def cost(x):
+    return objective(sections_from(*unpack(x)))
+
+
+def layout_cost(x):
+    return objective(lay_out(*unpack(x)).sections)
 
 
 def fit():
-    # start with the delay shared by the first and last sections, where loading costs least
     r = resistances(np.full(3, np.mean(LOAD_RATIO)))
-    delay = np.array([9e-9, 0.3e-9, 0.3e-9, 6e-9])
-    c_fast = delay / (2 * r * np.array([1, 1, 1, 1]))
+    delay = np.array([8e-9, 1e-9, 1e-9, 5.5e-9])
+    c_fast = delay / (2 * r)
     start = np.concatenate([np.zeros(3), np.log(c_fast), np.log(2 * c_fast)])
     result = optimize.minimize(cost, start, method="L-BFGS-B")
+
+    # Polish on the rounded layout with a derivative-free search. The minimum capacitors and
+    # whole switch units of the small sections move the leakage by about 2 %, and the
+    # rounding defeats finite-difference gradients.
+    result = optimize.minimize(layout_cost, result.x, method="Powell",
+                               options={"maxfev": 3000, "xtol": 1e-3, "ftol": 1e-6})
     return unpack(result.x)
 
 
@@ -377,6 +435,8 @@ def report(r, c_fast, c_slow, layout):
         where = "half arm" if i == 3 else "arm"
         print(f"{i + 1:7d}  {sections[i].resistance:9.1f}  {where} {strips}l={res.length:<8g}"
               f"{c_fast[i] * 1e12:11.3f}  {c_slow[i] * 1e12:11.3f}")
+    shares = delay_shares(np.array([section.resistance for section in sections]), c_fast)
+    print("delay share by section: " + ", ".join(f"{100 * x:.1f} %" for x in shares))
     print()
     print(f"trim grid: m0 = {M0:.4f}, step = {STEP:.4f}, typical code {TYPICAL_CODE}")
     for code in CODES:
@@ -397,12 +457,10 @@ def report(r, c_fast, c_slow, layout):
         print(f"  input impedance at the tone {abs(z_in):.0f} ohm differential, "
               f"pin level {20 * np.log10(abs(z_in / (z_in + 2 * SOURCE_RESISTANCE))):.2f} dB "
               f"of the source")
-        for unity in (0.5, 2.0):
-            u = unity * OTA_UNITY_HZ[mode]
-            best = min(CODES, key=lambda code: leakage_pct(
-                response(sections, mode, code, f, unity=u), f, mode)[-1])
-            value = leakage_pct(response(sections, mode, best, f, unity=u), f, mode)[-1]
-            print(f"  OTA unity gain at {u / 1e6:.0f} MHz: {value:.2f} % with code {best}")
+        for corner in CORNERS[1:]:
+            code, value = best_code(sections, mode, corner)
+            print(f"  {corner} summing node: {value:.2f} % with code {code}, "
+                  f"{trimmed_leakage(sections, mode, corner):.2f} % with a continuous trim")
     print()
     print(f"installed MIM: {installed_mim(sections) * 1e12:.2f} pF "
           f"(budget {MIM_BUDGET * 1e12:.0f} pF)")
@@ -422,12 +480,26 @@ def mos(name, drain, gate, source, body, device, size, units):
             f"ad={diffusion:g} as={diffusion:g} pd={perimeter:g} ps={perimeter:g} m={units}")
 
 
-def netlist(layout):
+def fitted_line(r, c_fast, c_slow):
+    values = [*r, *(c_fast * 1e12), *(c_slow * 1e12)]
+    return "* fitted arms (ohm), fast and slow cross capacitors (pF): " + " ".join(f"{v:.7g}" for v in values)
+
+
+def read_fitted(path):
+    """Fitted values from a netlist written by this module."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("* fitted arms"):
+            values = np.array([float(v) for v in line.split(":", 1)[1].split()])
+            return values[:4], values[4:8] * 1e-12, values[8:] * 1e-12
+    raise ValueError(f"{path} holds no fitted values")
+
+
+def netlist(layout, fitted):
     enables = {f"t{b}": (f"t{b}", f"t{b}b") for b in range(3)}
     enables.update({f"s{b}": (f"s{b}", f"s{b}b") for b in range(3)})
     enables["slow"] = ("s", "sb")
     wires = [("inp", "inn"), ("a1p", "a1n"), ("a2p", "a2n"), ("a3p", "a3n"), ("outp", "outn")]
-    lines = [f"* generated by {COMMAND}", "* edit the fit, not this file", "",
+    lines = [f"* generated by {COMMAND}", "* edit the fit, not this file", fitted, "",
              f".subckt cestra_lattice {PORTS}"]
 
     for i, section in enumerate(layout.sections):
@@ -519,7 +591,7 @@ def main():
     report(r, c_fast, c_slow, layout)
     if args.netlist:
         with open(args.netlist, "w") as out:
-            out.write(netlist(layout))
+            out.write(netlist(layout, fitted_line(r, c_fast, c_slow)))
     if args.plot:
         plot(layout, args.plot)
 
