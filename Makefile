@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit clean
+.PHONY: test pytest signoff stage bank-switch input-cm powerup fit budget clean
 
 test: pytest signoff
 
@@ -16,13 +16,20 @@ stage:
 	signoff sim $(CONFIG) leakage --corner tt --at fast=1
 
 fit:
-	$(PYTHON) -m cestra.lattice_fit
+	$(PYTHON) tools/summing_node.py
+	$(PYTHON) -m cestra.lattice_fit --netlist spice/cestra_lattice.spice --plot doc/lattice_fit.png
 
 bank-switch:
 	$(PYTHON) tools/bank_switch.py
 
 input-cm:
 	$(PYTHON) tools/input_cm.py
+
+powerup:
+	$(PYTHON) tools/powerup.py
+
+budget:
+	$(PYTHON) -m cestra.budget
 
 clean:
 	rm -rf build

@@ -24,6 +24,7 @@ MEASURED_CYCLES = 128
 TONE_BINS = 25
 SEARCH_VDD = 1.8
 SEARCH_TEMPS = (-40, 27, 105)
+MAX_STEP = "100p"
 PATH_CYCLES = 8 + MEASURED_CYCLES
 CODES = range(8)
 
@@ -244,7 +245,8 @@ xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
 """
     start = (PATH_CYCLES - MEASURED_CYCLES) * mode.period
     control = f"""option temp=27
-tran 20p {stop} {start} 100p
+option klu
+tran 20p {stop} {start} {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
 let idac = (i(vsp) - i(vsn)) / 2
@@ -294,7 +296,8 @@ def stage_transient(simulator, mode, vdd, code, source_peak):
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * mode.period
     start = SETTLE_CYCLES * mode.period
     body = stimulus(mode, vdd, code, source_peak) + STAGE
-    control = f"""tran 20p {stop} {start} 100p
+    control = f"""option klu
+tran 20p {stop} {start} {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
 let supply = -i(vsupply)

@@ -85,3 +85,41 @@ now, or the part that will.
      - 128 measured clock cycles, offset by bisection within one run, planted circuit faults on AC
        rows.
      - CI's own duration, recorded in the README with the run.
+
+A second reading of the plan and the specification found three more cases. Each held for the plan
+as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - high
+     - A current-mode bandgap can rest at a small current below PNP turn-on. A settling band
+       centred on the run's own final value, or on the operating point, passes such a generator.
+     - The start-up circuit releases both the zero state and the state below PNP turn-on, and the
+       bias bench centres its 1% band on the design current for the corner (the bandgap voltage
+       over a res_high_po dummy measured at the corner's temperature in the same run). A current
+       outside the band at the end prints the run's length after the ramp.
+     - The row bias_startup at both ramps and every corner.
+   * - 12
+     - medium
+     - The plan does not say where the recombination filters' coefficients come from. Refitted at
+       each corner they hide the Rf Cf pole's drift with temperature, which alone limits SNDR to
+       about 50 dB when calibrated at 27 C and run at 105 C.
+     - The model must hold one coefficient set per process and mode over supply and temperature in
+       the SNDR rows.
+     - Not built yet: the rule stands in the pending list with the model.
+   * - 13
+     - high
+     - With the supply up and the driver still at 0 V, the summing nodes start near 0 V, the input
+       pair is off, and the second stage can hold both outputs low after the driver rises.
+     - The common-mode loop controls a folding current that can shut off fully, so it has
+       authority with the pair off.
+     - benches/powerup.sp at ss_cold in both modes (a unit test), and the whole stage with the
+       clock running in ``make powerup`` (results in doc/powerup.rst).

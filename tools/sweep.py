@@ -1,0 +1,33 @@
+"""Runs one bench through signoff sim and records its figures as a reST table."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/cestra.toml"
+
+
+def run_bench(bench, corner, at, environment=None, config=CONFIG):
+    """Figures printed by one run, or {'failed': reason}."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--at", at]
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})),
+                            capture_output=True, text=True)
+    line = next((text for text in result.stdout.splitlines() if text.startswith(f"{bench} {corner}")), "")
+    figures = {}
+    for field in line.split(":", 1)[-1].split(","):
+        name, _, value = field.strip().partition("=")
+        if value:
+            figures[name] = value
+    if result.returncode != 0 or not figures:
+        reason = line or (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        return {"failed": reason if isinstance(reason, str) else reason[0]}
+    return figures
+
+
+def write_table(path, title, text, header, rows):
+    lines = [title, "=" * len(title), "", text, "", ".. list-table::", "   :header-rows: 1", ""]
+    for number, row in enumerate([header] + rows):
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    (ROOT / path).write_text("\n".join(lines) + "\n")
