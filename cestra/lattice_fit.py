@@ -11,7 +11,8 @@ MODES = ("fast", "slow")
 CLOCK_HZ = {"fast": 100e6, "slow": 50e6}
 BAND_HZ = {"fast": 20e6, "slow": 10e6}
 TONE_HZ = {"fast": 19.53e6, "slow": 9.77e6}
-EXCESS_DELAY = 0.5e-9
+# flash and DAC path beyond 1.5 clock periods, from the leakage bench's path transient at tt
+EXCESS_DELAY = {"fast": 0.87e-9, "slow": 0.70e-9}
 TONE_AMPLITUDE = 0.4456
 STAGE2_FULL_SCALE = 0.5
 FLASH_THRESHOLDS = (0.125, 0.375)
@@ -25,8 +26,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 # line
 LOAD_RATIO = (1.5, 2.0)
-CORNER_WEIGHT = 0.5
-TRIM_SEARCH = (0.75, 1.3)
 RC_SPREAD = (0.76, 1.30)
 MIM_BUDGET = 76e-12
 
@@ -79,7 +78,7 @@ def multiplier(code):
 
 def dac_path(f, mode):
     period = 1 / CLOCK_HZ[mode]
-    return GQ * np.sinc(f * period) * np.exp(-2j * np.pi * f * (1.5 * period + EXCESS_DELAY))
+    return GQ * np.sinc(f * period) * np.exp(-2j * np.pi * f * (1.5 * period + EXCESS_DELAY[mode]))
 
 
 def amplifier(f, mode):
@@ -235,23 +234,18 @@ def summing_node(f, mode, corner="tt"):
     return spline(x)
 
 
-def response(sections, mode, code, f, load="summing", corner="tt"):
+def response(sections, mode, code, f, load="ground", corner="tt"):
     """Current into the summing nodes per volt at the pins, G = 1/(B + A ZL).
 
-    The flash sees the same pin voltage, and the leakage bench sets the level at the pins,
-    so the 50 ohm driver drops out of G and only sets the source level.
+    The DAC is a current source on the same summing nodes, so the line's short-circuit current
+    (ZL = 0) and the DAC current see the same node impedance, whatever the amplifier does. The
+    residue therefore depends on G = 1/B alone, and the measured summing-node impedance only
+    serves the pin-impedance figure. The flash sees the same pin voltage, and the leakage bench
+    sets the level at the pins, so the 50 ohm driver drops out of G and only sets the source level.
     """
     total = network(sections, mode, code, f)
     z_load = summing_node(f, mode, corner) if load == "summing" else 0
     return 1 / (total[..., 0, 1] + total[..., 0, 0] * z_load)
-
-
-def best_code(sections, mode, corner):
-    f = frequencies(mode)
-    leak = {code: leakage_pct(response(sections, mode, code, f, corner=corner), f, mode)[-1]
-            for code in CODES}
-    code = min(leak, key=leak.get)
-    return code, leak[code]
 
 
 def input_impedance(sections, mode, code, f):
@@ -290,19 +284,6 @@ def scaled(sections, factor):
             for section in sections]
 
 
-def trimmed_leakage(sections, mode, corner):
-    """Leakage at the tone after a continuous trim of every capacitor, which leaves the part
-    of the corner's error that the trim cannot remove."""
-    f = np.array([1e3, TONE_HZ[mode]])
-
-    def leak(factor):
-        g = response(scaled(sections, factor), mode, TYPICAL_CODE, f, corner=corner)
-        return leakage_pct(g, f, mode)[-1]
-
-    return optimize.minimize_scalar(leak, bounds=TRIM_SEARCH, method="bounded",
-                                    options={"xatol": 1e-4}).fun
-
-
 def delay_shares(r, c_fast):
     tau = 2 * r * c_fast
     return tau / tau.sum()
@@ -314,8 +295,6 @@ def objective(sections):
         f = frequencies(mode)
         leak = leakage_pct(response(sections, mode, TYPICAL_CODE, f), f, mode)
         total += leak[-1] ** 2 + np.mean(leak[1:-1] ** 2)
-        total += CORNER_WEIGHT * sum(trimmed_leakage(sections, mode, corner) ** 2
-                                     for corner in CORNERS[1:])
     if not np.isfinite(total):
         return 1e9
     excess = max(0.0, installed_mim(sections) - MIM_BUDGET) / 1e-12
@@ -448,19 +427,16 @@ def report(r, c_fast, c_slow, layout):
         g = response(sections, mode, TYPICAL_CODE, f)
         leak = leakage_pct(g, f, mode)
         worst = 1 + int(np.argmax(leak[1:-1]))
-        ideal = response(sections, mode, TYPICAL_CODE, f, load="ground")
         z_in = input_impedance(sections, mode, TYPICAL_CODE, f[-1:])[0]
         print(f"{mode}: leakage {leak[-1]:.2f} % at {TONE_HZ[mode] / 1e6:.2f} MHz, "
               f"worst in band {leak[worst]:.2f} % at {f[worst] / 1e6:.2f} MHz, "
               f"low-frequency delay {delay_ns(g, f):.2f} ns")
-        print(f"  ideal virtual ground: leakage {leakage_pct(ideal, f, mode)[-1]:.2f} % at the tone")
+        for code in CODES:
+            value = leakage_pct(response(sections, mode, code, f), f, mode)[-1]
+            print(f"  code {code}: {value:.2f} % at the tone")
         print(f"  input impedance at the tone {abs(z_in):.0f} ohm differential, "
               f"pin level {20 * np.log10(abs(z_in / (z_in + 2 * SOURCE_RESISTANCE))):.2f} dB "
               f"of the source")
-        for corner in CORNERS[1:]:
-            code, value = best_code(sections, mode, corner)
-            print(f"  {corner} summing node: {value:.2f} % with code {code}, "
-                  f"{trimmed_leakage(sections, mode, corner):.2f} % with a continuous trim")
     print()
     print(f"installed MIM: {installed_mim(sections) * 1e12:.2f} pF "
           f"(budget {MIM_BUDGET * 1e12:.0f} pF)")
