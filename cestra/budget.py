@@ -1,8 +1,11 @@
 """Signed leakage budget, one line for each corner and mode; writes doc/budget.rst."""
 
 import argparse
+import cmath
 import math
 from pathlib import Path
+
+from cestra import lattice_fit
 
 PIN_PEAK = 0.5 * 10 ** (-1 / 20)
 FULL_SCALE_PEAK = 0.5
@@ -16,7 +19,6 @@ TEMPERATURE = {"tt": 27, "ss_cold": -40, "ss_hot": 105, "ff_cold": -40}
 # res_high_po's drift from 27 C in the kit's model
 DRIFT = {27: 0.0, -40: -0.029, 105: 0.047}
 
-SINC_AND_QUANTIZER = 0.9384 * 1.0715 - 1
 QUANTIZER_PER_MV = -0.0031
 THRESHOLD_ERROR_MV = 1.5
 DAC_FULL_SCALE = 0.03
@@ -24,15 +26,24 @@ TRIM_STEP = 0.0911
 EXCESS_DELAY_SPREAD = 0.15e-9
 
 
+def fitted_error(mode, netlist):
+    """The fitted line against the DAC path at the tone and the typical code, as the DAC path's
+    relative magnitude excess and its phase lag behind the line."""
+    sections = lattice_fit.lay_out(*lattice_fit.read_fitted(netlist)).sections
+    f = lattice_fit.frequencies(mode)
+    g = lattice_fit.response(sections, mode, lattice_fit.TYPICAL_CODE, f)
+    ratio = lattice_fit.dac_path(f, mode)[-1] / (g[-1] / g[0])
+    return abs(ratio) - 1, -cmath.phase(ratio)
+
+
 class Mode:
-    def __init__(self, fast, delay, fit_magnitude, fit_phase):
+    def __init__(self, fast, netlist):
         self.fast = fast
         self.clock = 100e6 if fast else 50e6
         self.tone = self.clock * TONE_BINS / CYCLES
         self.pole = 1 / (2 * math.pi * 8e3 * (1e-12 if fast else 2e-12))
-        self.delay = delay
-        self.fit_magnitude = fit_magnitude
-        self.fit_phase = fit_phase
+        self.delay = 1.5 / self.clock + lattice_fit.EXCESS_DELAY[self.name]
+        self.fit_magnitude, self.fit_phase = fitted_error(self.name, netlist)
 
     @property
     def name(self):
@@ -50,16 +61,14 @@ def line(mode, corner):
     sign = 1 if drift >= 0 else -1
 
     in_phase = {
-        "sinc and quantizer": SINC_AND_QUANTIZER,
-        "fitted magnitude": mode.fit_magnitude,
+        "fitted line against the DAC path": mode.fit_magnitude,
         "thresholds": -QUANTIZER_PER_MV * THRESHOLD_ERROR_MV,
         "DAC full scale": DAC_FULL_SCALE,
     }
     quadrature = {
         "trim half step": sign * omega_delay * TRIM_STEP / 2,
         "resistor drift": omega_delay * drift,
-        "excess delay": sign * 2 * math.pi * mode.tone * EXCESS_DELAY_SPREAD,
-        "fitted phase": sign * abs(mode.fit_phase),
+        "excess delay over temperature": sign * 2 * math.pi * mode.tone * EXCESS_DELAY_SPREAD,
     }
     error = complex(sum(in_phase.values()), sum(quadrature.values()))
     leakage = 100 * closed_loop * 2 * PIN_PEAK * abs(error) / FULL_SCALE_PEAK
@@ -95,14 +104,10 @@ def terms(mode, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the signed leakage budget")
     parser.add_argument("--output", default="doc/budget.rst")
-    parser.add_argument("--fit-magnitude-fast", type=float, default=0.0)
-    parser.add_argument("--fit-phase-fast", type=float, default=0.0)
-    parser.add_argument("--fit-magnitude-slow", type=float, default=0.0)
-    parser.add_argument("--fit-phase-slow", type=float, default=0.0)
+    parser.add_argument("--netlist", default="spice/cestra_lattice.spice")
     args = parser.parse_args(argv)
 
-    modes = [Mode(1, 15.5e-9, args.fit_magnitude_fast, args.fit_phase_fast),
-             Mode(0, 30.5e-9, args.fit_magnitude_slow, args.fit_phase_slow)]
+    modes = [Mode(1, args.netlist), Mode(0, args.netlist)]
     lines = {(mode, corner): line(mode, corner)[3] for mode in modes for corner in RESISTANCE}
     (worst_mode, worst_corner), worst = max(lines.items(), key=lambda item: item[1])
     text = f"""Leakage budget
@@ -127,9 +132,14 @@ Terms of the worst line ({worst_mode.name} mode, {worst_corner}):
 
 The trim search chooses one code for each process corner from AC runs at -40, 27 and 105 C and
 takes the worst of the three, so the resistor drift is centred between cold and hot before the half
-step of the trim grid is added. The fitted magnitude and phase errors come from the delay line's
-fit at typical: {args.fit_magnitude_fast:+.4f} and {args.fit_phase_fast:+.4f} rad in fast mode,
-{args.fit_magnitude_slow:+.4f} and {args.fit_phase_slow:+.4f} rad in slow mode.
+step of the trim grid is added. A fixed phase error at the corner, such as the fitted line's phase
+or the corner's own excess delay, which the search measures, only moves the chosen code, so it is
+covered by the half step and does not add to it. Only the excess delay's change over temperature
+(taken as 0.15 ns) is added. The fitted line's terms come from the fitted values in
+{args.netlist} at the typical code, against the DAC path with its sinc, the quantizer's gain of
+1.0715 and the measured excess delay: {100 * modes[0].fit_magnitude:+.2f} % and
+{1000 * modes[0].fit_phase:+.1f} mrad in fast mode, {100 * modes[1].fit_magnitude:+.2f} % and
+{1000 * modes[1].fit_phase:+.1f} mrad in slow mode.
 """
     Path(args.output).write_text(text)
     print(f"worst budget line: {worst:.1f}% ({worst_mode.name} mode, {worst_corner})")

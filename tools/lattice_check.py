@@ -85,7 +85,7 @@ def main():
         rows = []
         for name in ("tone.txt", "band.txt"):
             f, h = read(folder / name)
-            predicted = lattice_fit.response(sections, mode, code, f) * spline(np.log(f))
+            predicted = lattice_fit.response(sections, mode, code, f, load="summing") * spline(np.log(f))
             ratio = h / predicted
             rows.append((f, h, predicted, 100 * (np.abs(ratio) - 1), np.degrees(np.angle(ratio))))
         f, h, predicted, magnitude, phase = rows[0]
