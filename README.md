@@ -27,7 +27,40 @@ the kit's RC spread.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/cestra.toml` (the sign-off that CI
+runs) on the schematic: transistor-level netlists of every block with estimated wire loads, no
+layout extracted. Worst means the worst corner of tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C),
+ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner named.
+
+| Row | Limit | Fast mode | Slow mode | Source |
+|---|---|---|---|---|
+| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 3.30 % (code 3) | 5.18 % (code 3) | schematic, leakage bench |
+| Residue leakage, worst corner | ≤ 30 % | 6.08 % (ss_hot, code 1) | 6.66 % (ss_hot, code 1) | schematic, leakage bench |
+| Residue leakage, stretch | ≤ 20 % | 6.08 % | | schematic, leakage bench |
+| Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.13 mW | 2.43 mW | schematic, leakage bench |
+| Differential-loop phase margin, worst corner | ≥ 55° | 112.4° (ss_cold) | 102.4° (ff_cold) | schematic, loop bench |
+| Common-mode loop phase margin, worst corner | ≥ 45° | 64.3° (ff_cold) | 54.0° (ff_cold) | schematic, loop bench |
+| HD3 at 0.8 Vppd, DAC held, worst corner | ≤ -50 dBc | -76.8 dBc (ss_cold, 10 MHz) | -80.4 dBc (ss_hot, 5 MHz) | schematic, hd3 bench |
+| Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.89 ns (ss_cold) | 0.89 ns (ss_cold) | schematic, comparator bench |
+| Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 5.44 mV | 5.44 mV | schematic, offset bench |
+| Bias start-up after 1 µs and 1 ms ramps, worst corner | ≤ 10 µs | 0 µs | | schematic, bias bench |
+| Bias amplifier loop phase margin, worst corner | ≥ 45° | 81.7° (ss_cold) | | schematic, bias bench |
+| SNDR with 5 ps rms DAC jitter | ≥ 54 dB | not built | not built | the model is not built yet |
+| Model against transistors on leakage at typical | within 1.5 dB | not built | not built | the model is not built yet |
+
+The verdict of that run is SIGNOFF OPEN: every transistor row above is met at every corner, and
+what is not built yet (the error model with its SNDR rows and agreement goals, the logic and its
+flow, the OTA layout and the planted faults) stands in signoff/pending with its reason.
+
+Other recorded runs, each on the schematic:
+
+| Run | Result | Record |
+|---|---|---|
+| `make bank-switch`: bank switches over 0.65 to 1.15 V at ss, 1.71 V, -40 °C | worst ωRonC 0.045 against 0.05, 0 of 56 fail | doc/bank_switch.rst |
+| `make input-cm`: leakage at tt, fast mode, input common mode 0.85 and 0.95 V | see the record | doc/input_cm.rst |
+| `make powerup`: whole stage at ss_cold, driver rising 1 µs after the supply | see the record | doc/powerup.rst |
+| `make fit`: the delay line's fit before transistors, typical, code 3 | 4.69 % fast, 4.32 % slow | doc/lattice.rst |
+| `make budget`: signed worst-case leakage budget | worst line 26.6 % (fast, ff_cold) | doc/budget.rst |
 
 ## Commands
 
