@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 
-.PHONY: test pytest signoff stage bank-switch input-cm powerup fit budget clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget clean
 
 test: pytest signoff
 
@@ -24,9 +24,6 @@ bank-switch:
 
 input-cm:
 	$(PYTHON) tools/input_cm.py
-
-powerup:
-	$(PYTHON) tools/powerup.py
 
 budget:
 	$(PYTHON) -m cestra.budget

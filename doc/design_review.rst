@@ -121,5 +121,5 @@ as written.
        pair is off, and the second stage can hold both outputs low after the driver rises.
      - The common-mode loop controls a folding current that can shut off fully, so it has
        authority with the pair off.
-     - benches/powerup.sp at ss_cold in both modes (a unit test), and the whole stage with the
-       clock running in ``make powerup`` (results in doc/powerup.rst).
+     - The project's rows powerup_residue_path (benches/powerup.sp) and powerup_stage (the whole
+       stage with the clock running, benches/powerup_stage.sp), at ss_cold in both modes.
