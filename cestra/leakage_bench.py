@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 COMMON_MODE = 0.9
+# make input-cm moves the driver's common mode through this variable
 DRIVER_COMMON_MODE = float(os.environ.get("CESTRA_COMMON_MODE", COMMON_MODE))
 SOURCE_OHMS = 50
 LOAD_FARADS = 1e-12
@@ -55,10 +56,6 @@ class Mode:
     @property
     def tone(self):
         return self.clock * TONE_BINS / MEASURED_CYCLES
-
-    @property
-    def pole(self):
-        return 20e6 if self.fast else 10e6
 
 
 def pin_peak():
@@ -193,7 +190,8 @@ iinjectn 0 sn dc 0 ac 0 180
 
 
 def stimulus(mode, vdd, code, source_peak=None):
-    """Sources, pin drivers and loads shared by the decks; no source_peak gives AC sources."""
+    """Supplies, clock, input sources and pin drivers shared by the decks; no source_peak gives
+    AC sources at the pins."""
     period = mode.period
     level = DRIVER_COMMON_MODE
     if source_peak is None:

@@ -27,9 +27,10 @@ the kit's RC spread.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cestra.toml` (the sign-off that CI
-runs) on the schematic: transistor-level netlists of every block with estimated wire loads, no
-layout extracted. Worst means the worst corner of tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C),
+Every figure below comes from one CI run, `bash .ci/run` in a clean clone on the 8-core machine,
+whose `signoff run signoff/cestra.toml` simulated the schematic: transistor-level netlists of
+every block with estimated wire loads, no layout extracted. That run took 17 min 14 s and ended
+SIGNOFF OPEN. Worst means the worst corner of tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C),
 ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner named.
 
 | Row | Limit | Fast mode | Slow mode | Source |
@@ -45,12 +46,18 @@ ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner named.
 | Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 5.44 mV | 5.44 mV | schematic, offset bench |
 | Bias start-up after 1 µs and 1 ms ramps, worst corner | ≤ 10 µs | 0 µs | | schematic, bias bench |
 | Bias amplifier loop phase margin, worst corner | ≥ 45° | 81.7° (ss_cold) | | schematic, bias bench |
+| Power-up with the driver rising after the supply, ss_cold | recovers | recovers | recovers | schematic, power-up benches (residue path and whole stage) |
 | SNDR with 5 ps rms DAC jitter | ≥ 54 dB | not built | not built | the model is not built yet |
 | Model against transistors on leakage at typical | within 1.5 dB | not built | not built | the model is not built yet |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row above is met at every corner, and
-what is not built yet (the error model with its SNDR rows and agreement goals, the logic and its
-flow, the OTA layout and the planted faults) stands in signoff/pending with its reason.
+Every transistor row above is met at every corner. The power-up rows are the project's own, from
+a second review of the plan. What is not built yet (the error model with its SNDR rows and
+agreement goals, the logic and its flow, the OTA layout and the planted faults) stands in
+signoff/pending with its reason.
+
+Installed MIM, counted from the netlists' cap_mim_m3_1 areas at 2.0 fF/µm² (edge capacitance left
+out): 43.3 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the OTA and 1.8 pF
+in the bias generator, 50.8 pF in all against the budget of 80 pF.
 
 Other recorded runs, each on the schematic:
 
