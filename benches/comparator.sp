@@ -9,12 +9,10 @@ vdd vdd 0 {vdd}
 * carries the clock period into the control block
 vperiod periodnode 0 {period}
 
-* bias stand-in
-* 1.0 V across one string unit, copied at 1/16 (10 uA at typical), so the taps track the resistor
-vreference reference 0 1.0
-vsense reference dummy 0
-xdummy dummy 0 0 sky130_fd_pr__res_high_po_1p41 l=25.93
-fbias 0 ibias vsense 0.0625
+* bias generator with the other blocks' diode loads
+xbias vcm ibota ibias ibdac vdd 0 cestra_bias
+xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacload ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * driver with 10 mV steps alternating each cycle
 vlevelp levelp 0 dc 0.9
