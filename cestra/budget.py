@@ -11,7 +11,8 @@ PIN_PEAK = 0.5 * 10 ** (-1 / 20)
 FULL_SCALE_PEAK = 0.5
 TONE_BINS, CYCLES = 25, 128
 
-# measured on the kit at each corner (res_high_po_2p85 and cap_mim_m3_1, relative to tt at 27 C)
+# res_high_po_2p85 and cap_mim_m3_1 at each corner, relative to tt at 27 C, from
+# signoff sim signoff/cestra.toml rc_corners --corner CORNER
 RESISTANCE = {"tt": 1.0, "ss_cold": 1.1020, "ss_hot": 1.1865, "ff_cold": 0.8319}
 CAPACITANCE = {"tt": 1.0, "ss_cold": 1.1255, "ss_hot": 1.1255, "ff_cold": 0.8816}
 TEMPERATURE = {"tt": 27, "ss_cold": -40, "ss_hot": 105, "ff_cold": -40}
@@ -120,8 +121,9 @@ with their signs, for a -1 dBFS input. In-phase terms scale the DAC path against
 quadrature terms are phase errors in radians. Leakage is 100 abs(H) (2 A / 0.5 V) abs(e), with
 A = {PIN_PEAK:.4f} V at the pins, e the complex sum of the terms, and H the corner's own Rf Cf pole at
 the tone. Where a term's sign is not known, it takes the sign that adds to the others. The figures
-come from this arithmetic and the kit's resistor and capacitor factors at each corner (measured in
-ngspice on res_high_po_2p85 and cap_mim_m3_1), not from a simulation of the stage. The limit is the
+come from this arithmetic and the kit's resistor and capacitor factors at each corner (benches/
+rc_corners.sp, run on res_high_po_2p85 and cap_mim_m3_1 at each corner), not from a simulation of
+the stage. The limit is the
 specification's 30%, and the plan's budget is 25% at every corner.
 
 {table(modes)}
