@@ -6,9 +6,9 @@ REFERENCE = {-40: 1.0, 27: 1.0, 105: 1.0}
 PATH = -1.0
 
 
-def search(residues):
-    """Residue path figures whose predicted leakage is the given residue per code and temperature."""
-    return {(temp, code): (complex(residues.get((temp, code), 0.5)) + 1.0, 1.0)
+def search(residues, others=0.5):
+    """Residue path figures whose predicted leakage is the given residue per temperature and code."""
+    return {(temp, code): (complex(residues.get((temp, code), others)) + 1.0, 1.0)
             for temp in leakage_bench.SEARCH_TEMPS for code in leakage_bench.CODES}
 
 
@@ -17,9 +17,8 @@ def leak(residue):
 
 
 def test_code_with_the_least_worst_temperature_wins():
-    residues = {(temp, code): 0.5 for temp in leakage_bench.SEARCH_TEMPS for code in leakage_bench.CODES}
-    residues.update({(-40, 2): 0.01, (27, 2): 0.02, (105, 2): 0.20,
-                     (-40, 5): 0.10, (27, 5): 0.05, (105, 5): 0.08})
+    residues = {(-40, 2): 0.01, (27, 2): 0.02, (105, 2): 0.20,
+                (-40, 5): 0.10, (27, 5): 0.05, (105, 5): 0.08}
     code, scores = leakage_bench.choose_code(search(residues), REFERENCE, PATH)
     assert code == 5
     assert scores[2] == pytest.approx(leak(0.20))
@@ -27,16 +26,14 @@ def test_code_with_the_least_worst_temperature_wins():
 
 
 def test_worst_temperature_in_the_other_order():
-    residues = {(temp, code): 0.5 for temp in leakage_bench.SEARCH_TEMPS for code in leakage_bench.CODES}
-    residues.update({(-40, 2): 0.20, (27, 2): 0.02, (105, 2): 0.01,
-                     (-40, 5): 0.08, (27, 5): 0.05, (105, 5): 0.10})
+    residues = {(-40, 2): 0.20, (27, 2): 0.02, (105, 2): 0.01,
+                (-40, 5): 0.08, (27, 5): 0.05, (105, 5): 0.10}
     code, scores = leakage_bench.choose_code(search(residues), REFERENCE, PATH)
     assert code == 5
     assert scores[2] == pytest.approx(leak(0.20))
 
 
 def test_path_follows_the_dac_reference_over_temperature():
-    residues = {(temp, code): 0.0 for temp in leakage_bench.SEARCH_TEMPS for code in leakage_bench.CODES}
     reference = {-40: 1.0, 27: 1.0, 105: 1.1}
-    code, scores = leakage_bench.choose_code(search(residues), reference, PATH)
+    code, scores = leakage_bench.choose_code(search({}, others=0.0), reference, PATH)
     assert scores[code] == pytest.approx(leak(0.1))

@@ -20,14 +20,14 @@ def run_bench(bench, corner, at, environment=None, config=CONFIG):
         if value:
             figures[name] = value
     if result.returncode != 0 or not figures:
-        reason = line or (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        return {"failed": reason if isinstance(reason, str) else reason[0]}
+        last = (result.stdout + result.stderr).strip().splitlines()
+        return {"failed": line or (last[-1] if last else "no output")}
     return figures
 
 
 def write_table(path, title, text, header, rows):
     lines = [title, "=" * len(title), "", text, "", ".. list-table::", "   :header-rows: 1", ""]
-    for number, row in enumerate([header] + rows):
+    for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     (ROOT / path).write_text("\n".join(lines) + "\n")
