@@ -16,18 +16,17 @@ xswnn cslown fastb sn cslown sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1
 xswpn cslown fast sn cslown sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cestra_feedback
 
-.subckt cestra vinp vinn voutp voutn clk fast trim0 trim1 trim2 d0 d1 d2 d3 vdd vss
+* The residue path is the only home of the delay line, the DAC, the amplifier, its feedback and
+* the mode and trim drivers. Two pairs of pins stay apart so that benches can break the loops:
+* the amplifier's outputs (outp, outn) and the feedback side (fbp, fbn), and the common-mode
+* sense node (cm) and the error amplifier's gate (cmg). The top cell joins both pairs.
+.subckt cestra_residue vinp vinn sp sn outp outn fbp fbn cm cmg dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3
++ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss
 
-* signal path
 xlattice vinp vinn sp sn t0 t0b t1 t1b t2 t2b s sb s0 s0b s1 s1b s2 s2b vdd vss cestra_lattice
-xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss cestra_flash
 xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd vss cestra_dac
-xota sn sp voutp voutn vcm ibota fastd fastb vdd vss cestra_ota
-xfeedback voutp voutn sp sn fastd fastb vdd vss cestra_feedback
-xbias vcm ibota ibflash ibdac vdd vss cestra_bias
-
-* clock
-xclock clk vss vss vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+xota sn sp outp outn cm cmg vcm ibota fastd fastb vdd vss cestra_ota
+xfeedback fbp fbn sp sn fastd fastb vdd vss cestra_feedback
 
 * mode drivers
 xfastbuf fast vss vss vdd vdd fastd sky130_fd_sc_hd__buf_2
@@ -49,11 +48,27 @@ xs1inv s1 vss vss vdd vdd s1b sky130_fd_sc_hd__inv_2
 xs2nor fast t2b vss vss vdd vdd s2 sky130_fd_sc_hd__nor2_2
 xs2inv s2 vss vss vdd vdd s2b sky130_fd_sc_hd__inv_2
 
-* estimated wire loads, removed once the blocks are drawn and extracted
-cw_vinp vinp vss 40f
-cw_vinn vinn vss 40f
+* estimated wire loads of the nets that leave the drawn amplifier
 cw_sp sp vss 40f
 cw_sn sn vss 40f
+cw_fastd fastd vss 10f
+cw_fastb fastb vss 10f
+
+.ends cestra_residue
+
+.subckt cestra vinp vinn voutp voutn clk fast trim0 trim1 trim2 d0 d1 d2 d3 vdd vss
+
+xresidue vinp vinn sp sn voutp voutn voutp voutn cm cm dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3
++ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
+xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss cestra_flash
+xbias vcm ibota ibflash ibdac vdd vss cestra_bias
+
+* clock
+xclock clk vss vss vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+
+* estimated wire loads
+cw_vinp vinp vss 40f
+cw_vinn vinn vss 40f
 cw_voutp voutp vss 30f
 cw_voutn voutn vss 30f
 cw_clkf clkf vss 30f
@@ -61,7 +76,5 @@ cw_vcm vcm vss 20f
 cw_ibota ibota vss 20f
 cw_ibflash ibflash vss 20f
 cw_ibdac ibdac vss 20f
-cw_fastd fastd vss 10f
-cw_fastb fastb vss 10f
 
 .ends cestra

@@ -1,4 +1,4 @@
-.subckt cestra_ota inp inn outp outn vcm ibias fast fastb vdd vss
+.subckt cestra_ota inp inn outp outn cm cmg vcm ibias fast fastb vdd vss
 
 * bias reference, 1 uA per square on every l=1 mirror
 xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -60,9 +60,11 @@ xcsp outp cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-mode error amplifier
+* the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
+* can be broken there after extraction
 * 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom
 * and keeps the common-mode crossover near 30 to 55 MHz
-xm1 pc cm e1 e1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1 pc cmg e1 e1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 pd vcm e2 e2 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrd e1 e2 vss sky130_fd_pr__res_high_po_0p35 l=7
 xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58
