@@ -30,3 +30,8 @@ budget:
 
 clean:
 	rm -rf build
+
+layout: build/layout/cestra_ota.gds
+
+build/layout/cestra_ota.gds: layout/cestra_ota.py spice/cestra_ota.spice
+	$(PYTHON) layout/cestra_ota.py --output $@
