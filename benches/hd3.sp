@@ -4,40 +4,43 @@ Residue path third harmonic at 0.8 Vppd output with the DAC held
 .param amplitude=0.1
 vtone tonelevel 0 {tone}
 
+.include spice/cestra_lattice.spice
+.include spice/cestra_dac.spice
+.include spice/cestra_ota.spice
+.include spice/cestra_bias.spice
 .include spice/cestra.spice
+
+.param trim=3
+.param cm=0.9
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* control levels through kit buffers
+* mode, trim and DAC levels through kit buffers
+vfastraw fastraw 0 {fast*vdd}
+vtrim0raw trim0raw 0 {vdd*(trim-2*floor(trim/2))}
+vtrim1raw trim1raw 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2raw trim2raw 0 {vdd*floor(trim/4)}
 vhighraw highraw 0 {vdd}
 vlowraw lowraw 0 0
-vfastraw fastraw 0 {fast*vdd}
-vslowraw slowraw 0 {(1-fast)*vdd}
+xbuffast fastraw vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
+xbuftrim0 trim0raw vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuftrim1 trim1raw vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuftrim2 trim2raw vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbufhigh highraw vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 xbuflow lowraw vss vss vdd vdd low sky130_fd_sc_hd__buf_2
-xbuffast fastraw vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
-xbufslow slowraw vss vss vdd vdd fastb sky130_fd_sc_hd__buf_2
 
 * driver
-vdrivep drivep 0 dc 0.9 ac 0.5 sin(0.9 {amplitude} {tone})
-vdriven driven 0 dc 0.9 ac 0.5 180 sin(0.9 {-amplitude} {tone})
+vdrivep drivep 0 dc {cm} ac 0.5 sin({cm} {amplitude} {tone})
+vdriven driven 0 dc {cm} ac 0.5 180 sin({cm} {-amplitude} {tone})
 rsourcep drivep pinp 50
 rsourcen driven pinn 50
 
-* trim code 4
-xlattice pinp pinn sp sn low high low high high low fast fastb fast fastb fast fastb fast fastb vdd vss cestra_lattice
-
-* two cells each way
-xdac sp sn high high low low low low high high ibdac vdd vss cestra_dac
-
+* two DAC cells each way
+xresidue pinp pinn sp sn voutp voutn voutp voutn cm cm high high low low low low high high
++ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
 xbias vcm ibota ibflash ibdac vdd vss cestra_bias
 xflashload ibflash ibflash vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-xota sn sp voutp voutn vcm ibota fast fastb vdd vss cestra_ota
-
-
-xfeedback voutp voutn sp sn fast fastb vdd vss cestra_feedback
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
