@@ -344,9 +344,11 @@ def resistor(layout, name, width_um, length_um, nets):
                 box(cell, MCON, x - 85, y - 85, x + 85, y + 85)
         low, high = (middle - 200, middle + 200) if width < 1000 else (20, width - 20)
         box(cell, MET1, a + 25, low, b - 25, high)
-        box(cell, MET2, a + 25, middle - 160, b - 25, middle + 160)
+        reach = min(4000, (length - 1000) // 2)
+        bar = (a + 25, b - 25 + reach) if a == 0 else (a + 25 - reach, b - 25)
+        box(cell, MET2, bar[0], middle - 160, bar[1], middle + 160)
         via1_row(cell, a + 25, b - 25, middle - 160, middle + 160)
-        pins.append(Pin(net, a + 25, b - 25, middle))
+        pins.append(Pin(net, bar[0], bar[1], middle))
     outline = db.Box(-200, -side, total + 200, width + side)
     return Item(cell, pins, outline, "r")
 
@@ -362,7 +364,7 @@ def mim(layout, name, width_um, length_um, nets):
     cuts(cell, VIA3, 300, 300, width - 300, length - 300, 200, 200)
 
     # bottom plate tab on the left, top plate tab on the right
-    tab = 2000
+    tab = max(2000, grid(width * 0.4))
     landing = (length + 1700, length + 2700)
     box(cell, MET3, -200, length + 200, -200 + tab, landing[1])
     a, b = width - tab, width - 195
@@ -375,15 +377,17 @@ def mim(layout, name, width_um, length_um, nets):
     return Item(cell, pins, outline, "c")
 
 
-# floorplan: rows are read from the centre outwards, pairs as (left, right) mirror images
-N_CENTRE = ("xinp", "xinn")
+# floorplan, read from the centre of each row outwards; a pair is (left, right), drawn as mirror
+# images, and a tuple in a centre or end list is a matched pair drawn as ABBA
+N_CENTRE = [("xinp", "xinn")]
 N_PAIRS = [("xtail", "xtail"), ("xnkp", "xnkn"), ("xnsp", "xnsn"), ("xn2p", "xn2n")]
 N_LEFT = ["xnvn", "xnvp", "xnpb", "xnpf", "xswb", "xnbx", "xnb"]
 N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd"]
-P_PAIRS = [("xpcp", "xpcn"), ("xpfp", "xpfn"), ("xpkp", "xpkn"), ("xp2p", "xp2n")]
-P_LEFT = ["xpvn", "xpvp", "xppb", "xppf", "xrzp", "xccp", "xrsp", "xcsp"]
-P_RIGHT = ["xpc", "xpd", "xrzn", "xccn", "xrsn", "xcsn"]
+P_CENTRE = ["xppf", "xppb", "xpvp", "xpvn", "xpc", "xpd"]
+P_PAIRS = [("xpcp", "xpcn"), ("xpfp", "xpfn"), ("xpkp", "xpkn"), ("xp2p", "xp2n"),
+           ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"), ("xcsp", "xcsn")]
 SPLIT = {"xtail": 2}
+NET_PAIRS = [("inp", "inn"), ("fp", "fn"), ("gp", "gn"), ("kp", "kn"), ("zp", "zn"), ("outp", "outn")]
 
 
 class Builder:
@@ -452,21 +456,21 @@ class Builder:
             return [self.device(name) for name in spec]
         return [self.device(spec)]
 
-    def row(self, centre, pairs, left, right):
-        """Items of one row from the centre outwards; returns them left to right with x set."""
-        placed = []
-        middle = []
-        if centre:
-            middle = self.entry(centre)
-        core = sum(item.bbox.width() for item in middle) + ITEM_GAP * max(0, len(middle) - 1)
-        x = -core // 2
+    def row(self, centre, pairs, left=(), right=()):
+        """Items of one row from the centre outwards, with their x set."""
+        middle = [item for spec in centre for item in self.entry(spec)]
+        x = 0
+        previous = None
         for item in middle:
+            x += WELL_GAP if item.well and previous is not None and previous.well else 0
             item.trans = db.Trans(x - item.bbox.left, 0)
             x += item.bbox.width() + ITEM_GAP
-            placed.append(item)
-        low, high = -core // 2 - ITEM_GAP, core // 2 + ITEM_GAP
-        if not centre:
-            low, high = -ITEM_GAP // 2, ITEM_GAP // 2
+            previous = item
+        shift = -(x - ITEM_GAP) // 2
+        for item in middle:
+            item.trans = db.Trans(item.trans.disp.x + shift, 0)
+        placed = list(middle)
+        low, high = (shift - ITEM_GAP, -shift + ITEM_GAP) if middle else (-ITEM_GAP // 2, ITEM_GAP // 2)
 
         for first, second in pairs:
             pieces = SPLIT.get(first, 1)
@@ -480,22 +484,20 @@ class Builder:
             high += b.bbox.width() + gap + ITEM_GAP
             placed = [a] + placed + [b]
 
-        previous = placed[0] if placed else None
-        for spec in left:
-            for item in self.entry(spec):
-                gap = WELL_GAP if item.well and previous is not None and previous.well else 0
-                item.trans = db.Trans(low - gap - item.bbox.right, 0)
-                low -= item.bbox.width() + gap + ITEM_GAP
-                placed.insert(0, item)
-                previous = item
-        previous = placed[-1] if placed else None
-        for spec in right:
-            for item in self.entry(spec):
-                gap = WELL_GAP if item.well and previous is not None and previous.well else 0
-                item.trans = db.Trans(high + gap - item.bbox.left, 0)
-                high += item.bbox.width() + gap + ITEM_GAP
-                placed.append(item)
-                previous = item
+        for specs, step in ((left, -1), (right, 1)):
+            previous = (placed[0] if step < 0 else placed[-1]) if placed else None
+            for spec in specs:
+                for item in self.entry(spec):
+                    gap = WELL_GAP if item.well and previous is not None and previous.well else 0
+                    if step < 0:
+                        item.trans = db.Trans(low - gap - item.bbox.right, 0)
+                        low -= item.bbox.width() + gap + ITEM_GAP
+                        placed.insert(0, item)
+                    else:
+                        item.trans = db.Trans(high + gap - item.bbox.left, 0)
+                        high += item.bbox.width() + gap + ITEM_GAP
+                        placed.append(item)
+                    previous = item
         return placed
 
     def build(self, nrow, prow, ports):
@@ -546,22 +548,46 @@ class Builder:
         for net in ports:
             if net not in spans and net not in ("vss", "vdd"):
                 spans[net] = (left_edge - 3000, left_edge - 1000)
-        tracks = []
-        order = sorted(spans, key=lambda net: (spans[net][1] - spans[net][0], net), reverse=True)
-        row_of = {}
-        for net in order:
-            low, high = spans[net]
+        for net, (low, high) in spans.items():
             if high - low < 2000:
-                low, high = (low + high) // 2 - 1000, (low + high) // 2 + 1000
-            for index, taken in enumerate(tracks):
-                if all(high + 1200 < a or low - 1200 > b for a, b in taken):
-                    taken.append((low, high))
-                    row_of[net] = index
-                    break
-            else:
-                tracks.append([(low, high)])
-                row_of[net] = len(tracks) - 1
-            spans[net] = (low, high)
+                spans[net] = ((low + high) // 2 - 1000, (low + high) // 2 + 1000)
+        partner = {}
+        for first, second in NET_PAIRS:
+            if first in spans and second in spans:
+                partner[first], partner[second] = second, first
+
+        # tracks, packed greedily by span; the two nets of a pair take one track or two neighbours
+        tracks = []
+        row_of = {}
+
+        def fits(index, net):
+            if index >= len(tracks):
+                return True
+            low, high = spans[net]
+            return all(high + 1200 < a or low - 1200 > b for a, b in tracks[index])
+
+        def take(index, net):
+            while len(tracks) <= index:
+                tracks.append([])
+            tracks[index].append(spans[net])
+            row_of[net] = index
+
+        for net in sorted(spans, key=lambda net: (spans[net][1] - spans[net][0], net), reverse=True):
+            if net in row_of:
+                continue
+            other = partner.get(net)
+            index = 0
+            if other is None:
+                while not fits(index, net):
+                    index += 1
+                take(index, net)
+                continue
+            apart = spans[net][1] + 1200 < spans[other][0] or spans[other][1] + 1200 < spans[net][0]
+            step = 0 if apart else 1
+            while not (fits(index, net) and fits(index + step, other)):
+                index += 1
+            take(index, net)
+            take(index + step, other)
         channel = n_top + 1500
         track_y = {net: channel + row * TRACK_PITCH + TRACK // 2 for net, row in row_of.items()}
         p_base = channel + len(tracks) * TRACK_PITCH + 1100
@@ -654,9 +680,9 @@ xb db gb sb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15""", [], [], ["xa", "xb"], []
 xb db gb sb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35""", [], [], [], ["xa", "xb"], []),
     "prim_isolated": ("""xa da ga s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18
 xb db gb s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18
-xc dc gc sc bc sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18""", ("xa", "xb"), [], ["xc"], [], []),
+xc dc gc sc bc sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18""", [("xa", "xb")], [], ["xc"], [], []),
     "prim_isolated_split": ("""xa da ga sa b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18
-xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18""", ("xa", "xb"), [], [], [], []),
+xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18""", [("xa", "xb")], [], [], [], []),
     "prim_passives": ("""xr ra rb vss sky130_fd_pr__res_high_po_0p35 l=7
 xs sa sb vss sky130_fd_pr__res_high_po_5p73 l=4
 xc ct cb sky130_fd_pr__cap_mim_m3_1 w=10 l=10""", [], [], ["xr", "xs", "xc"], [], []),
@@ -689,8 +715,8 @@ def primitives(folder):
         if "vss" not in nets and (centre or nleft):
             nets.append("vss")
         builder = Builder(devices, name)
-        nrow = builder.row(centre, pairs, nleft, []) if (centre or nleft) else []
-        prow = builder.row(None, [], pleft, pright) if (pleft or pright) else []
+        nrow = builder.row(centre, pairs, nleft) if (centre or nleft) else []
+        prow = builder.row([], [], pleft, pright) if (pleft or pright) else []
         builder.build(nrow, prow, nets)
         builder.layout.write(os.path.join(folder, name + ".gds"))
         spice.append(f".subckt {name} {' '.join(nets)}\n" + "\n".join(mos_lines) + f"\n.ends {name}\n")
@@ -710,7 +736,7 @@ def main():
     ports, devices = read_schematic(args.schematic)
     builder = Builder(devices, "cestra_ota")
     nrow = builder.row(N_CENTRE, N_PAIRS, N_LEFT, N_RIGHT)
-    prow = builder.row(None, P_PAIRS, P_LEFT, P_RIGHT)
+    prow = builder.row(P_CENTRE, P_PAIRS)
     builder.build(nrow, prow, ports)
     os.makedirs(os.path.dirname(args.output), exist_ok=True)
     builder.layout.write(args.output)
