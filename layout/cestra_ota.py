@@ -32,7 +32,7 @@ TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
 # every length below is in nm
 SD = 290
-FINGER_MAX = {"n": 6000, "p": 6000}
+FINGER_MAX = 10000
 ITEM_GAP = 2000
 WELL_GAP = 6000
 TRACK = 400
@@ -140,13 +140,13 @@ def read_schematic(path, name="cestra_ota"):
     return ports, devices
 
 
-def fingers(width_um, polarity, multiple=2, length=0, span=0):
-    """Even finger count under the widest finger, and enough fingers to give span for the stubs."""
+def fingers(width_um, least=1, step=1):
+    """Fewest fingers under the widest finger. Fingers of 7 um and more share the model bin of
+    the wide schematic device, so they are kept that wide where the width allows."""
     width = width_um * 1000
-    count = multiple
-    while width / count > FINGER_MAX[polarity] or (
-            (count + 1) * SD + count * length < span and width / (count + multiple) >= 420):
-        count += multiple
+    count = least
+    while width / count > FINGER_MAX:
+        count += step
     return count, grid(width / count)
 
 
@@ -414,9 +414,8 @@ class Builder:
         polarity = "p" if "pfet" in model else "n"
         rail = {"n": "vss", "p": "vdd"}[polarity]
         stubs = 2 + (source != rail) + (body != rail) + (body not in (rail, source))
-        count, finger = fingers(device["w"] / pieces, polarity, 2, grid(device["l"] * 1000),
-                                stubs * STUB_PITCH + 600)
-        span = stubs * STUB_PITCH + 600
+        count, finger = fingers(device["w"] / pieces)
+        span = 2 * stubs * STUB_PITCH + 600
         if body != rail:
             inner = mos(self.layout, self.unique(name), polarity, "lvt" in model, grid(device["l"] * 1000),
                         finger, [(gate, drain, count)], source, span=span)
@@ -433,7 +432,7 @@ class Builder:
         drain_a, gate_a, source_a, body = a["nets"]
         drain_b, gate_b, source_b = b["nets"][:3]
         lvt, length = "lvt" in a["model"], grid(a["l"] * 1000)
-        count, finger = fingers(a["w"] / 2, "n", 4)
+        count, finger = fingers(a["w"] / 2, 4, 2)
         order = [(gate_a, drain_a, source_a), (gate_b, drain_b, source_b),
                  (gate_b, drain_b, source_b), (gate_a, drain_a, source_a)]
         if source_a == source_b:
