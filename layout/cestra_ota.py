@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 
@@ -92,10 +91,9 @@ class Pin:
 class Item:
     """One placed block: its own cell, its pins (met2 bars at y) and its outline."""
 
-    def __init__(self, cell, pins, bbox, kind, well=False, nwell=False):
+    def __init__(self, cell, pins, bbox, kind, well=False):
         self.cell, self.pins, self.bbox, self.kind = cell, pins, bbox, kind
         self.well = well
-        self.nwell = nwell
         self.trans = db.Trans()
         self.partner = None
 
@@ -113,8 +111,16 @@ class Item:
 
 # devices
 
+def parse_device(words):
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    plain = [word for word in words[1:] if "=" not in word]
+    return {"model": plain[-1], "nets": plain[:-1],
+            "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
+
+
 def read_schematic(path, name="cestra_ota"):
     devices = {}
+    ports = None
     inside = False
     with open(path) as handle:
         text = handle.read().replace("\n+", " ")
@@ -126,17 +132,12 @@ def read_schematic(path, name="cestra_ota"):
             inside = words[1] == name
             if inside:
                 ports = words[2:]
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside or not words[0].lower().startswith("x"):
-            continue
-        params = dict(w.split("=", 1) for w in words if "=" in w)
-        plain = [w for w in words[1:] if "=" not in w]
-        model = plain[-1]
-        devices[words[0]] = {"model": model, "nets": plain[:-1],
-                             "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
+        elif inside and words[0].lower().startswith("x"):
+            devices[words[0]] = parse_device(words)
+    if ports is None:
+        raise ValueError(f"{path} has no subcircuit {name}")
     return ports, devices
 
 
@@ -315,8 +316,7 @@ def isolated(layout, name, inner, body, source_is_body):
     via1_row(cell, tap_out.left, tap_out.right, tap_in.top, tap_out.top)
     pins.append(Pin("vdd", tap_out.left, tap_out.right, (tap_in.top + tap_out.top) // 2))
 
-    item = Item(cell, pins, outer, "n", well=True)
-    return item
+    return Item(cell, pins, outer, "n", well=True)
 
 
 def resistor(layout, name, width_um, length_um, nets):
@@ -336,7 +336,7 @@ def resistor(layout, name, width_um, length_um, nets):
     middle = width // 2
     for net, (a, b) in zip(nets, [(0, head + 80), (head + length - 80, total)]):
         for y in slots:
-            box(cell, LICON, a + 80 if a == 0 else a + 80, y - 95, b - 80 if b == total else b - 80, y + 95)
+            box(cell, LICON, a + 80, y - 95, b - 80, y + 95)
         box(cell, LI, a, 0, b, width)
         mcon_x = fit(a + 95, b - 95, 170, 190)
         for y in fit(90, width - 90, 170, 190):
@@ -408,7 +408,8 @@ class Builder:
         if "cap_mim" in model:
             return mim(self.layout, self.unique(name), device["w"], device["l"], device["nets"][:2])
         if "res_high_po" in model:
-            width = float(re.search(r"res_high_po_(\d+)p(\d+)", model).group(0)[12:].replace("p", "."))
+            size = re.search(r"res_high_po_(\d+)p(\d+)", model)
+            width = float(f"{size.group(1)}.{size.group(2)}")
             return resistor(self.layout, self.unique(name), width, device["l"], device["nets"][:2])
         drain, gate, source, body = device["nets"]
         polarity = "p" if "pfet" in model else "n"
@@ -670,57 +671,57 @@ def label(cell, layer, net, x0, y0, x1, y1):
     cell.shapes(cell.layout().layer(*PIN[layer])).insert(db.Text(net, db.Trans(x, y)))
 
 
-# test cells, one primitive each
+# test cells, one primitive or matched structure each
 PRIMITIVES = {
-    "prim_nfet": ("""xa da ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-xb db gb sb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15""", [], [], ["xa", "xb"], [], []),
-    "prim_nfet_lvt": ("""xa da ga vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18""", [], [], ["xa"], [], []),
-    "prim_pfet_lvt": ("""xa da ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
-xb db gb sb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35""", [], [], [], ["xa", "xb"], []),
-    "prim_isolated": ("""xa da ga s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18
-xb db gb s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18
-xc dc gc sc bc sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18""", [("xa", "xb")], [], ["xc"], [], []),
-    "prim_isolated_split": ("""xa da ga sa b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18
-xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18""", [("xa", "xb")], [], [], [], []),
-    "prim_passives": ("""xr ra rb vss sky130_fd_pr__res_high_po_0p35 l=7
+    "prim_nfet": ("""
+xa da ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb db gb sb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58""",
+                  {"n_ends": ["xa", "xb"]}),
+    "prim_nfet_lvt": ("""
+xa da ga vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58""",
+                      {"n_ends": ["xa"]}),
+    "prim_pfet_lvt": ("""
+xa da ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xb db gb sb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58""",
+                      {"p_ends": ["xa", "xb"]}),
+    "prim_isolated": ("""
+xa da ga s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb db gb s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xc dc gc sc bc sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58""",
+                      {"n_centre": [("xa", "xb")], "n_ends": ["xc"]}),
+    "prim_isolated_split": ("""
+xa da ga sa b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58""",
+                            {"n_centre": [("xa", "xb")]}),
+    "prim_passives": ("""
+xr ra rb vss sky130_fd_pr__res_high_po_0p35 l=7
 xs sa sb vss sky130_fd_pr__res_high_po_5p73 l=4
-xc ct cb sky130_fd_pr__cap_mim_m3_1 w=10 l=10""", [], [], ["xr", "xs", "xc"], [], []),
+xc ct cb sky130_fd_pr__cap_mim_m3_1 w=10 l=10""",
+                      {"n_ends": ["xr", "xs", "xc"]}),
 }
 
 
 def primitives(folder):
     os.makedirs(folder, exist_ok=True)
-    spice = []
-    for name, (body, centre, pairs, nleft, pleft, pright) in PRIMITIVES.items():
-        lines = [line.split() for line in body.splitlines()]
-        devices = {}
-        nets = []
-        for words in lines:
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            plain = [w for w in words[1:] if "=" not in w]
-            devices[words[0]] = {"model": plain[-1], "nets": plain[:-1],
-                                 "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
-            nets += [net for net in dict.fromkeys(plain[:-1]) if net not in nets]
-        mos_lines = []
-        for words in lines:
-            if "fet" in words[-3]:
-                w, l = float(words[-2][2:]), float(words[-1][2:])
-                words = words + [f"ad={w * 0.29:.4g}", f"as={w * 0.29:.4g}",
-                                 f"pd={2 * w + 0.58:.4g}", f"ps={2 * w + 0.58:.4g}"]
-            mos_lines.append(" ".join(words))
-        if any(devices[d]["model"].endswith("fet_01v8_lvt") and devices[d]["nets"][3] not in ("vss", "vdd")
-               for d in devices) and "vdd" not in nets:
-            nets.append("vdd")
-        if "vss" not in nets and (centre or nleft):
-            nets.append("vss")
+    netlist = []
+    for name, (body, rows) in PRIMITIVES.items():
+        lines = body.strip().splitlines()
+        devices = {line.split()[0]: parse_device(line.split()) for line in lines}
+        ports = list(dict.fromkeys(net for device in devices.values() for net in device["nets"]))
         builder = Builder(devices, name)
-        nrow = builder.row(centre, pairs, nleft) if (centre or nleft) else []
-        prow = builder.row([], [], pleft, pright) if (pleft or pright) else []
-        builder.build(nrow, prow, nets)
+        nrow, prow = [], []
+        if "n_centre" in rows or "n_ends" in rows:
+            nrow = builder.row(rows.get("n_centre", []), [], rows.get("n_ends", []))
+            ports += ["vss"] if "vss" not in ports else []
+        if "p_ends" in rows:
+            prow = builder.row([], [], rows["p_ends"])
+        if any(item.well for item in nrow) and "vdd" not in ports:
+            ports.append("vdd")
+        builder.build(nrow, prow, ports)
         builder.layout.write(os.path.join(folder, name + ".gds"))
-        spice.append(f".subckt {name} {' '.join(nets)}\n" + "\n".join(mos_lines) + f"\n.ends {name}\n")
+        netlist += [f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""]
     with open(os.path.join(folder, "primitives.spice"), "w") as handle:
-        handle.write("\n".join(spice))
+        handle.write("\n".join(netlist))
 
 
 def main():
