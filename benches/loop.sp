@@ -6,7 +6,6 @@ Residue amplifier loop gains by Tian probes, with the delay line, held DAC, feed
 .include spice/cestra_bias.spice
 .include spice/cestra.spice
 
-.param trim=3
 .param cm=0.9
 
 vdd vdd 0 {vdd}
@@ -14,9 +13,9 @@ vss vss 0 0
 
 * mode, trim and DAC levels through kit buffers
 vfastraw fastraw 0 {fast*vdd}
-vtrim0raw trim0raw 0 {vdd*(trim-2*floor(trim/2))}
-vtrim1raw trim1raw 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim2raw trim2raw 0 {vdd*floor(trim/4)}
+vtrim0raw trim0raw 0 0
+vtrim1raw trim1raw 0 0
+vtrim2raw trim2raw 0 0
 vhighraw highraw 0 {vdd}
 vlowraw lowraw 0 0
 xbuffast fastraw vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
@@ -42,7 +41,7 @@ xflashload ibflash ibflash vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.
 vprobep voutp amplp dc 0 ac 1
 vproben voutn ampln dc 0 ac 1 180
 iprobep 0 voutp dc 0 ac 0
-iproben 0 voutn dc 0 ac 0
+iproben 0 voutn dc 0 ac 0 180
 
 * common-mode probe between the sense node and the error amplifier's gate
 vprobecm cmg cm dc 0 ac 0
@@ -53,52 +52,89 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
-save voutp voutn amplp ampln cm cmg vcm vprobep#branch vproben#branch vprobecm#branch
-op
-let cm_error_mv = 1000*((v(voutp)+v(voutn))/2-v(vcm))
-print cm_error_mv
+save vdd voutp voutn amplp ampln cm cmg vcm vprobep#branch vproben#branch vprobecm#branch
 
-* differential loop, voltage then current injection
-ac dec 40 1e4 1e10
-let tv = -(v(amplp)-v(ampln))/(v(voutp)-v(voutn))
-set diffvoltage = $curplot
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=180
-ac dec 40 1e4 1e10
-let ix = vprobep#branch-vproben#branch
-let ti = ix/(2-ix)
-let tdiff = ({$diffvoltage}.tv*ti-1)/({$diffvoltage}.tv+ti+2)
-set diffcurrent = $curplot
+* every trim code, since the search picks one per process corner; the worst margins are printed
+setplot const
+let code = 0
+let pmdiff = vector(8)
+let pmcm = vector(8)
+let cmerror = vector(8)
+let dccm = vector(8)
+let highlevel = 0
+while const.code < 8
+  let bit0 = const.code - 2*floor(const.code/2)
+  let bit1 = floor(const.code/2) - 2*floor(const.code/4)
+  let bit2 = floor(const.code/4)
+  op
+  let const.highlevel = v(vdd)
+  let level0 = const.highlevel*const.bit0
+  let level1 = const.highlevel*const.bit1
+  let level2 = const.highlevel*const.bit2
+  alter vtrim0raw dc = $&level0
+  alter vtrim1raw dc = $&level1
+  alter vtrim2raw dc = $&level2
+  op
+  let const.cmerror[const.code] = 1000*((v(voutp)+v(voutn))/2-v(vcm))
 
-* common-mode loop, voltage then current injection
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobecm[acmag]=1
-ac dec 40 1e4 1e10
-let tv = -v(cm)/v(cmg)
-set cmvoltage = $curplot
-alter @vprobecm[acmag]=0
-alter @iprobecm[acmag]=1
-ac dec 40 1e4 1e10
-let ix = vprobecm#branch
-let ti = ix/(1-ix)
-let tcm = ({$cmvoltage}.tv*ti-1)/({$cmvoltage}.tv+ti+2)
+  * differential loop, voltage then current injection
+  alter @vprobep[acmag]=1
+  alter @vproben[acmag]=1
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=0
+  ac dec 40 1e4 1e10
+  let tv = -(v(amplp)-v(ampln))/(v(voutp)-v(voutn))
+  set diffvoltage = $curplot
+  alter @vprobep[acmag]=0
+  alter @vproben[acmag]=0
+  alter @iprobep[acmag]=1
+  alter @iproben[acmag]=1
+  ac dec 40 1e4 1e10
+  let ix = vprobep#branch-vproben#branch
+  let ti = ix/(2-ix)
+  let tdiff = ({$diffvoltage}.tv*ti-1)/({$diffvoltage}.tv+ti+2)
+  let diffdb = db(tdiff)
+  let diffph = 180*cph(tdiff)/pi
+  meas ac fc_diff_hz when diffdb=0 fall=1
+  meas ac phase_diff find diffph at=fc_diff_hz
+  let const.pmdiff[const.code] = 180+phase_diff
 
-let tdiff = {$diffcurrent}.tdiff
-let diffdb = db(tdiff)
-let diffph = 180*cph(tdiff)/pi
-let cmdb = db(tcm)
-let cmph = 180*cph(tcm)/pi
-meas ac fc_diff_hz when diffdb=0 fall=1
-meas ac phase_diff find diffph at=fc_diff_hz
-meas ac fc_cm_hz when cmdb=0 fall=1
-meas ac phase_cm find cmph at=fc_cm_hz
-meas ac dc_cm_db find cmdb at=1e4
-let pm_diff_deg = 180+phase_diff
-let pm_cm_deg = 180+phase_cm
-print pm_diff_deg pm_cm_deg
+  * common-mode loop, voltage then current injection
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=1
+  ac dec 40 1e4 1e10
+  let tv = -v(cm)/v(cmg)
+  set cmvoltage = $curplot
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=1
+  ac dec 40 1e4 1e10
+  let ix = vprobecm#branch
+  let ti = ix/(1-ix)
+  let tcm = ({$cmvoltage}.tv*ti-1)/({$cmvoltage}.tv+ti+2)
+  let cmdb = db(tcm)
+  let cmph = 180*cph(tcm)/pi
+  meas ac fc_cm_hz when cmdb=0 fall=1
+  meas ac phase_cm find cmph at=fc_cm_hz
+  meas ac dc_cm_db find cmdb at=1e4
+  let const.pmcm[const.code] = 180+phase_cm
+  let const.dccm[const.code] = dc_cm_db
+  let const.code = const.code + 1
+end
+
+setplot const
+print pmdiff pmcm
+let pm_diff_deg = vecmin(pmdiff)
+let pm_cm_deg = vecmin(pmcm)
+let dc_cm_db = vecmin(dccm)
+let highest = vecmax(cmerror)
+let lowest = vecmin(cmerror)
+let cm_error_mv = (abs(highest) gt abs(lowest))*highest + (abs(highest) le abs(lowest))*lowest
+echo "pm_diff_deg = $&pm_diff_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "dc_cm_db = $&dc_cm_db"
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

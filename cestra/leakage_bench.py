@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 COMMON_MODE = 0.9
-# make input-cm moves the driver's common mode through this variable
-DRIVER_COMMON_MODE = float(os.environ.get("CESTRA_COMMON_MODE", COMMON_MODE))
+# the rows at the ends of the input common-mode range set it
+DRIVER_COMMON_MODE = float(os.environ.get("SIGNOFF_CM", COMMON_MODE))
 SOURCE_OHMS = 50
 LOAD_FARADS = 1e-12
 SETTLE_CYCLES = 60
@@ -70,21 +70,6 @@ def control_levels(code, fast, vdd):
     return levels
 
 
-def lattice_gates(code, fast, vdd):
-    """Gate levels of the lattice banks, as the top cell's drivers set them."""
-    gates = {}
-    slow = 1 - fast
-    for bit in range(3):
-        on = (code >> bit) & 1
-        gates[f"t{bit}"], gates[f"t{bit}b"] = vdd * on, vdd * (1 - on)
-        gates[f"s{bit}"], gates[f"s{bit}b"] = vdd * (on & slow), vdd * (1 - (on & slow))
-    gates["s"], gates["sb"] = vdd * slow, vdd * fast
-    return gates
-
-
-LATTICE_PINS = "t0 t0b t1 t1b t2 t2b s sb s0 s0b s1 s1b s2 s2b"
-
-
 class Simulator:
     def __init__(self, directory, header, netlist):
         self.directory = Path(directory)
@@ -124,15 +109,11 @@ def printed(text, name):
 
 
 RESIDUE_PATH = f"""
-xlattice inp inn sp sn {LATTICE_PINS} vdd 0 cestra_lattice
-xdac sp sn vdd vdd 0 0 0 0 vdd vdd ibdacin vdd 0 cestra_dac
+xresidue inp inn sp sn voutp voutn voutp voutn cm cm vdd vdd 0 0 0 0 vdd vdd
++ fast trim0 trim1 trim2 vcm ibota ibdacin vdd 0 cestra_residue
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 vdacbias ibdac ibdacin 0
 xflashload ibflash ibflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xota sn sp voutp voutn vcm ibota fast fastb vdd 0 cestra_ota
-xfeedback voutp voutn sp sn fast fastb vdd 0 cestra_feedback
-cw_sp sp 0 40f
-cw_sn sn 0 40f
 cloadp voutp 0 {LOAD_FARADS}
 cloadn voutn 0 {LOAD_FARADS}
 """
@@ -145,26 +126,27 @@ def residue_search(simulator, mode):
     and the output per ampere of DAC current into the summing nodes, and for each temperature the
     DAC's reference current.
     """
-    gates = "\n".join(f"vg_{pin} {pin} 0 0" for pin in LATTICE_PINS.split())
     body = f"""
 vsupply vdd 0 {SEARCH_VDD}
 vfast fast 0 {SEARCH_VDD * mode.fast}
-vfastb fastb 0 {SEARCH_VDD * (1 - mode.fast)}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
 vp srcp 0 dc {COMMON_MODE} ac 0.5
 vn srcn 0 dc {COMMON_MODE} ac 0.5 180
 rp srcp inp {SOURCE_OHMS}
 rn srcn inn {SOURCE_OHMS}
 iinjectp 0 sp dc 0 ac 0
 iinjectn 0 sn dc 0 ac 0 180
-{gates}
 {RESIDUE_PATH}
 """
     lines = []
     for temp in SEARCH_TEMPS:
         lines += [f"option temp={temp}", "op", "let reference = i(vdacbias)", "print reference"]
         for code in CODES:
-            for pin, level in lattice_gates(code, mode.fast, SEARCH_VDD).items():
-                lines.append(f"alter @vg_{pin}[dc]={level}")
+            for pin, level in control_levels(code, mode.fast, SEARCH_VDD).items():
+                if pin != "fast":
+                    lines.append(f"alter @v{pin}[dc]={level}")
             lines += [
                 "alter @vp[acmag]=0.5", "alter @vn[acmag]=0.5",
                 "alter @iinjectp[acmag]=0", "alter @iinjectn[acmag]=0",
