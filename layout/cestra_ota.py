@@ -39,9 +39,11 @@ TRACK_PITCH = 800
 STUB = 340
 STUB_PITCH = 700
 
-# gate and drain bars above the diffusion, source bar and rail below
-GATE_BAR = (560, 880)
-DRAIN_BAR = (1260, 1580)
+# gate and drain bars above the diffusion, source bar and rail below; the poly gate bar clears
+# the dummies' end caps so that it can run over them
+POLY_BAR = 350
+GATE_BAR = (760, 1080)
+DRAIN_BAR = (1460, 1780)
 SOURCE_BAR = (-650, -300)
 RAIL = (-2100, -1000)
 RAIL_TAP = (-1900, -1200)
@@ -209,7 +211,7 @@ def mos(layout, name, polarity, lvt, length, finger, segments, source, rail=Fals
             box(cell, LI, middle - 85, -600, middle + 85, -270)
             box(cell, MCON, middle - 85, -520, middle + 85, -350)
             continue
-        box(cell, POLY, x0, -130, x0 + length, top + 150)
+        box(cell, POLY, x0, -130, x0 + length, top + POLY_BAR)
         if bars and bars[-1][0] == gate and bars[-1][2] == x0 - pitch:
             bars[-1][2] = x0
         else:
@@ -218,20 +220,21 @@ def mos(layout, name, polarity, lvt, length, finger, segments, source, rail=Fals
     pins = []
     for gate, first, last in bars:
         x0, x1 = first, last + length
-        if len(bars) == 1 and not dummies:
+        if len(bars) == 1:
             x0, x1 = 0, width
-        box(cell, POLY, x0, top + 150, x1, top + 500)
+        base = top + POLY_BAR
+        box(cell, POLY, x0, base, x1, base + 350)
         licons = fit(x0 + 80, x1 - 80, 170, 170)
         for x in licons:
-            box(cell, LICON, x - 85, top + 260, x + 85, top + 430)
-        box(cell, NPC, licons[0] - 185, top + 160, licons[-1] + 185, top + 530)
-        box(cell, LI, x0, top + 260, x1, top + 430)
+            box(cell, LICON, x - 85, base + 110, x + 85, base + 280)
+        box(cell, NPC, licons[0] - 185, base + 10, licons[-1] + 185, base + 380)
+        box(cell, LI, x0, base + 110, x1, base + 280)
         risers = [x for x, net in zip(centres, columns) if net == source and x0 + 85 <= x <= x1 - 85]
         if not risers:
             raise ValueError(f"{name}: the gate bar of {gate} has no source column to rise from")
         for x in risers:
-            box(cell, MCON, x - 85, top + 260, x + 85, top + 430)
-            box(cell, MET1, x - 130, top + 200, x + 130, top + GATE_BAR[1])
+            box(cell, MCON, x - 85, base + 110, x + 85, base + 280)
+            box(cell, MET1, x - 130, base + 50, x + 130, top + GATE_BAR[1])
             box(cell, VIA1, x - 75, top + GATE_BAR[0] + 85, x + 75, top + GATE_BAR[1] - 85)
         if len(bars) == 1:
             x0, x1 = -pad, width + pad
@@ -433,7 +436,8 @@ class Builder:
         drain_a, gate_a, source_a, body = a["nets"]
         drain_b, gate_b, source_b = b["nets"][:3]
         lvt, length = "lvt" in a["model"], grid(a["l"] * 1000)
-        count, finger = fingers(a["w"] / 2, 4, 2)
+        # a shared diffusion needs a source column inside each quarter for the gate contact
+        count, finger = fingers(a["w"] / 2, 4, 2) if source_a == source_b else fingers(a["w"] / 2)
         order = [(gate_a, drain_a, source_a), (gate_b, drain_b, source_b),
                  (gate_b, drain_b, source_b), (gate_a, drain_a, source_a)]
         if source_a == source_b:
@@ -441,7 +445,8 @@ class Builder:
                         [(gate, drain, count) for gate, drain, source in order], source_a, dummies=True)
         else:
             parts = [mos(self.layout, self.unique(first + second), "n", lvt, length, finger,
-                         [(gate, drain, count)], source, dummies=True) for gate, drain, source in order]
+                         [(gate, drain, count)], source, dummies=True, span=6 * STUB_PITCH + 600)
+                     for gate, drain, source in order]
             inner = group(self.layout, self.unique(first + second), parts, 700)
         if body == "vss":
             return inner
@@ -690,8 +695,8 @@ xb db gb s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps
 xc dc gc sc bc sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58""",
                       {"n_centre": [("xa", "xb")], "n_ends": ["xc"]}),
     "prim_isolated_split": ("""
-xa da ga sa b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58""",
+xa da ga sa b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb db gb sb b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58""",
                             {"n_centre": [("xa", "xb")]}),
     "prim_passives": ("""
 xr ra rb vss sky130_fd_pr__res_high_po_0p35 l=7
