@@ -399,14 +399,21 @@ class Builder:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.devices = devices
+        self.drawn = set()
         self.count = 0
 
     def unique(self, name):
         self.count += 1
         return f"{name}_{self.count}"
 
+    def lookup(self, name):
+        if name not in self.devices:
+            raise ValueError(f"the floorplan places {name}, which the schematic does not have")
+        self.drawn.add(name)
+        return self.devices[name]
+
     def device(self, name, pieces=1):
-        device = self.devices[name]
+        device = self.lookup(name)
         model = device["model"]
         if "cap_mim" in model:
             return mim(self.layout, self.unique(name), device["w"], device["l"], device["nets"][:2])
@@ -430,7 +437,7 @@ class Builder:
     def centroid(self, first, second):
         """Two matched nfets as ABBA with dummies at every end, in one isolated well when their
         bodies are one net. A shared source shares the diffusion as well."""
-        a, b = self.devices[first], self.devices[second]
+        a, b = self.lookup(first), self.lookup(second)
         if a["model"] != b["model"] or a["l"] != b["l"] or a["w"] != b["w"] or a["nets"][3] != b["nets"][3]:
             return None
         drain_a, gate_a, source_a, body = a["nets"]
@@ -742,6 +749,9 @@ def main():
     builder = Builder(devices, "cestra_ota")
     nrow = builder.row(N_CENTRE, N_PAIRS, N_LEFT, N_RIGHT)
     prow = builder.row(P_CENTRE, P_PAIRS)
+    missing = sorted(set(devices) - builder.drawn)
+    if missing:
+        raise ValueError(f"the floorplan places no {', '.join(missing)}")
     builder.build(nrow, prow, ports)
     os.makedirs(os.path.dirname(args.output), exist_ok=True)
     builder.layout.write(args.output)

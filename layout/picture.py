@@ -8,7 +8,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/layout/cestra_ota.gds")
     parser.add_argument("--output", default="doc/ota_layout.png")
-    parser.add_argument("--width", type=int, default=1800)
+    parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args()
 
     view = lay.LayoutView()
