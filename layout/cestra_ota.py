@@ -512,17 +512,9 @@ class Builder:
                     previous = item
         return placed
 
-    def build(self, nrow, prow, ports):
-        layout, top = self.layout, self.top
-
-        # n row sits on the vss rail; isolated wells and passives clear it
-        for item in nrow:
-            if item.kind in "rc" or item.well:
-                item.trans = db.Trans(item.trans.rot, item.trans.is_mirror(),
-                                      db.Vector(item.trans.disp.x, -item.bbox.bottom))
-        n_top = max([item.placed_bbox().top for item in nrow], default=0)
-
-        # stubs
+    def stubs(self, nrow, prow):
+        """One stub column for every pin, none closer than the stub pitch to another; a mirrored
+        item takes the mirror of its partner's columns where they are free."""
         used = []
         chosen = {}
 
@@ -530,53 +522,38 @@ class Builder:
             return all(abs(x - other) >= STUB_PITCH for other in used)
 
         stubs = []
-        rail_pin = None
+        for item in nrow + prow:
+            for index, pin in enumerate(item.placed_pins()):
+                low, high = pin.x0 + 250, pin.x1 - 250
+                preferred = (low + high) // 2
+                if item.partner is not None and (id(item.partner), index) in chosen:
+                    preferred = -chosen[(id(item.partner), index)]
+                x = pick(low, high, preferred, free)
+                used.append(x)
+                chosen[(id(item), index)] = x
+                stubs.append((pin.net, item, index, x))
+
+        # isolated wells take vdd from the pfet rail
         if prow and any(pin.net == "vdd" for item in nrow for pin in item.pins):
             span = [item.placed_bbox() for item in prow if item.kind == "p"]
-            rail_pin = (min(b.left for b in span), max(b.right for b in span))
-        for side, items in (("n", nrow), ("p", prow)):
-            for item in items:
-                for index, pin in enumerate(item.placed_pins()):
-                    low, high = pin.x0 + 250, pin.x1 - 250
-                    preferred = (low + high) // 2
-                    if item.partner is not None and (id(item.partner), index) in chosen:
-                        preferred = -chosen[(id(item.partner), index)]
-                    x = pick(low, high, preferred, free)
-                    used.append(x)
-                    chosen[(id(item), index)] = x
-                    stubs.append((side, item, index, x))
-        if rail_pin:
-            x = pick(rail_pin[0] + 1000, rail_pin[1] - 1000, 0, free)
-            used.append(x)
-            stubs.append(("rail", None, 0, x))
+            x = pick(min(b.left for b in span) + 1000, max(b.right for b in span) - 1000, 0, free)
+            stubs.append(("vdd", None, 0, x))
+        return stubs
 
-        # tracks, packed greedily by span
-        spans = {}
-        nets = [item.pins[index].net if item else "vdd" for side, item, index, x in stubs]
-        for net, (side, item, index, x) in zip(nets, stubs):
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        left_edge = min([s[3] for s in stubs], default=0)
-        for net in ports:
-            if net not in spans and net not in ("vss", "vdd"):
-                spans[net] = (left_edge - 3000, left_edge - 1000)
-        for net, (low, high) in spans.items():
-            if high - low < 2000:
-                spans[net] = ((low + high) // 2 - 1000, (low + high) // 2 + 1000)
+    @staticmethod
+    def tracks(spans):
+        """Track index of every net, packed greedily by span. The two nets of a pair take one
+        track or two neighbours."""
         partner = {}
         for first, second in NET_PAIRS:
             if first in spans and second in spans:
                 partner[first], partner[second] = second, first
-
-        # tracks, packed greedily by span; the two nets of a pair take one track or two neighbours
         tracks = []
         row_of = {}
 
         def fits(index, net):
-            if index >= len(tracks):
-                return True
             low, high = spans[net]
-            return all(high + 1200 < a or low - 1200 > b for a, b in tracks[index])
+            return index >= len(tracks) or all(high + 1200 < a or low - 1200 > b for a, b in tracks[index])
 
         def take(index, net):
             while len(tracks) <= index:
@@ -588,41 +565,65 @@ class Builder:
             if net in row_of:
                 continue
             other = partner.get(net)
-            index = 0
             if other is None:
-                while not fits(index, net):
-                    index += 1
-                take(index, net)
-                continue
-            apart = spans[net][1] + 1200 < spans[other][0] or spans[other][1] + 1200 < spans[net][0]
-            step = 0 if apart else 1
+                other, step = net, 0
+            else:
+                apart = spans[net][1] + 1200 < spans[other][0] or spans[other][1] + 1200 < spans[net][0]
+                step = 0 if apart else 1
+            index = 0
             while not (fits(index, net) and fits(index + step, other)):
                 index += 1
             take(index, net)
-            take(index + step, other)
+            if other != net:
+                take(index + step, other)
+        return row_of, len(tracks)
+
+    def build(self, nrow, prow, ports):
+        top = self.top
+
+        # n row sits on the vss rail; isolated wells and passives clear it
+        for item in nrow:
+            if item.kind in "rc" or item.well:
+                item.trans = db.Trans(item.trans.rot, item.trans.is_mirror(),
+                                      db.Vector(item.trans.disp.x, -item.bbox.bottom))
+        n_top = max([item.placed_bbox().top for item in nrow], default=0)
+
+        # channel
+        stubs = self.stubs(nrow, prow)
+        spans = {}
+        for net, item, index, x in stubs:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        left_edge = min([stub[3] for stub in stubs], default=0)
+        for net in ports:
+            if net not in spans and net not in ("vss", "vdd"):
+                spans[net] = (left_edge - 3000, left_edge - 1000)
+        for net, (low, high) in spans.items():
+            if high - low < 2000:
+                spans[net] = ((low + high) // 2 - 1000, (low + high) // 2 + 1000)
+        row_of, count = self.tracks(spans)
         channel = n_top + 1500
         track_y = {net: channel + row * TRACK_PITCH + TRACK // 2 for net, row in row_of.items()}
-        p_base = channel + len(tracks) * TRACK_PITCH + 1100
+        p_base = channel + count * TRACK_PITCH + 1100
 
         # p row hangs mirrored under its rail
-        p_bottom = min([-item.bbox.top for item in prow if item.kind == "p"], default=0)
+        rail_y = p_base + max([item.bbox.top for item in prow if item.kind == "p"], default=0)
         for item in prow:
-            local = item.bbox
-            y = p_base - p_bottom if item.kind == "p" else p_base + local.top
+            y = rail_y if item.kind == "p" else p_base + item.bbox.top
             turn = db.Trans.R180 if item.trans.is_mirror() else db.Trans.M0
             item.trans = db.Trans(turn, db.Vector(item.trans.disp.x, y))
-        rail_y = p_base - p_bottom
 
         for item in nrow + prow:
             top.insert(db.CellInstArray(item.cell.cell_index(), item.trans))
 
         # rails
+        rails = {}
         n_span = [item.placed_bbox() for item in nrow]
         if n_span:
             x0, x1 = min(b.left for b in n_span), max(b.right for b in n_span)
             box(top, MET1, x0, RAIL[0], x1, RAIL[1])
             tap_strip(top, x0 + 200, RAIL_TAP[0], x1 - 200, RAIL_TAP[1], PSDM)
-            self.vss = (x0, x1)
+            rails["vss"] = (x0, RAIL[0], x1, RAIL[1])
         p_span = [item.placed_bbox() for item in prow if item.kind == "p"]
         if p_span:
             x0, x1 = min(b.left for b in p_span), max(b.right for b in p_span)
@@ -630,20 +631,21 @@ class Builder:
             box(top, MET1, x0, rail_y - RAIL[1], x1, rail_y - RAIL[0])
             tap_strip(top, x0 + 200, rail_y - RAIL_TAP[1], x1 - 200, rail_y - RAIL_TAP[0], NSDM)
             box(top, NWELL, x0 - 500, low - 300, x1 + 500, rail_y - RAIL[0] + 400)
-            self.vdd = (x0, x1, rail_y)
+            rails["vdd"] = (x0, rail_y - RAIL[1], x1, rail_y - RAIL[0])
 
         # stubs and their vias
-        for net, (side, item, index, x) in zip(nets, stubs):
-            if side == "rail":
+        for net, item, index, x in stubs:
+            if item is None:
                 y = rail_y - (RAIL[0] + RAIL[1]) // 2
                 box(top, MET2, x - 400, y - 400, x + 400, y + 400)
                 via1_row(top, x - 400, x + 400, y - 400, y + 400)
+                via = True
             else:
                 pin = item.placed_pins()[index]
-                y = pin.y
+                y, via = pin.y, pin.via
             end = track_y[net]
             box(top, MET3, x - STUB // 2, min(y, end) - 170, x + STUB // 2, max(y, end) + 170)
-            if side == "rail" or pin.via:
+            if via:
                 box(top, VIA2, x - 100, y - 100, x + 100, y + 100)
             box(top, VIA2, x - 100, end - 100, x + 100, end + 100)
 
@@ -656,10 +658,8 @@ class Builder:
                 y = track_y[net]
                 low, high = spans[net]
                 label(top, MET2, net, low - 300, y - TRACK // 2, high + 300, y + TRACK // 2)
-            elif net == "vss" and n_span:
-                label(top, MET1, net, self.vss[0], RAIL[0], self.vss[1], RAIL[1])
-            elif net == "vdd" and p_span:
-                label(top, MET1, net, self.vdd[0], rail_y - RAIL[1], self.vdd[1], rail_y - RAIL[0])
+            elif net in rails:
+                label(top, MET1, net, *rails[net])
             else:
                 raise ValueError(f"port {net} has no metal to carry its label")
 
