@@ -108,7 +108,7 @@ netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml 
 Results
 -------
 
-The figures below come from ``signoff run signoff/ota.toml`` on the layout of commit a52c443,
+The figures below come from ``signoff run signoff/ota.toml`` at commit 11d6136,
 with the loop testbench that sweeps every trim code and prints the worst margin (verdict SIGNOFF
 PASS). DRC ran the kit's KLayout deck on one thread with the front-end, back-end and off-grid
 rules, and Magic's full rules. Density and antenna rules were not run.
