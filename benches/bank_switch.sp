@@ -22,7 +22,7 @@ xlarge large vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .control
 set num_threads=1
-dc vsig 0.65 1.15 0.01
+dc vsig 0.60 1.20 0.01
 let ron = 1m / (-i(vtest))
 wrdata ron.txt ron
 ac lin 1 1meg 1meg

@@ -262,6 +262,24 @@ def choose_code(search, reference, path_gain):
     return code, scores
 
 
+def ideal_code(search, reference, path_gain):
+    """The continuous code whose worst predicted leakage over the search temperatures is least.
+
+    Each temperature's complex residue is interpolated linearly between codes and extended past
+    both ends, so a corner that needs more than the grid holds shows a code below 0 or above 7.
+    """
+    codes = np.linspace(-2, 9, 1101)
+    worst = np.zeros_like(codes)
+    for temp in SEARCH_TEMPS:
+        gain = path_gain * reference[temp] / reference[27]
+        residues = np.array([search[(temp, code)][0] + search[(temp, code)][1] * gain for code in CODES])
+        index = np.clip(np.floor(codes).astype(int), 0, len(residues) - 2)
+        fraction = codes - index
+        residue = residues[index] + fraction * (residues[index + 1] - residues[index])
+        worst = np.maximum(worst, np.abs(residue))
+    return float(codes[np.argmin(worst)])
+
+
 def input_gain(simulator, mode, code, vdd):
     """Pin amplitude over source amplitude at the tone, for the whole input network at the corner."""
     body = stimulus(mode, vdd, code) + STAGE
@@ -294,22 +312,52 @@ def average_power_mw(table, vdd):
     return 1e3 * vdd * np.trapezoid(current, time) / (time[-1] - time[0])
 
 
-def main():
+def corner():
+    """Run folder, header, netlist, mode and supply of the corner that signoff set."""
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        mode = Mode(int(float(os.environ["SIGNOFF_FAST"])))
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Mode(int(float(os.environ["SIGNOFF_FAST"]))), float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
-        print(f"leakage bench: {missing} is not set", file=sys.stderr)
-        return 2
+        raise BenchError(f"{missing} is not set") from None
 
-    simulator = Simulator(directory, header, netlist)
+
+def search_code(simulator, mode):
+    """The trim search: the chosen code, the scores of every code, the DAC path's tone gain and
+    the continuous code that the grid would ideally hold."""
+    search, reference = residue_search(simulator, mode)
+    path = path_transient(simulator, mode, pin_peak())
+    code, scores = choose_code(search, reference, path)
+    return code, scores, path, ideal_code(search, reference, path)
+
+
+def path_delay(path, mode):
+    return (-cmath.phase(-path) / (2 * math.pi * mode.tone)) % (1 / mode.tone)
+
+
+def search_only():
+    """Prints the search's figures alone, for placing the trim grid."""
     try:
-        search, reference = residue_search(simulator, mode)
-        path = path_transient(simulator, mode, pin_peak())
-        code, scores = choose_code(search, reference, path)
+        directory, header, netlist, mode, _ = corner()
+        code, scores, path, ideal = search_code(Simulator(directory, header, netlist), mode)
+    except BenchError as error:
+        print(f"trim search: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    print(f"ideal_code = {ideal:.3f}")
+    print(f"path_delay_ns = {path_delay(path, mode) * 1e9:.4g}")
+    print(f"path_gain_us = {abs(path) * 1e6:.4g}")
+    for code in CODES:
+        print(f"predicted_leakage_code{code}_pct = {scores[code]:.4g}")
+    return 0
+
+
+def main():
+    if sys.argv[1:] == ["--search"]:
+        return search_only()
+    try:
+        directory, header, netlist, mode, vdd = corner()
+        simulator = Simulator(directory, header, netlist)
+        code, scores, path, ideal = search_code(simulator, mode)
         source_peak = pin_peak() / input_gain(simulator, mode, code, vdd)
         table = stage_transient(simulator, mode, vdd, code, source_peak)
         figures = measure.leakage(table, mode.tone, SETTLE_CYCLES * mode.period, mode.period / 64)
@@ -317,10 +365,10 @@ def main():
         print(f"leakage bench: {error}", file=sys.stderr)
         return 1
 
-    delay = (-cmath.phase(-path) / (2 * math.pi * mode.tone)) % (1 / mode.tone)
     print(f"trim_code = {code}")
+    print(f"ideal_code = {ideal:.3f}")
     print(f"predicted_leakage_pct = {scores[code]:.4g}")
-    print(f"path_delay_ns = {delay * 1e9:.4g}")
+    print(f"path_delay_ns = {path_delay(path, mode) * 1e9:.4g}")
     print(f"path_gain_us = {abs(path) * 1e6:.4g}")
     print(f"source_peak_v = {source_peak:.5g}")
     for name, value in figures.items():

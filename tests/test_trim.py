@@ -37,3 +37,24 @@ def test_path_follows_the_dac_reference_over_temperature():
     reference = {-40: 1.0, 27: 1.0, 105: 1.1}
     code, scores = leakage_bench.choose_code(search({}, others=0.0), reference, PATH)
     assert scores[code] == pytest.approx(leak(0.1))
+
+
+def straight(zero_at, slope=1.0):
+    """Residue path figures whose residue crosses zero at a continuous code, the same each temperature."""
+    return {(temp, code): (complex(slope * (code - zero_at[temp]), 0.0), 0.0)
+            for temp in leakage_bench.SEARCH_TEMPS for code in leakage_bench.CODES}
+
+
+def test_ideal_code_between_codes():
+    zero = dict.fromkeys(leakage_bench.SEARCH_TEMPS, 3.4)
+    assert leakage_bench.ideal_code(straight(zero), REFERENCE, PATH) == pytest.approx(3.4, abs=0.01)
+
+
+def test_ideal_code_past_the_last_code():
+    zero = dict.fromkeys(leakage_bench.SEARCH_TEMPS, 8.2)
+    assert leakage_bench.ideal_code(straight(zero), REFERENCE, PATH) == pytest.approx(8.2, abs=0.01)
+
+
+def test_ideal_code_balances_the_worst_temperatures():
+    zero = {-40: 2.0, 27: 3.0, 105: 5.0}
+    assert leakage_bench.ideal_code(straight(zero), REFERENCE, PATH) == pytest.approx(3.5, abs=0.01)

@@ -12,7 +12,7 @@ LIMIT = 30
 def main():
     rows = []
     for level in LEVELS:
-        figures = run_bench("leakage", "tt", "fast=1", {"CESTRA_COMMON_MODE": str(level)})
+        figures = run_bench("leakage", "tt", ["fast=1", f"cm={level}"])
         if "failed" in figures:
             verdict = "failed: " + figures["failed"]
         else:

@@ -1,6 +1,5 @@
 """Runs one bench through signoff sim and records its figures as a reST table."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,11 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/cestra.toml"
 
 
-def run_bench(bench, corner, at, environment=None, config=CONFIG):
-    """Figures printed by one run, or {'failed': reason}."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--at", at]
-    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})),
-                            capture_output=True, text=True)
+def run_bench(bench, corner, at, config=CONFIG):
+    """Figures printed by one run, or {'failed': reason}; at is a list of NAME=VALUE settings."""
+    command = ["signoff", "sim", config, bench, "--corner", corner]
+    for setting in at:
+        command += ["--at", setting]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     line = next((text for text in result.stdout.splitlines() if text.startswith(f"{bench} {corner}")), "")
     figures = {}
     for field in line.split(":", 1)[-1].split(","):
