@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit budget clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid clean
 
 test: pytest signoff
 
@@ -27,6 +27,12 @@ input-cm:
 
 budget:
 	$(PYTHON) -m cestra.budget
+
+crossings:
+	$(PYTHON) tools/crossings.py
+
+trim-grid:
+	$(PYTHON) tools/trim_grid.py
 
 clean:
 	rm -rf build

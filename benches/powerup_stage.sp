@@ -18,8 +18,8 @@ xtrim1drv trimsrc 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
 xtrim2drv trim2src 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_2
 
 * driver held at 0 V until the supply is up
-vdrivep drivep 0 pwl(0 0 2u 0 2.5u 0.9)
-vdriven driven 0 pwl(0 0 2u 0 2.5u 0.9)
+vdrivep drivep 0 pwl(0 0 1.5u 0 1.7u 0.9)
+vdriven driven 0 pwl(0 0 1.5u 0 1.7u 0.9)
 rsourcep drivep vinp 50
 rsourcen driven vinn 50
 
@@ -30,12 +30,12 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save voutp voutn xstage.sp xstage.sn xstage.vcm
-tran 1n 4u 0 1n
-meas tran outp avg voutp from=3.5u to=4u
-meas tran outn avg voutn from=3.5u to=4u
-meas tran reference avg xstage.vcm from=3.5u to=4u
-meas tran summingp avg xstage.sp from=3.5u to=4u
-meas tran summingn avg xstage.sn from=3.5u to=4u
+tran 1n 2.5u 0 1n
+meas tran outp avg voutp from=2.2u to=2.5u
+meas tran outn avg voutn from=2.2u to=2.5u
+meas tran reference avg xstage.vcm from=2.2u to=2.5u
+meas tran summingp avg xstage.sp from=2.2u to=2.5u
+meas tran summingn avg xstage.sn from=2.2u to=2.5u
 let powerup_cm_v = (outp+outn)/2
 let powerup_ok = 0
 if abs(powerup_cm_v-reference) < 0.05

@@ -114,7 +114,8 @@ def leakage(table, frequency, start, step=None):
     return {
         "leakage_pct": 100 * residue.amplitude / FULL_SCALE_PEAK,
         "leakage_phase_deg": math.degrees(wrapped(residue.phase - pins.phase)),
-        "residue_peak_pct": 100 * np.max(np.abs(residue_signal - residue.offset)) / FULL_SCALE_PEAK,
+        # the offset counts, since stage 2 sees it too
+        "residue_peak_pct": 100 * np.max(np.abs(residue_signal)) / FULL_SCALE_PEAK,
         "pin_error_db": error,
     }
 

@@ -53,6 +53,14 @@ def test_offset_does_not_leak():
     assert measure.leakage(table, FREQUENCY, 0)["leakage_pct"] < 1e-6
 
 
+def test_residue_peak_holds_the_offset():
+    table = stage(0.2)
+    table["voutp"] = table["voutp"] + 0.05
+    assert measure.leakage(table, FREQUENCY, 0)["residue_peak_pct"] == pytest.approx(50.0, abs=0.05)
+    table["voutp"], table["voutn"] = table["voutn"], table["voutp"]
+    assert measure.leakage(table, FREQUENCY, 0)["residue_peak_pct"] == pytest.approx(50.0, abs=0.05)
+
+
 def test_pin_level_off_by_more_than_tolerance_fails():
     with pytest.raises(measure.MeasurementError, match="dBFS"):
         measure.leakage(stage(0.06, pin_peak=PIN_PEAK * 10 ** (0.06 / 20)), FREQUENCY, 0)
