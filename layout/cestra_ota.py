@@ -533,11 +533,10 @@ class Builder:
                 chosen[(id(item), index)] = x
                 stubs.append((pin.net, item, index, x))
 
-        # isolated wells take vdd from the pfet rail
+        # isolated wells take vdd from the pfet rail, through the run of pfets nearest the centre
         if prow and any(pin.net == "vdd" for item in nrow for pin in item.pins):
-            span = [item.placed_bbox() for item in prow if item.kind == "p"]
-            x = pick(min(b.left for b in span) + 1000, max(b.right for b in span) - 1000, 0, free)
-            stubs.append(("vdd", None, 0, x))
+            run = min(wells(prow), key=lambda run: 0 if run[0] <= 0 <= run[1] else min(abs(run[0]), abs(run[1])))
+            stubs.append(("vdd", None, 0, pick(run[0] + 1000, run[1] - 1000, 0, free)))
         return stubs
 
     @staticmethod
@@ -624,14 +623,14 @@ class Builder:
             box(top, MET1, x0, RAIL[0], x1, RAIL[1])
             tap_strip(top, x0 + 200, RAIL_TAP[0], x1 - 200, RAIL_TAP[1], PSDM)
             rails["vss"] = (x0, RAIL[0], x1, RAIL[1])
-        p_span = [item.placed_bbox() for item in prow if item.kind == "p"]
-        if p_span:
-            x0, x1 = min(b.left for b in p_span), max(b.right for b in p_span)
-            low = min(b.bottom for b in p_span)
+        runs = wells(prow)
+        if runs:
+            x0, x1 = runs[0][0], runs[-1][1]
             box(top, MET1, x0, rail_y - RAIL[1], x1, rail_y - RAIL[0])
+            rails["vdd"] = (x0, rail_y - RAIL[1], x1, rail_y - RAIL[0])
+        for x0, x1, low in runs:
             tap_strip(top, x0 + 200, rail_y - RAIL_TAP[1], x1 - 200, rail_y - RAIL_TAP[0], NSDM)
             box(top, NWELL, x0 - 500, low - 300, x1 + 500, rail_y - RAIL[0] + 400)
-            rails["vdd"] = (x0, rail_y - RAIL[1], x1, rail_y - RAIL[0])
 
         # stubs and their vias
         for net, item, index, x in stubs:
@@ -662,6 +661,22 @@ class Builder:
                 label(top, MET1, net, *rails[net])
             else:
                 raise ValueError(f"port {net} has no metal to carry its label")
+
+
+def wells(prow):
+    """Left, right and bottom of every run of neighbouring pfets, which share one n-well."""
+    runs = []
+    previous = None
+    for item in prow:
+        if item.kind == "p":
+            outline = item.placed_bbox()
+            if previous == "p":
+                x0, x1, low = runs[-1]
+                runs[-1] = (x0, outline.right, min(low, outline.bottom))
+            else:
+                runs.append((outline.left, outline.right, outline.bottom))
+        previous = item.kind
+    return runs
 
 
 def pick(low, high, preferred, free):
