@@ -161,6 +161,8 @@ def mos(layout, name, polarity, lvt, length, finger, segments, source, rail=Fals
     gates = []
     for gate, drain, count in segments:
         gates += [(gate, drain)] * count
+    if dummies and len(gates) % 2:
+        raise ValueError(f"{name}: end dummies need an even number of fingers")
     if dummies:
         gates = [(None, source)] + gates + [(None, source)]
     total = len(gates)
@@ -443,8 +445,9 @@ class Builder:
         drain_a, gate_a, source_a, body = a["nets"]
         drain_b, gate_b, source_b = b["nets"][:3]
         lvt, length = "lvt" in a["model"], grid(a["l"] * 1000)
-        # a shared diffusion needs a source column inside each quarter for the gate contact
-        count, finger = fingers(a["w"] / 2, 4, 2) if source_a == source_b else fingers(a["w"] / 2)
+        # an even count keeps a source column at both ends of a quarter, and a shared diffusion
+        # needs one inside each quarter too for the gate contact
+        count, finger = fingers(a["w"] / 2, 4 if source_a == source_b else 2, 2)
         order = [(gate_a, drain_a, source_a), (gate_b, drain_b, source_b),
                  (gate_b, drain_b, source_b), (gate_a, drain_a, source_a)]
         if source_a == source_b:
