@@ -6,14 +6,12 @@ xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xnbx nbx ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xswb ibias fastb nbx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-xnpf pf ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xppf pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnpb pb ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xppb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnvp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * narrow diode leaves about 0.38 V across the folding sources
 xpvp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpvn vcn pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpvn vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long diode leaves about 0.3 V across the sinks
 xnvn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -24,14 +22,12 @@ xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=80 l=0.18 ad=23.2 as=23.2 pd
 xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
 
-* folding sources, fixed part 80 uA, below the 100 uA sinks
-xpfp fp pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
-xpfn fn pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
-* common-mode controlled part, 160 uA. It can shut off entirely, so the loop recovers
-* with the pair off during power-up. l=1 at 4 uA per square keeps the ratio over corners
-* and the diode node pole above the common-mode crossover
-xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* folding sources, 250 uA, all of it set by the common-mode loop
+* With no fixed pmos part, the current they must supply (sink plus half tail) and the
+* error amplifier's tails are all nmos l=1 mirrors of ibias, so the balance holds over
+* corners. l=0.5 keeps the pc node pole far above the common-mode crossover
+xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * cascodes
 xpkp gp vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -62,14 +58,22 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode error amplifier
 * the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
 * can be broken there after extraction
-* 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom
-* and keeps the common-mode crossover near 30 to 55 MHz
-xm1 pc cmg e1 e1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 pd vcm e2 e2 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrd e1 e2 vss sky130_fd_pr__res_high_po_0p35 l=7
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58
-xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom.
+* Both bodies sit at its midpoint em, so the pair shares one well
+xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=3.5
+xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=3.5
+* 86 rather than 85 centres the balance at typical
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=86 l=1 ad=24.94 as=24.94 pd=172.58 ps=172.58
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=86 l=1 ad=24.94 as=24.94 pd=172.58 ps=172.58
+
+* mirror reference, 1:3 to the folding sources
+* The cascode holds pa at the folding node voltage, so the ratio does not move with the
+* diode's vds. Standard vt here, because lvt leaves the cascode in triode at ss and 105 C
+xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* xm2's load holds its drain near pc
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 .ends cestra_ota
