@@ -25,9 +25,9 @@ xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58
 * folding sources, 250 uA, all of it set by the common-mode loop
 * With no fixed pmos part, the current they must supply (sink plus half tail) and the
 * error amplifier's tails are all nmos l=1 mirrors of ibias, so the balance holds over
-* corners. l=0.5 keeps the pc node pole far above the common-mode crossover
-xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* corners. l=0.35 keeps the pc node pole far above the common-mode crossover
+xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.35 ad=18.27 as=18.27 pd=126.58 ps=126.58
+xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.35 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * cascodes
 xpkp gp vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -58,22 +58,23 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode error amplifier
 * the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
 * can be broken there after extraction
-* 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom.
-* Both bodies sit at its midpoint em, so the pair shares one well
-xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 80 uA a side. Degeneration of about 9 kohm between split tails costs no headroom.
+* Both bodies sit at its midpoint em, so the pair shares one well. w=60 leaves 0.12 V
+* on the tails at ss and -40 C
+xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=3.5
 xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=3.5
-* 86 rather than 85 centres the balance at typical
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=86 l=1 ad=24.94 as=24.94 pd=172.58 ps=172.58
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=86 l=1 ad=24.94 as=24.94 pd=172.58 ps=172.58
+* 85.8 (11 fingers of 7.8) balances the pair at typical to within 0.5 uA
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=85.8 l=1 ad=24.882 as=24.882 pd=172.18 ps=172.18
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=85.8 l=1 ad=24.882 as=24.882 pd=172.18 ps=172.18
 
 * mirror reference, 1:3 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
 * diode's vds. Standard vt here, because lvt leaves the cascode in triode at ss and 105 C
-xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * xm2's load holds its drain near pc
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 .ends cestra_ota
