@@ -102,8 +102,11 @@ ss_hot          -85.6         -80.0
 ff_cold         -87.4         -90.6
 =======  ============  ============
 
-The power-up copy at ss_cold recovered in both modes (powerup_ok = 1, output common mode
-0.862 V in fast mode and 0.857 V in slow mode at the end of the run).
+The power-up copy recovered in both modes at ss_cold (powerup_ok = 1, output common mode
+0.862 V in fast mode and 0.857 V in slow mode at the end of the run), and also at tt, ss_hot
+and ff_cold. The whole-stage power-up bench, which reaches the amplifier through the top cell,
+ran unchanged with ``signoff sim signoff/cestra.toml powerup_stage --corner ss_cold`` and
+recovered in both modes (powerup_ok = 1).
 
 Supply current and headroom
 ---------------------------
