@@ -386,10 +386,10 @@ def mim(layout, name, width_um, length_um, nets):
 # images, and a tuple in a centre or end list is a matched pair drawn as ABBA
 N_CENTRE = [("xinp", "xinn")]
 N_PAIRS = [("xtail", "xtail"), ("xnkp", "xnkn"), ("xnsp", "xnsn"), ("xn2p", "xn2n")]
-N_LEFT = ["xnvn", "xnvp", "xnpb", "xnpf", "xswb", "xnbx", "xnb"]
-N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd"]
-P_CENTRE = ["xppf", "xppb", "xpvp", "xpvn", "xpc", "xpd"]
-P_PAIRS = [("xpcp", "xpcn"), ("xpfp", "xpfn"), ("xpkp", "xpkn"), ("xp2p", "xp2n"),
+N_LEFT = ["xnvn", "xnvp", "xnpb", "xswb", "xnbx", "xnb"]
+N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd1", "xrd2"]
+P_CENTRE = ["xppb", "xpvp", "xpvn", "xpc", "xpck", "xpd"]
+P_PAIRS = [("xpcp", "xpcn"), ("xpkp", "xpkn"), ("xp2p", "xp2n"),
            ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"), ("xcsp", "xcsn")]
 SPLIT = {"xtail": 2}
 NET_PAIRS = [("inp", "inn"), ("fp", "fn"), ("gp", "gn"), ("kp", "kn"), ("zp", "zn"), ("outp", "outn")]
