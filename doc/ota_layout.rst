@@ -10,21 +10,22 @@ when the schematic has a device that no table places.
 
 .. image:: ota_layout.png
 
-The layout measures 316 um by 54 um. Two rows face one routing channel. The nfets stand on the
+The layout measures 284 um by 54 um. Two rows face one routing channel. The nfets stand on the
 vss rail at the bottom, and the pfets hang under the vdd rail at the top in one n-well tied to
 vdd. The Miller and sense capacitors (cap_mim_m3_1) and resistors (res_high_po) sit at the two
-ends of the pfet row, outside the n-well, and the error amplifier's degeneration resistor xrd
-ends the nfet row.
+ends of the pfet row, outside the n-well, and the error amplifier's degeneration resistors xrd1
+and xrd2 end the nfet row.
 
 =========  ===========================  =====================================  ===========================
 Row        Centre                       Mirrored pairs, centre outwards        Ends
 =========  ===========================  =====================================  ===========================
 nfet       xinp, xinn (ABBA)            xtail halves, xnkp/xnkn, xnsp/xnsn,    bias devices on the left;
-                                        xn2p/xn2n                              xne1, xm1, xm2, xne2, xrd
-                                                                               on the right
-pfet       xppf, xppb, xpvp, xpvn,      xpcp/xpcn, xpfp/xpfn, xpkp/xpkn,       none
-           xpc, xpd                     xp2p/xp2n, xrzp/xrzn, xccp/xccn,
-                                        xrsp/xrsn, xcsp/xcsn
+                                        xn2p/xn2n                              xne1, xm1 and xm2 (ABBA),
+                                                                               xne2, xrd1, xrd2 on the
+                                                                               right
+pfet       xppb, xpvp, xpvn, xpc,       xpcp/xpcn, xpkp/xpkn, xp2p/xp2n,       none
+           xpck, xpd                    xrzp/xrzn, xccp/xccn, xrsp/xrsn,
+                                        xcsp/xcsn
 =========  ===========================  =====================================  ===========================
 
 Devices
@@ -36,9 +37,11 @@ into the rail or to a source bar. Gate and drain reach metal2 bars above the dev
 is drawn with the fewest fingers of at most 10 um, so fingers stay at 7 um or more wherever the
 device is that wide. The kit's 1.8 V models have one width bin from 7 to 100 um, and narrower
 fingers would simulate with other parameters than the wide schematic device. A device narrower
-than 10 um is one finger. The drawn width of every device is within 0.1 % of the schematic's.
+than 10 um is one finger, and an ABBA quarter has an even number of fingers, so that the dummies
+at both of its ends see its source on both sides. The drawn width of every device is within 0.1 % of the schematic's.
 
-An nfet whose body is not vss sits in its own p-well over deep n-well. Its body tap runs under
+An nfet whose body is not vss sits in a p-well over deep n-well, one well for each device or
+matched pair. Its body tap runs under
 the device, and an n-well ring with its own tap, tied to vdd, closes the well. Two such wells
 keep 6 um between their n-well rings (6.8 um between the deep n-wells).
 
@@ -54,11 +57,11 @@ The input pair xinp and xinn is drawn as ABBA on one diffusion. Each quarter has
 has its gate, source and drain on tail. The pair sits in one isolated well with its body tap on
 tail.
 
-The error amplifier's pair xm1 and xm2 is drawn the same way when both devices have the same
-model, size and body. Because their sources (e1, e2) differ, the four quarters are then separate
-diffusions, each with a dummy finger at both ends. In the present schematic the two bodies are
-separate nets (e1, e2), so each device has its own isolated well and the pair is side by side,
-not common-centroid.
+The error amplifier's pair xm1 and xm2 is drawn ABBA as well, in one isolated well with its
+body tap on em, the midpoint of the degeneration. Because the sources (e1, e2) differ, the four
+quarters are separate diffusions of four fingers of 7.5 um at l=0.18, each with a dummy finger
+at both ends tied to its own source. A matched pair whose devices differ in model, size or body
+would be drawn side by side instead, each in its own well.
 
 Every other pair is placed as mirror images about the centre line, and the tail source xtail is
 split in two halves on either side of the input pair.
@@ -108,10 +111,10 @@ netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml 
 Results
 -------
 
-The figures below come from ``signoff run signoff/ota.toml`` at commit 11d6136,
-with the loop testbench that sweeps every trim code and prints the worst margin (verdict SIGNOFF
-PASS). DRC ran the kit's KLayout deck on one thread with the front-end, back-end and off-grid
-rules, and Magic's full rules. Density and antenna rules were not run.
+The figures below come from ``signoff run signoff/ota.toml`` at commit 60ced6a, with the loop
+testbench that sweeps every trim code and prints the worst margin (verdict SIGNOFF PASS). DRC ran
+the kit's KLayout deck on one thread with the front-end, back-end and off-grid rules, and Magic's
+full rules. Density and antenna rules were not run.
 
 =====================  ===========================================================
 Check                  Result
@@ -119,35 +122,34 @@ Check                  Result
 drc                    no violation in either deck
 lvs                    Magic's flattened extraction and netgen match uniquely
 pex                    capacitance only (parasitics "c")
-pm_diff_extracted      105.4 deg worst (ss_cold, fast=0), 105.4 to 115.2 deg over
+pm_diff_extracted      106.2 deg worst (ss_cold, fast=0), 106.2 to 116.1 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs
-area                   17166 um\ :sup:`2` (signoff's figure)
+area                   15226 um\ :sup:`2` (signoff's figure)
 =====================  ===========================================================
 
 The loop testbench also prints the common-mode margin and the output common-mode error. The
 table holds the worst over the eight trim codes at each point, from the run above for the
 extracted netlist and from ``signoff sim signoff/ota.toml loop --corner tt,ss_cold,ss_hot,ff_cold
---at fast=0,1 --schematic`` for the schematic. Only pm_diff_deg has a row in signoff/ota.toml.
+--at fast=0,1 --schematic`` on the same commit for the schematic. Only pm_diff_deg has a row in
+signoff/ota.toml.
 
 =========  ====  ===================  ===================  ===================
 Corner     fast  pm_diff_deg          pm_cm_deg            cm_error_mv
                  schematic/extracted  schematic/extracted  schematic/extracted
 =========  ====  ===================  ===================  ===================
-tt         0     110.7 / 111.3        51.6 / 49.0          -22.0 / -20.8
-tt         1     115.6 / 115.2        57.4 / 54.4          -27.9 / -26.7
-ss_cold    0     104.3 / 105.4        61.6 / 58.8          13.5 / 17.3
-ss_cold    1     111.2 / 113.2        65.6 / 62.6          20.1 / 24.7
-ss_hot     0     112.1 / 111.0        55.2 / 52.4          -20.8 / -17.4
-ss_hot     1     115.2 / 113.0        60.3 / 57.1          -23.4 / -19.4
-ff_cold    0     104.5 / 106.0        47.3 / 45.2          -26.4 / -27.1
-ff_cold    1     110.2 / 111.6        54.0 / 51.4          -36.3 / -37.9
+tt         0     111.3 / 112.0        66.4 / 68.4          -5.4 / -5.5
+tt         1     116.3 / 116.1        74.9 / 77.7          -4.5 / -4.7
+ss_cold    0     104.9 / 106.2        72.0 / 73.4          1.6 / 1.6
+ss_cold    1     111.9 / 113.9        80.5 / 82.4          7.3 / 7.4
+ss_hot     0     112.6 / 111.7        68.0 / 69.1          -6.2 / -6.2
+ss_hot     1     116.0 / 113.9        76.9 / 78.9          -3.9 / -3.9
+ff_cold    0     105.5 / 107.1        64.2 / 67.4          -5.4 / -5.6
+ff_cold    1     111.2 / 112.7        72.4 / 76.1          -6.0 / -6.3
 =========  ====  ===================  ===================  ===================
 
-The layout costs 2.1 to 3.2 degrees of common-mode margin, against the 10 degrees that the
-architecture sets aside for it. The
-common-mode margin under 55 degrees and the output common-mode error over 15 mV are already
-there on the schematic.
+The extracted common-mode margin is 1.1 to 3.7 degrees above the schematic's at every point, and
+the output common-mode error moves by 0.3 mV at most.
 
 Planted fault
 -------------
