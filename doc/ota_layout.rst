@@ -38,12 +38,13 @@ is drawn with the fewest fingers of at most 10 um, so fingers stay at 7 um or mo
 device is that wide. The kit's 1.8 V models have one width bin from 7 to 100 um, and narrower
 fingers would simulate with other parameters than the wide schematic device. A device narrower
 than 10 um is one finger, and an ABBA quarter has an even number of fingers, so that the dummies
-at both of its ends see its source on both sides. The drawn width of every device is within 0.1 % of the schematic's.
+at both of its ends see its source on both sides. The drawn width of every device is within
+0.1 % of the schematic's.
 
 An nfet whose body is not vss sits in a p-well over deep n-well, one well for each device or
-matched pair. Its body tap runs under
-the device, and an n-well ring with its own tap, tied to vdd, closes the well. Two such wells
-keep 6 um between their n-well rings (6.8 um between the deep n-wells).
+matched pair. Its body tap runs under the device, and an n-well ring with its own tap, tied to
+vdd, closes the well. Two such wells keep 6 um between their n-well rings (6.8 um between the
+deep n-wells).
 
 The resistors are straight bars of high-resistance poly with the kit's 2 um contact slots at both
 heads. The capacitors have the metal3 bottom plate and the capm top plate strapped to metal4
@@ -103,7 +104,7 @@ root::
     signoff run signoff/ota.toml
     python3 layout/picture.py
 
-The test cells hold nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt, an ABBA pair with shared and
+The test cells hold nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, an ABBA pair with shared and
 with split sources in isolated wells, the two high-resistance poly widths, a MIM capacitor and
 the tap rails. Every test cell passes DRC and LVS. ``signoff extract`` writes the extracted
 netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml simulates.
