@@ -16,7 +16,6 @@ stage:
 	signoff sim $(CONFIG) leakage --corner tt --at fast=1
 
 fit:
-	$(PYTHON) tools/summing_node.py
 	$(PYTHON) -m cestra.lattice_fit --netlist spice/cestra_lattice.spice --plot doc/lattice_fit.png
 
 bank-switch:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import optimize
 
 # stage
 MODES = ("fast", "slow")
@@ -12,22 +12,33 @@ CLOCK_HZ = {"fast": 100e6, "slow": 50e6}
 BAND_HZ = {"fast": 20e6, "slow": 10e6}
 TONE_HZ = {"fast": 19.53e6, "slow": 9.77e6}
 # flash and DAC path beyond 1.5 clock periods, from the leakage bench's path transient at tt
-EXCESS_DELAY = {"fast": 0.87e-9, "slow": 0.70e-9}
+EXCESS_DELAY = {"fast": 1.71e-9, "slow": 1.39e-9}
 TONE_AMPLITUDE = 0.4456
 STAGE2_FULL_SCALE = 0.5
 FLASH_THRESHOLDS = (0.125, 0.375)
 DAC_STEP = 0.25
 
-# summing node, measured by python3 tools/summing_node.py
 PIN_RESISTANCE = 4000.0
 SOURCE_RESISTANCE = 50.0
-SUMMING_NODE_DATA = Path(__file__).with_name("summing_node.csv")
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 # line
+# The resistance behind each of the first three sections should be 1.5 to 2 times its own arm.
+# That is a soft penalty, so the fit may leave the band where the response gains by it.
 LOAD_RATIO = (1.5, 2.0)
-RC_SPREAD = (0.76, 1.30)
-MIM_BUDGET = 76e-12
+RATIO_RANGE = (0.5, 3.0)
+LOAD_WEIGHT = 40.0
+MIN_DELAY_SHARE = 0.10
+SHARE_WEIGHT = 400.0
+CAP_BOUNDS_PF = (0.02, 40.0)
+# a switched array below this carries no delay and is left out
+MIN_ARRAY = 20e-15
+# 80 pF for the stage, less the feedback (3.9 pF), the amplifier (1.7 pF) and the bias generator (1.8 pF)
+MIM_BUDGET = 72.5e-12
+
+# Ideal trim multipliers at the ss and ff ends relative to typical, from the search at the
+# corners and crossings (make trim-grid, doc/trim_grid.rst). The grid keeps typical on a whole
+# code at m = 1 and both ends at least half a step inside the outer codes.
+TRIM_RANGE = (0.7768, 1.3476)
 
 # res_high_po_2p85 and cap_mim_m3_1 at typical and 27 C, measured in ngspice
 RES_DEVICE = "sky130_fd_pr__res_high_po_2p85"
@@ -61,9 +72,10 @@ def quantizer_gain(amplitude):
 
 
 def trim_grid():
-    low, high = 1 / RC_SPREAD[1], 1 / RC_SPREAD[0]
-    step = (high - low) / 6
-    return low - step / 2, step
+    low, high = TRIM_RANGE
+    steps = {code: max((1 - low) / (code - 0.5), (high - 1) / (6.5 - code)) for code in range(1, 7)}
+    code = min(steps, key=steps.get)
+    return 1 - code * steps[code], steps[code]
 
 
 GQ = quantizer_gain(TONE_AMPLITUDE)
@@ -144,12 +156,14 @@ def switch_units(capacitance, band, integer):
 
 
 def arrays(c_fast, c_slow):
-    """Capacitors of one cross arm at m = 1 split into the fixed, trim and slow arrays."""
+    """Capacitors of one cross arm at m = 1 split into the fixed, trim and slow arrays. The
+    slow bank and its trim are left out where the section's slow capacitance adds too little."""
     extra = max(c_slow - c_fast, 0.0)
     rows = [("fixed", M0 * c_fast, None, 0.0)]
     rows += [(f"t{b}", 2 ** b * STEP * c_fast, f"t{b}", BAND_HZ["fast"]) for b in range(3)]
-    rows += [("slow", M0 * extra, "s", BAND_HZ["slow"])]
-    rows += [(f"s{b}", 2 ** b * STEP * extra, f"s{b}", BAND_HZ["slow"]) for b in range(3)]
+    if STEP * extra >= MIN_ARRAY:
+        rows += [("slow", M0 * extra, "s", BAND_HZ["slow"])]
+        rows += [(f"s{b}", 2 ** b * STEP * extra, f"s{b}", BAND_HZ["slow"]) for b in range(3)]
     return rows
 
 
@@ -211,48 +225,21 @@ def network(sections, mode, code, f):
     return total
 
 
-def load_summing_node(path=SUMMING_NODE_DATA):
-    """Splines of the measured differential impedance over log frequency, per corner and mode."""
-    table = np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
-    x = np.log(table["frequency_hz"])
-    splines = {}
-    for corner in CORNERS:
-        for mode in MODES:
-            z = table[f"{corner}_{mode}_z_re"] + 1j * table[f"{corner}_{mode}_z_im"]
-            splines[corner, mode] = (x[0], x[-1], interpolate.CubicSpline(x, z))
-    return splines
-
-
-SUMMING_NODE = load_summing_node()
-
-
-def summing_node(f, mode, corner="tt"):
-    low, high, spline = SUMMING_NODE[corner, mode]
-    x = np.log(np.asarray(f, dtype=float))
-    if np.any(x < low - 1e-9) or np.any(x > high + 1e-9):
-        raise ValueError("frequency outside the measured summing-node sweep")
-    return spline(x)
-
-
-def response(sections, mode, code, f, load="ground", corner="tt"):
-    """Current into the summing nodes per volt at the pins, G = 1/(B + A ZL).
+def response(sections, mode, code, f):
+    """Current into the summing nodes per volt at the pins, G = 1/B.
 
     The DAC is a current source on the same summing nodes, so the line's short-circuit current
-    (ZL = 0) and the DAC current see the same node impedance, whatever the amplifier does. The
-    residue therefore depends on G = 1/B alone, and the measured summing-node impedance only
-    serves the pin-impedance figure. The flash sees the same pin voltage, and the leakage bench
-    sets the level at the pins, so the 50 ohm driver drops out of G and only sets the source level.
+    and the DAC current see the same node impedance, whatever the amplifier does. The residue
+    therefore depends on G alone. The flash sees the same pin voltage, and the leakage bench sets
+    the level at the pins, so the 50 ohm driver drops out of G and only sets the source level.
     """
-    total = network(sections, mode, code, f)
-    z_load = summing_node(f, mode, corner) if load == "summing" else 0
-    return 1 / (total[..., 0, 1] + total[..., 0, 0] * z_load)
+    return 1 / network(sections, mode, code, f)[..., 0, 1]
 
 
 def input_impedance(sections, mode, code, f):
+    """Differential impedance at the pins with the summing nodes taken as a virtual ground."""
     total = network(sections, mode, code, f)
-    z_load = summing_node(f, mode)
-    return ((total[..., 0, 0] * z_load + total[..., 0, 1])
-            / (total[..., 1, 0] * z_load + total[..., 1, 1]))
+    return total[..., 0, 1] / total[..., 1, 1]
 
 
 # fit
@@ -268,10 +255,15 @@ def resistances(ratios):
     return dc
 
 
+def ratios_of(x):
+    x = np.clip(x[:3], -40, 40)
+    return RATIO_RANGE[0] + (RATIO_RANGE[1] - RATIO_RANGE[0]) / (1 + np.exp(-x))
+
+
 def unpack(x):
-    x = np.clip(x, -40, 40)
-    ratios = LOAD_RATIO[0] + (LOAD_RATIO[1] - LOAD_RATIO[0]) / (1 + np.exp(-x[:3]))
-    return resistances(ratios), np.exp(x[3:7]), np.exp(x[7:11])
+    """Capacitances are fitted as logarithms within fixed bounds, so a section whose capacitance
+    shrinks stops at the lower bound with its gradient intact and can grow again."""
+    return resistances(ratios_of(x)), np.exp(x[3:7]) * 1e-12, np.exp(x[7:11]) * 1e-12
 
 
 def installed_mim(sections):
@@ -301,25 +293,46 @@ def objective(sections):
     return total + 100 * excess ** 2
 
 
+def rule_penalty(x):
+    """Soft load rule and a floor on each section's share of the delay."""
+    ratios = ratios_of(x)
+    outside = np.maximum(LOAD_RATIO[0] - ratios, 0) + np.maximum(ratios - LOAD_RATIO[1], 0)
+    r, c_fast, _ = unpack(x)
+    short = np.maximum(MIN_DELAY_SHARE - delay_shares(r, c_fast), 0)
+    return LOAD_WEIGHT * np.sum(outside ** 2) + SHARE_WEIGHT * np.sum((short / MIN_DELAY_SHARE) ** 2)
+
+
 def cost(x):
-    return objective(sections_from(*unpack(x)))
+    return objective(sections_from(*unpack(x))) + rule_penalty(x)
 
 
 def layout_cost(x):
-    return objective(lay_out(*unpack(x)).sections)
+    return objective(lay_out(*unpack(x)).sections) + rule_penalty(x)
+
+
+def start(ratio, delays, slow_factor=2.0):
+    r = resistances(np.full(3, ratio))
+    c_fast = np.asarray(delays) / (2 * r) * 1e12
+    position = -np.log((RATIO_RANGE[1] - RATIO_RANGE[0]) / (ratio - RATIO_RANGE[0]) - 1)
+    return np.concatenate([np.full(3, position), np.log(c_fast), np.log(slow_factor * c_fast)])
+
+
+# equal delays, delay at both ends, and delay falling along the line, each at two load ratios
+STARTS = [(ratio, delays) for ratio in (1.0, 1.75)
+          for delays in ([3.5e-9, 3.5e-9, 3.5e-9, 3.5e-9], [6e-9, 1.5e-9, 1.5e-9, 5e-9],
+                         [7e-9, 4e-9, 2e-9, 1e-9])]
 
 
 def fit():
-    r = resistances(np.full(3, np.mean(LOAD_RATIO)))
-    delay = np.array([8e-9, 1e-9, 1e-9, 5.5e-9])
-    c_fast = delay / (2 * r)
-    start = np.concatenate([np.zeros(3), np.log(c_fast), np.log(2 * c_fast)])
-    result = optimize.minimize(cost, start, method="L-BFGS-B")
+    low, high = np.log(CAP_BOUNDS_PF)
+    bounds = [(-40, 40)] * 3 + [(low, high)] * 8
+    results = [optimize.minimize(cost, start(*point), method="L-BFGS-B", bounds=bounds) for point in STARTS]
+    best = min(results, key=lambda result: result.fun)
 
     # Polish on the rounded layout with a derivative-free search. The minimum capacitors and
     # whole switch units of the small sections move the leakage by about 2 %, and the
     # rounding defeats finite-difference gradients.
-    result = optimize.minimize(layout_cost, result.x, method="Powell",
+    result = optimize.minimize(layout_cost, best.x, method="Powell", bounds=bounds,
                                options={"maxfev": 3000, "xtol": 1e-3, "ftol": 1e-6})
     return unpack(result.x)
 
@@ -416,6 +429,9 @@ def report(r, c_fast, c_slow, layout):
               f"{c_fast[i] * 1e12:11.3f}  {c_slow[i] * 1e12:11.3f}")
     shares = delay_shares(np.array([section.resistance for section in sections]), c_fast)
     print("delay share by section: " + ", ".join(f"{100 * x:.1f} %" for x in shares))
+    dc = [section.resistance for section in sections[:3]] + [2 * sections[3].resistance]
+    behind = [sum(dc[i + 1:]) / dc[i] for i in range(3)]
+    print("load ratio behind sections 1 to 3: " + ", ".join(f"{x:.2f}" for x in behind))
     print()
     print(f"trim grid: m0 = {M0:.4f}, step = {STEP:.4f}, typical code {TYPICAL_CODE}")
     for code in CODES:
@@ -434,12 +450,12 @@ def report(r, c_fast, c_slow, layout):
         for code in CODES:
             value = leakage_pct(response(sections, mode, code, f), f, mode)[-1]
             print(f"  code {code}: {value:.2f} % at the tone")
-        print(f"  input impedance at the tone {abs(z_in):.0f} ohm differential, "
+        print(f"  input impedance at the tone {abs(z_in):.0f} ohm differential into a virtual ground, "
               f"pin level {20 * np.log10(abs(z_in / (z_in + 2 * SOURCE_RESISTANCE))):.2f} dB "
               f"of the source")
     print()
     print(f"installed MIM: {installed_mim(sections) * 1e12:.2f} pF "
-          f"(budget {MIM_BUDGET * 1e12:.0f} pF)")
+          f"(budget {MIM_BUDGET * 1e12:.1f} pF)")
 
 
 # netlist
@@ -475,7 +491,8 @@ def netlist(layout, fitted):
     enables.update({f"s{b}": (f"s{b}", f"s{b}b") for b in range(3)})
     enables["slow"] = ("s", "sb")
     wires = [("inp", "inn"), ("a1p", "a1n"), ("a2p", "a2n"), ("a3p", "a3n"), ("outp", "outn")]
-    lines = [f"* generated by {COMMAND}", "* edit the fit, not this file", fitted, "",
+    lines = [f"* generated by {COMMAND}", "* edit the fit, not this file", fitted,
+             f"* trim grid: m0 = {M0:.6g}, step = {STEP:.6g}", "",
              f".subckt cestra_lattice {PORTS}"]
 
     for i, section in enumerate(layout.sections):
