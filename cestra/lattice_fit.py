@@ -53,7 +53,7 @@ MIM_MAX_SIDE = 20.0
 MIM_MIN_SIDE = 1.0
 
 # Bank switch unit: nfet_01v8_lvt 2/0.15 beside pfet_01v8_lvt 6/0.35, bodies on the capacitor
-# side. On resistance at 0.9 V on typical and the worst over 0.65 to 1.15 V at ss, 1.71 V and
+# side. On resistance at 0.9 V on typical and the worst over 0.60 to 1.20 V at ss, 1.71 V and
 # -40 C (python3 tools/bank_switch.py), gate load when on and coupling when off.
 SWITCH_NFET = (2.0, 0.15)
 SWITCH_PFET = (6.0, 0.35)

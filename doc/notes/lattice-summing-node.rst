@@ -14,3 +14,7 @@ short-circuit current, and the impedance in the fit moved the target by about 14
 The fit now uses G = 1/B (the summing nodes shorted) and the excess delay measured by the leakage
 bench's path transient (0.87 ns fast, 0.70 ns slow, against 0.5 ns assumed before). The bench then
 chose code 3 at tt (3.3 %), code 1 at ss_hot (6.1 %) and code 7 at ff_cold (4.4 %) in fast mode.
+
+The summing-node measurement was kept for a while for the fit's pin-impedance figure, and was then
+removed with its data, because it wired the amplifier and the mode drivers by hand. The fit now
+prints the pin impedance with the summing nodes held.
