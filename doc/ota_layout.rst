@@ -112,7 +112,7 @@ netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml 
 Results
 -------
 
-The figures below come from ``signoff run signoff/ota.toml`` at commit 60ced6a, with the loop
+The figures below come from ``signoff run signoff/ota.toml`` at commit bebd318, with the loop
 testbench that sweeps every trim code and prints the worst margin (verdict SIGNOFF PASS). DRC ran
 the kit's KLayout deck on one thread with the front-end, back-end and off-grid rules, and Magic's
 full rules. Density and antenna rules were not run.
@@ -123,7 +123,7 @@ Check                  Result
 drc                    no violation in either deck
 lvs                    Magic's flattened extraction and netgen match uniquely
 pex                    capacitance only (parasitics "c")
-pm_diff_extracted      106.2 deg worst (ss_cold, fast=0), 106.2 to 116.1 deg over
+pm_diff_extracted      70.6 deg worst (ss_hot, fast=0), 70.6 to 87.4 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs
 area                   15226 um\ :sup:`2` (signoff's figure)
@@ -139,18 +139,19 @@ signoff/ota.toml.
 Corner     fast  pm_diff_deg          pm_cm_deg            cm_error_mv
                  schematic/extracted  schematic/extracted  schematic/extracted
 =========  ====  ===================  ===================  ===================
-tt         0     111.3 / 112.0        66.4 / 68.4          -5.4 / -5.5
-tt         1     116.3 / 116.1        74.9 / 77.7          -4.5 / -4.7
-ss_cold    0     104.9 / 106.2        72.0 / 73.4          1.6 / 1.6
-ss_cold    1     111.9 / 113.9        80.5 / 82.4          7.3 / 7.4
-ss_hot     0     112.6 / 111.7        68.0 / 69.1          -6.2 / -6.2
-ss_hot     1     116.0 / 113.9        76.9 / 78.9          -3.9 / -3.9
-ff_cold    0     105.5 / 107.1        64.2 / 67.4          -5.4 / -5.6
-ff_cold    1     111.2 / 112.7        72.4 / 76.1          -6.0 / -6.3
+tt         0     78.9 / 76.6          65.0 / 67.1          -5.4 / -5.5
+tt         1     78.8 / 76.6          74.3 / 76.9          -4.5 / -4.7
+ss_cold    0     90.3 / 87.4          70.7 / 72.0          1.6 / 1.6
+ss_cold    1     89.8 / 87.0          79.8 / 81.6          7.3 / 7.4
+ss_hot     0     72.7 / 70.6          66.5 / 67.7          -6.2 / -6.2
+ss_hot     1     73.5 / 71.5          76.2 / 78.1          -3.9 / -3.9
+ff_cold    0     85.5 / 83.0          63.0 / 66.1          -5.4 / -5.6
+ff_cold    1     84.2 / 81.7          72.0 / 75.4          -6.0 / -6.3
 =========  ====  ===================  ===================  ===================
 
-The extracted common-mode margin is 1.1 to 3.7 degrees above the schematic's at every point, and
-the output common-mode error moves by 0.3 mV at most.
+The layout costs 2.0 to 2.9 degrees of differential margin. The extracted common-mode margin is
+1.2 to 3.4 degrees above the schematic's at every point, and the output common-mode error moves
+by 0.3 mV at most.
 
 Planted fault
 -------------
