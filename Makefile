@@ -1,18 +1,20 @@
 PYTHON ?= python3
 CONFIG = signoff/cestra.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid layout layout-picture clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# every configuration runs whole, and the pending list is printed whatever they end in
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-stage:
+stage: layout
 	signoff sim $(CONFIG) leakage --corner tt --at fast=1
 
 fit:
@@ -40,3 +42,6 @@ layout: build/layout/cestra_ota.gds
 
 build/layout/cestra_ota.gds: layout/cestra_ota.py spice/cestra_ota.spice
 	$(PYTHON) layout/cestra_ota.py --output $@
+
+layout-picture: build/layout/cestra_ota.gds
+	$(PYTHON) layout/picture.py --gds $< --output doc/ota_layout.png
