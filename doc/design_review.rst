@@ -123,3 +123,150 @@ as written.
        authority with the pair off.
      - The project's rows powerup_residue_path (benches/powerup.sp) and powerup_stage (the whole
        stage with the clock running, benches/powerup_stage.sp), at ss_cold in both modes.
+
+Review of the changed plan
+--------------------------
+
+After the first build the plan was changed (a residue-path parent shared by the top cell and the
+benches, the common-mode loop's margin by a loop break, the delay line's load rule, the flash's tap
+delays and drivers, the amplifier's layout and the CI time), and the change was reviewed in the
+same way. Five more cases held for it as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - high
+     - With the amplifier and its feedback inside one parent, a bench cannot split a net inside
+       the instance, and after layout the sense node and the error amplifier's gate extract as
+       one net, so neither loop can be broken.
+     - The amplifier's outputs (outp, outn) and the feedback side (fbp, fbn) are separate pins of
+       cestra_residue, and cestra_ota brings out cm and cmg as two pins. The top cell joins both
+       pairs, and the loop bench joins them through its Tian probes.
+     - The rows pm_fast, pm_slow, cmfb_pm_fast and cmfb_pm_slow on the extracted amplifier, and
+       pm_diff_extracted in signoff/ota.toml.
+   * - 15
+     - high
+     - Rf, Cf and the bank drivers had two homes, so netlisted both ways each side sees 4 kohm and
+       2 pF, the gain halves and the leakage bench reads half the leakage.
+     - cestra_residue is the only home of Rf, Cf and every mode and trim driver. The top cell
+       holds only instances, the clock buffer and wire loads.
+     - The leakage rows, which run the top cell.
+   * - 16
+     - high
+     - A settling band centred on the current's own final value passes a generator stuck near
+       zero current.
+     - The band is centred on the design current at the corner, as the first build already did.
+     - The row bias_startup at both ramps and every corner.
+   * - 17
+     - medium
+     - The trim grid placed by arithmetic is off-centre, and the first build's search picked the
+       last code at ff_cold.
+     - The grid is placed from the continuous codes that the trim search needs at typical, at the
+       ss and ff corners and at their crossings with the other passives, with typical on a whole
+       code and half a step spare at both ends.
+     - ``make trim-grid`` (doc/trim_grid.rst), and the leakage rows at ss_hot and ff_cold.
+   * - 18
+     - medium
+     - A -1 dBFS tone on a 0.95 V common mode reaches 1.173 V at the pins and a full-scale tone
+       1.20 V, beyond the 1.15 V that the bank switches were swept to.
+     - The sweep covers 0.60 to 1.20 V at ss, 1.71 V and -40 C. The worst unit resistance stays
+       at 0.99 V, so the switch sizes hold.
+     - ``make bank-switch`` (doc/bank_switch.rst).
+
+Review of the first build
+-------------------------
+
+The first build was read as a design review, and each fault below was shown on its netlists by a
+run outside CI at the corner named, except the last two, which concern the benches and the
+documents. Each was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - medium
+     - The loop, hd3 and power-up benches tied the slow bank's gates to the mode pin, so fast mode
+       ran with the slow bank on and slow mode without it. With the banks right, pm_diff at
+       ff_cold in slow mode moved from 102.4 to 107.2 deg and hd3 at tt from -89.8 to -86.6 dBc.
+     - One residue-path parent, cestra_residue, used by the top cell, every residue-path bench and
+       the trim search (doc/notes/bench-bank-wiring.rst). hd3 runs at the code that the search
+       picks, and the loop bench at the two end codes, which bound it.
+     - The rows pm_*, cmfb_pm_*, hd3_* and powerup_residue_path.
+   * - 20
+     - high
+     - The common-mode margin came from a closed-loop response and was overstated: broken at the
+       error amplifier's gate, ff_cold slow gave 47.1 to 47.7 deg against the printed 54.0, and
+       43.8 deg with the layout's capacitance on pc and cm.
+     - A Tian probe between cm and cmg (doc/notes/cmfb-loop-break.rst). The pc pole was moved far
+       above the crossover by an l=0.35 cascoded mirror (doc/notes/cmfb-pc-pole.rst).
+     - The rows cmfb_pm_fast, cmfb_pm_slow and cmfb_pm_cm_range on the extracted amplifier, and
+       the schematic runs with 100 fF on pc and 20 fF on cm in doc/ota.rst.
+   * - 21
+     - high
+     - The comparator's delay was measured at 0.90 V input common mode only. At 0.85 V, ss_cold
+       gave 1.281 ns against the 1.5 ns limit.
+     - The comparator was sized for margin over the common-mode range (doc/flash_dac.rst), and the
+       input common mode is a parameter of the comparator bench.
+     - The rows comparator_delay and comparator_delay_cm_range (0.85 and 0.95 V), and
+       leakage_cm_low at ss_cold in both modes.
+   * - 22
+     - medium
+     - The flash taps lagged the pins unequally (1.157 ns outer, 0.424 ns inner at tt), which
+       moves the outer thresholds by 22 to 25 mV for a -1 dBFS band-edge tone.
+     - The inner taps reach their comparators through more of the string's own resistor, so all
+       four delays match over the corners (doc/notes/flash-tap-delays.rst).
+     - The comparator bench's dynamic threshold figure and its row.
+   * - 23
+     - medium
+     - The DAC switches broke before they made when a code bit fell, a 273 mV jump at the
+       cascode node at ss_cold against 21 to 42 mV when it rose.
+     - Each switch gate comes from a nor2 that waits for its partner's gate, so every unit makes
+       before it breaks on both edges (doc/notes/dac-driver-overlap.rst).
+     - benches/dac_switching.sp at ss_cold (doc/flash_dac.rst).
+   * - 24
+     - medium
+     - The output common mode sat 33 mV below vcm at ff_cold with 0.95 V input common mode, from
+       the balance of the error amplifier's tails against the folding currents.
+     - The folding sources are wholly set by the loop, and what they must supply and the error
+       tails are all nmos mirrors of ibias, balanced at typical (doc/notes/cmfb-balance.rst).
+     - The rows output_cm and output_cm_range on the extracted amplifier.
+   * - 25
+     - medium
+     - At ss_hot with 0.95 V input common mode the DAC's cascode had 0.251 V of vds against 0.254 V
+       of vdsat, and the bias amplifier's tail was in triode.
+     - Both were resized for at least 100 mV of vds - vdsat at ss_hot with 0.85 and 0.95 V.
+     - benches/dac_headroom.sp (doc/flash_dac.rst) and the amplifier's headroom check in
+       doc/ota.rst.
+   * - 26
+     - medium
+     - The delay line carried delay in two of its four sections, because the fit bounded the load
+       ratio hard and fitted C as exp(x).
+     - The load rule is a soft penalty, every section carries at least a tenth of the delay, and
+       banks that carry nothing are left out (doc/notes/lattice-load-rule.rst).
+     - ``make fit`` (doc/lattice.rst) and the leakage rows.
+   * - 27
+     - medium
+     - The slow-mode leakage runs took 17 to 21 minutes each and CI 25 min 53 s.
+     - The step scales with the clock period, the leakage transient settles 16 cycles where a run
+       shows 8 enough, the stage power-up is shorter, and the loop bench runs the two end codes.
+     - CI's own duration, recorded in the README with its run.
+   * - 28
+     - low
+     - The README said that later commits changed only the README, and doc/lattice_fit.png was
+       shown on no page.
+     - The README's results come from the CI run that it names, and doc/lattice.rst shows the
+       figure.
+     - The README.
