@@ -47,37 +47,60 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save voutp voutn tonelevel
-op
-let tone = v(tonelevel)
-let period = 1/tone
-let tstep = period/512
-let tstart = 10*period
-let tstop = 18*period
-set tone = $&tone
-set tstep = $&tstep
-set tstart = $&tstart
-set tstop = $&tstop
 
-* source level for 0.8 Vppd at the output
-ac lin 1 $tone $tone
-let level = 0.2/abs(v(voutp)-v(voutn))
-alterparam amplitude=$&level
-reset
+* The two end trim codes bound the code that the search picks, since the line's load on the
+* summing nodes grows monotonically with the code. The worse of the two is printed
+setplot const
+let worst = -1000
+let vppd = 0
+let codes = vector(2)*7
+let index = 0
+while const.index < 2
+  let code = const.codes[const.index]
+  alterparam trim=$&code
+  alterparam amplitude=0.1
+  reset
+  op
+  let tone = v(tonelevel)
+  let period = 1/tone
+  let tstep = period/512
+  let tstart = 10*period
+  let tstop = 18*period
+  set tone = $&tone
+  set tstep = $&tstep
+  set tstart = $&tstart
+  set tstop = $&tstop
 
-* ten periods to settle, eight measured
-tran $tstep $tstop $tstart $tstep
-let vdiff = v(voutp)-v(voutn)
-linearize vdiff
-let points = length(vdiff)-1
-let wave = vdiff[0,points-1]
-let t = time[0,points-1]
-let w = 2*pi*$tone
-let c1 = mean(wave*cos(w*t))
-let s1 = mean(wave*sin(w*t))
-let c3 = mean(wave*cos(3*w*t))
-let s3 = mean(wave*sin(3*w*t))
-let out_vppd = 4*sqrt(c1*c1+s1*s1)
-let hd3_dbc = 10*log10((c3*c3+s3*s3)/(c1*c1+s1*s1))
-print out_vppd hd3_dbc
+  * source level for 0.8 Vppd at the output
+  ac lin 1 $tone $tone
+  let level = 0.2/abs(v(voutp)-v(voutn))
+  alterparam amplitude=$&level
+  reset
+
+  * ten periods to settle, eight measured
+  tran $tstep $tstop $tstart $tstep
+  let vdiff = v(voutp)-v(voutn)
+  linearize vdiff
+  let points = length(vdiff)-1
+  let wave = vdiff[0,points-1]
+  let t = time[0,points-1]
+  let w = 2*pi*$tone
+  let c1 = mean(wave*cos(w*t))
+  let s1 = mean(wave*sin(w*t))
+  let c3 = mean(wave*cos(3*w*t))
+  let s3 = mean(wave*sin(3*w*t))
+  let distortion = 10*log10((c3*c3+s3*s3)/(c1*c1+s1*s1))
+  print distortion
+  if distortion > const.worst
+    let const.worst = distortion
+    let const.vppd = 4*sqrt(c1*c1+s1*s1)
+  end
+  let const.index = const.index + 1
+end
+
+let hd3_dbc = const.worst
+let out_vppd = const.vppd
+echo "out_vppd = $&out_vppd"
+echo "hd3_dbc = $&hd3_dbc"
 .endc
 .end

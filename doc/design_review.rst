@@ -202,8 +202,8 @@ documents. Each was fixed at its cause.
        ran with the slow bank on and slow mode without it. With the banks right, pm_diff at
        ff_cold in slow mode moved from 102.4 to 107.2 deg and hd3 at tt from -89.8 to -86.6 dBc.
      - One residue-path parent, cestra_residue, used by the top cell, every residue-path bench and
-       the trim search (doc/notes/bench-bank-wiring.rst). hd3 runs at the code that the search
-       picks, and the loop bench at the two end codes, which bound it.
+       the trim search (doc/notes/bench-bank-wiring.rst). The loop and hd3 benches run the two end
+       codes, which bound the code that the search picks (doc/notes/departures.rst).
      - The rows pm_*, cmfb_pm_*, hd3_* and powerup_residue_path.
    * - 20
      - high
@@ -261,7 +261,8 @@ documents. Each was fixed at its cause.
      - medium
      - The slow-mode leakage runs took 17 to 21 minutes each and CI 25 min 53 s.
      - The step scales with the clock period, the leakage transient settles 16 cycles where a run
-       shows 8 enough, the stage power-up is shorter, and the loop bench runs the two end codes.
+       shows 8 enough, the stage power-up is shorter, and the loop and hd3 benches run the two end
+       codes instead of repeating the trim search.
      - CI's own duration, recorded in the README with its run.
    * - 28
      - low

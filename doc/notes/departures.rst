@@ -17,11 +17,13 @@ half their own arm resistance, not 1.5 to 2 times, because the rule is a soft pe
 and the response gains more than the penalty costs (doc/lattice.rst). Every section carries at
 least a tenth of the delay.
 
-The loop and residue-offset benches run the residue path at every trim code, or at the typical
-code, rather than at the code that the trim search picks, because the search's flash and DAC
-transient would add about three CPU-minutes to each run. The loop bench prints the worst margins over all eight
-codes, which holds for the searched code too. The hd3 bench runs the search and then the deck at
-the chosen code (cestra/trimmed.py).
+The loop and hd3 benches run the residue path at the two end trim codes, and the residue-offset
+and power-up benches at the typical code, rather than at the code that the trim search picks,
+because the search's AC runs and flash and DAC transient would add five to eight CPU-minutes to
+each run with the amplifier extracted. The line's load on the summing nodes grows monotonically
+with the code, so the worse of the two end codes bounds the searched one. A loop run over all
+eight codes at tt and ff_cold, in both modes and at three input common modes, found pm_diff
+monotonic in the code and pm_cm within 0.02 deg of its values at the ends.
 
 The estimated wire loads are plain capacitors named cw_*, the one kind of ideal element in the
 netlists, because extraction replaces them when a block is drawn.
