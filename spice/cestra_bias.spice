@@ -20,13 +20,15 @@ xqb7 vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb8 vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * amplifier, nmos input for 0.58 V inputs at 105 C, its pmos load sits near g
-xia ao a tn tn sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xib dm b tn tn sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the wide short pair runs near weak inversion, so its common source stays high enough for
+* the tail to keep 0.1 V of margin at ss and 105 C
+xia ao a tn tn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xib dm b tn tn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpd dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpo ao dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtl tn nt vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtl tn nt vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpt nt g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 1.9 pF on the mirror gates is the dominant pole. The series resistor is the loop-gain
 * probe point and adds a zero near 16 MHz
 xrg ao g vss sky130_fd_pr__res_high_po_0p69 l=10

@@ -2,49 +2,58 @@
 
 * reference mirrors
 * every mirror is self-cascoded, the upper device with 8 times the lower's w/l
-* lower devices: l=4 for matching, upper devices: l=2 for output resistance
-* this keeps the net pin current under 0.25 uA for pins at 0.55 to 1.15 V
+* lower devices: l=4 for matching, upper devices: l=1, which halves the string ends' capacitance
+* against l=2 and still keeps the net pin current under 0.5 uA
 xnreflow nrefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnrefhigh ibias ibias nrefmid vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnrefhigh ibias ibias nrefmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnpreflow nprefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnprefhigh pref ibias nprefmid vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnprefhigh pref ibias nprefmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xppreflow pprefmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpprefhigh pref pref pprefmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpprefhigh pref pref pprefmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * string on vinp
 * six 6.25k units, so every segment scales with the bias resistor
 xsourcelowp sourcepmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsourcehighp p_plus188 pref sourcepmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsourcehighp p_plus188 pref sourcepmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrp0 p_plus188 p_plus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp1 p_plus125 p_plus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp2 p_plus63 vinp vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp3 vinp p_minus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp4 p_minus63 p_minus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp5 p_minus125 p_minus188 vss sky130_fd_pr__res_high_po_1p41 l=25.93
-xsinkhighp p_minus188 ibias sinkpmid vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsinkhighp p_minus188 ibias sinkpmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsinklowp sinkpmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * off dummies give both ends the same capacitance, so kickback stays common mode
-xdummynp p_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xdummypp p_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xdummynp p_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdummypp p_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * string on vinn
 xsourcelown sourcenmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsourcehighn n_plus188 pref sourcenmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsourcehighn n_plus188 pref sourcenmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrn0 n_plus188 n_plus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn1 n_plus125 n_plus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn2 n_plus63 vinn vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn3 vinn n_minus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn4 n_minus63 n_minus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn5 n_minus125 n_minus188 vss sky130_fd_pr__res_high_po_1p41 l=25.93
-xsinkhighn n_minus188 ibias sinknmid vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsinkhighn n_minus188 ibias sinknmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsinklown sinknmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdummynn n_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xdummypn n_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xdummynn n_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdummypn n_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* tap delay matching
+* the outer taps sit three string units from the pin behind the ends' capacitance, so the inner
+* taps reach their comparators through about four more units of the same resistor. The delay
+* then stays matched over the corners, which a narrower resistor did not do
+xmatchp1 p_plus63 p_plus63_delayed vss sky130_fd_pr__res_high_po_1p41 l=102
+xmatchn1 n_minus63 n_minus63_delayed vss sky130_fd_pr__res_high_po_1p41 l=102
+xmatchp2 p_minus63 p_minus63_delayed vss sky130_fd_pr__res_high_po_1p41 l=102
+xmatchn2 n_plus63 n_plus63_delayed vss sky130_fd_pr__res_high_po_1p41 l=102
 
 * comparators
 xcomparator0 p_plus188 n_minus188 clk decision0 decision0b vdd vss cestra_comparator
-xcomparator1 p_plus63 n_minus63 clk decision1 decision1b vdd vss cestra_comparator
-xcomparator2 p_minus63 n_plus63 clk decision2 decision2b vdd vss cestra_comparator
+xcomparator1 p_plus63_delayed n_minus63_delayed clk decision1 decision1b vdd vss cestra_comparator
+xcomparator2 p_minus63_delayed n_plus63_delayed clk decision2 decision2b vdd vss cestra_comparator
 xcomparator3 p_minus188 n_plus188 clk decision3 decision3b vdd vss cestra_comparator
 
 * retiming
@@ -54,20 +63,20 @@ xretime2 clk decision2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 xretime3 clk decision3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 
 * dac drivers
-* inv_2 outputs for the 20 fF switch gates
-* dp trails dn by one inv_1, so each pmos switch turns on before its partner turns off
+* each switch gate comes from a nor2 that also waits for its partner's gate, so a switch turns
+* off only after the other one has turned on, on both edges
 xinvert0 q0 vss vss vdd vdd qb0 sky130_fd_sc_hd__inv_1
-xdrivep0 qb0 vss vss vdd vdd dp0 sky130_fd_sc_hd__inv_2
-xdriven0 q0 vss vss vdd vdd dn0 sky130_fd_sc_hd__inv_2
+xdriven0 q0 dp0 vss vss vdd vdd dn0 sky130_fd_sc_hd__nor2_2
+xdrivep0 qb0 dn0 vss vss vdd vdd dp0 sky130_fd_sc_hd__nor2_2
 xinvert1 q1 vss vss vdd vdd qb1 sky130_fd_sc_hd__inv_1
-xdrivep1 qb1 vss vss vdd vdd dp1 sky130_fd_sc_hd__inv_2
-xdriven1 q1 vss vss vdd vdd dn1 sky130_fd_sc_hd__inv_2
+xdriven1 q1 dp1 vss vss vdd vdd dn1 sky130_fd_sc_hd__nor2_2
+xdrivep1 qb1 dn1 vss vss vdd vdd dp1 sky130_fd_sc_hd__nor2_2
 xinvert2 q2 vss vss vdd vdd qb2 sky130_fd_sc_hd__inv_1
-xdrivep2 qb2 vss vss vdd vdd dp2 sky130_fd_sc_hd__inv_2
-xdriven2 q2 vss vss vdd vdd dn2 sky130_fd_sc_hd__inv_2
+xdriven2 q2 dp2 vss vss vdd vdd dn2 sky130_fd_sc_hd__nor2_2
+xdrivep2 qb2 dn2 vss vss vdd vdd dp2 sky130_fd_sc_hd__nor2_2
 xinvert3 q3 vss vss vdd vdd qb3 sky130_fd_sc_hd__inv_1
-xdrivep3 qb3 vss vss vdd vdd dp3 sky130_fd_sc_hd__inv_2
-xdriven3 q3 vss vss vdd vdd dn3 sky130_fd_sc_hd__inv_2
+xdriven3 q3 dp3 vss vss vdd vdd dn3 sky130_fd_sc_hd__nor2_2
+xdrivep3 qb3 dn3 vss vss vdd vdd dp3 sky130_fd_sc_hd__nor2_2
 
 * wire loads
 cw_clk clk vss 20f
