@@ -163,8 +163,8 @@ while const.k < 4
 end
 
 * band-edge tone at -1 dBFS, phased so that each threshold is crossed, rising and then falling,
-* as the clock crosses a quarter of the supply on its third edge
-meas tran edgevalue when v(clk)=$quarter rise=3
+* as the clock crosses a quarter of the supply on its second edge, once the string has settled
+meas tran edgevalue when v(clk)=$quarter rise=2
 let const.edge = edgevalue
 let const.period = v(periodnode)[0]
 let quietp = const.common
@@ -196,7 +196,7 @@ while const.m < 8
   set phase = $&phasevalue
   alter @vtonep[sin] = [ 0 $swing $frequency 0 0 $phase ]
   alter @vtonen[sin] = [ 0 -$swing $frequency 0 0 $phase ]
-  tran 20p $finish
+  tran 40p $finish
   let pindifference = v(vinp) - v(vinn)
   if const.kk = 0
     let tapdifference = v(xflash.p_plus188) - v(xflash.n_minus188)
