@@ -123,12 +123,14 @@ let halfvdd = v(vdd)/2
 let startvalue = 3.25*period
 let latervalue = 4.25*period
 let stopvalue = 5.2*period
+let stepvalue = period/500
 let quartervdd = v(vdd)/4
 set half = $&halfvdd
 set quarter = $&quartervdd
 set start = $&startvalue
 set later = $&latervalue
 set stop = $&stopvalue
+set step = $&stepvalue
 
 * alternating overdrive at each threshold
 * edges four and five are measured, after both states have been through the latch
@@ -138,7 +140,7 @@ while const.k < 4
   let leveln = const.common - const.actual[const.k]/2
   alter vlevelp dc = $&levelp
   alter vleveln dc = $&leveln
-  tran 20p $stop
+  tran $step $stop
   if const.k = 0
     meas tran rising trig v(clk) val=$half rise=1 td=$start targ v(xflash.decision0) val=$half rise=1 td=$start > /dev/null
     meas tran falling trig v(clk) val=$half rise=1 td=$later targ v(xflash.decision0) val=$half fall=1 td=$later > /dev/null
@@ -176,10 +178,12 @@ alter @vstepn[pulse] = [ 0 0 0 100p 100p 1n 2n ]
 let frequencyvalue = const.tone
 let samplevalue = const.edge
 let finishvalue = const.edge + 0.2*const.period
+let coarsevalue = const.period/250
 let swingvalue = const.amplitude/2
 set frequency = $&frequencyvalue
 set sample = $&samplevalue
 set finish = $&finishvalue
+set coarse = $&coarsevalue
 set swing = $&swingvalue
 let const.m = 0
 while const.m < 8
@@ -196,7 +200,7 @@ while const.m < 8
   set phase = $&phasevalue
   alter @vtonep[sin] = [ 0 $swing $frequency 0 0 $phase ]
   alter @vtonen[sin] = [ 0 -$swing $frequency 0 0 $phase ]
-  tran 40p $finish
+  tran $coarse $finish
   let pindifference = v(vinp) - v(vinn)
   if const.kk = 0
     let tapdifference = v(xflash.p_plus188) - v(xflash.n_minus188)

@@ -66,15 +66,29 @@ while const.k < 4
   let const.k = const.k + 1
 end
 
+* raw errors, then the common scale that the bias current sets for all four thresholds (and for
+* the dac full scale) and what remains of each threshold after it
 let error = 1000*(const.actual - const.ideal)
+let scale = mean(const.actual*const.ideal)/mean(const.ideal*const.ideal)
+let residual = 1000*(const.actual - scale*const.ideal)
+let scale_error_pct = 100*(scale - 1)
 let threshold0_error_mv = error[0]
 let threshold1_error_mv = error[1]
 let threshold2_error_mv = error[2]
 let threshold3_error_mv = error[3]
+let threshold0_residual_mv = residual[0]
+let threshold1_residual_mv = residual[1]
+let threshold2_residual_mv = residual[2]
+let threshold3_residual_mv = residual[3]
 echo "threshold0_error_mv = $&threshold0_error_mv"
 echo "threshold1_error_mv = $&threshold1_error_mv"
 echo "threshold2_error_mv = $&threshold2_error_mv"
 echo "threshold3_error_mv = $&threshold3_error_mv"
+echo "threshold0_residual_mv = $&threshold0_residual_mv"
+echo "threshold1_residual_mv = $&threshold1_residual_mv"
+echo "threshold2_residual_mv = $&threshold2_residual_mv"
+echo "threshold3_residual_mv = $&threshold3_residual_mv"
+echo "scale_error_pct = $&scale_error_pct"
 .endc
 
 .end

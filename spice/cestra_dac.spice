@@ -8,21 +8,22 @@ xnref nref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * bias for the pmos sources and both cascode gates
 xncopy1 pref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncopy2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpref pr1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpref pr1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xprefc pref pcas pr1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * weak lvt diode splits the drop from vdd to the switches evenly between the sources and their
 * cascodes, which keeps 0.15 V of margin on both at ss, 105 C and 0.95 V input common mode
 xpcasb pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * ncas needs no accurate current, so its copy has no cascode, which would sit in triode
-xpcopy ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpcopy ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * long diode lifts ncas, so the sinks keep about 0.3 V of drain voltage
 xncasb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* unit sources, 31.25 uA each, large area for matching
-xps0 ps0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xps1 ps1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xps2 ps2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xps3 ps3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* unit sources, 31.25 uA each
+* 500 um2 each for 0.25 % sigma, since the overdrive cannot rise without costing the headroom
+xps0 ps0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
+xps1 ps1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
+xps2 ps2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
+xps3 ps3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
 xpc0 pc0 pcas ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpc1 pc1 pcas ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpc2 pc2 pcas ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
