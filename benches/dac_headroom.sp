@@ -9,7 +9,8 @@ xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xflashload ibflash ibflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* units split two and two between the sides, through kit buffers
+* units split two and two between the sides through kit buffers, so each summing node gets
+* only the common-mode current
 vhighraw highraw 0 {vdd}
 vlowraw lowraw 0 0
 xbufhigh highraw 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
@@ -84,12 +85,12 @@ foreach device xpd.msky130_fd_pr__pfet_01v8_lvt xpo.msky130_fd_pr__pfet_01v8_lvt
 end
 
 let headroom_mv = 1000*worst
-let pushed_ua = -1e6*i(vmetern)
-let pulled_ua = 1e6*i(vmeterp)
+let common_sp_ua = -1e6*i(vmeterp)
+let common_sn_ua = -1e6*i(vmetern)
 echo "worst device: $worstname"
 echo "headroom_mv = $&headroom_mv"
-echo "dac_sn_ua = $&pushed_ua"
-echo "dac_sp_ua = $&pulled_ua"
+echo "common_sp_ua = $&common_sp_ua"
+echo "common_sn_ua = $&common_sn_ua"
 .endc
 
 .end

@@ -68,4 +68,132 @@ Every figure below comes from the schematic (no layout is extracted), run by ngs
 the project's corner headers. The limits are the specification's 1.5 ns and 8 mV and the
 architecture's budgets (10 mV threshold error, 0.5 uA pin current, 0.3 % unit mismatch).
 
-RESULTS_PLACEHOLDER
+Comparator testbench
+^^^^^^^^^^^^^^^^^^^^
+
+Run by ``signoff sim`` on a scratch configuration that adds rows at cm = 0.85 and 0.95 V to the
+locked comparator_delay row (0.90 V), at tt, ss_cold, ss_hot and ff_cold in both modes. Delay is
+the worst of the four comparators and both signs. Static and dynamic are the worst threshold
+errors, and the common delay is the one fitted to the eight crossings.
+
+Fast mode (100 MHz clock, 19.53 MHz tone):
+
+=======  ======  ==========  ===========  ============  =================  ================
+Corner   cm (V)  Delay (ns)  Static (mV)  Dynamic (mV)  Common delay (ns)  Pin current (uA)
+=======  ======  ==========  ===========  ============  =================  ================
+tt       0.85    0.392       1.24         5.06          1.283              0.134
+tt       0.90    0.354       1.21         4.70          1.262              0.111
+tt       0.95    0.330       1.19         4.31          1.236              0.094
+ss_cold  0.85    0.606       1.49         6.83          1.521              0.145
+ss_cold  0.90    0.518       1.45         6.49          1.506              0.174
+ss_cold  0.95    0.471       1.40         6.00          1.475              0.209
+ss_hot   0.85    0.486       3.29         8.66          1.544              0.101
+ss_hot   0.90    0.448       3.24         8.32          1.526              0.098
+ss_hot   0.95    0.425       3.19         7.86          1.508              0.157
+ff_cold  0.85    0.316       2.56         4.27          1.056              0.194
+ff_cold  0.90    0.273       2.56         3.63          1.042              0.167
+ff_cold  0.95    0.247       2.56         2.75          1.015              0.140
+=======  ======  ==========  ===========  ============  =================  ================
+
+Slow mode (50 MHz clock, 9.77 MHz tone):
+
+=======  ======  ==========  ===========  ============  =================  ================
+Corner   cm (V)  Delay (ns)  Static (mV)  Dynamic (mV)  Common delay (ns)  Pin current (uA)
+=======  ======  ==========  ===========  ============  =================  ================
+tt       0.85    0.399       1.24         2.26          1.269              0.134
+tt       0.90    0.358       1.21         2.11          1.254              0.111
+tt       0.95    0.325       1.19         1.93          1.237              0.094
+ss_cold  0.85    0.610       1.49         3.03          1.515              0.145
+ss_cold  0.90    0.518       1.45         2.90          1.504              0.174
+ss_cold  0.95    0.467       1.40         2.65          1.480              0.209
+ss_hot   0.85    0.490       3.29         4.73          1.550              0.101
+ss_hot   0.90    0.449       3.24         4.50          1.535              0.098
+ss_hot   0.95    0.425       3.19         4.16          1.521              0.157
+ff_cold  0.85    0.316       2.56         4.26          1.053              0.194
+ff_cold  0.90    0.270       2.56         3.88          1.037              0.167
+ff_cold  0.95    0.249       2.56         3.39          1.005              0.140
+=======  ======  ==========  ===========  ============  =================  ================
+
+Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
+The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
+
+Tap delays
+^^^^^^^^^^
+
+benches/flash_taps.sp (AC at the fast tone, clock held low, cm = 0.90 V):
+
+=======  ===============  ===============  ==========  ==========
+Corner   Outer taps (ps)  Inner taps (ps)  Outer gain  Inner gain
+=======  ===============  ===============  ==========  ==========
+tt       1082             1083             0.988       0.991
+ss_cold  1253             1264             0.984       0.987
+ss_hot   1374             1363             0.983       0.986
+ff_cold  838              849              0.991       0.994
+=======  ===============  ===============  ==========  ==========
+
+The remaining dynamic error is mostly the gain of the string's RC at the tone (1.7 % at ss_hot,
+6.5 mV at the outer thresholds) on top of the static error.
+
+Offset, bias generator and DAC
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Result
+     - Limit
+   * - offset, 40 fixed-seed samples at tt, fast mode
+     - offset_mv sigma 4.51 mV (5.44 mV before)
+     - 8 mV
+   * - bias, tt, ss_cold, ss_hot, ff_cold, 1 us and 1 ms ramps
+     - settle_us 0 at every corner and ramp, pm_deg 76.95 (ff_cold) to 82.56 (ss_hot)
+     - 10 us, 45 deg
+   * - output current times a res_high_po_0p69 dummy, tt, -40 to 105 C
+     - -0.35 % and +0.07 % against 32.5 C
+     - +-2 %
+   * - dac_switching, ss_cold, fast mode
+     - overlap 333 ps (rise) and 324 ps (fall), cascode node jump 25.5 mV (rise) and 30.5 mV
+       (fall). The first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV
+     - overlap above 0
+   * - dac_headroom, tt, ss_cold, ss_hot, ff_cold at cm 0.85 and 0.95 V
+     - 113.5 mV worst (bias amplifier tail at ss_hot), 145.5 mV at tt. Common-mode current 0.04
+       to 1.02 uA a side at the middle code
+     - 100 mV, 2 uA
+   * - dac_mismatch, 30 samples at tt
+     - unit error sigma 0.207, 0.209, 0.219 and 0.238 % (0.59 % on 20 seeds with the 40/2
+       sources). The unit currents themselves vary by 3.9 to 4.0 % sigma, all together
+     - 0.3 %
+   * - flash_mismatch, 30 samples at tt
+     - residual sigma 1.11, 0.50, 0.43 and 1.13 mV (thresholds -375 to +375 mV). The raw errors
+       are 12.7, 4.2, 3.9 and 12.0 mV sigma, because the common scale varies by 3.27 % sigma
+     - 2 mV proposed
+
+The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV
+comparator offset, so that the string and its mirrors add less than 3 % to the random threshold
+error that the stage-2 headroom must absorb. The common scale comes from the bias generator's
+own mismatch (3.7 % sigma of its output current on 12 seeds at tt, 4.4 % with the amplifier as
+it was), and it moves the DAC full scale in the same direction, so the quantizer's loss of gain
+and the DAC's gain partly cancel. It stays open against the architecture's +-3 % DAC full-scale
+term.
+
+Crossings
+^^^^^^^^^
+
+Run once each (comparator in fast mode at cm 0.85, 0.90 and 0.95 V, bias at both ramps,
+dac_headroom at 0.85 and 0.95 V) at the kit's crossed corners: ss with res and cap low at
+1.71 V and -40 C, ff with res and cap high at 1.71 V and 105 C, and sf and fs at 1.8 V and
+27 C. Every figure met its limit.
+
+================  ==========  ===========  ============  ========  =============  ===========
+Corner            Delay (ns)  Static (mV)  Dynamic (mV)  Pin (uA)  Bias pm (deg)  Headroom
+================  ==========  ===========  ============  ========  =============  ===========
+ss, RC low, cold  0.641       0.53         2.61          0.287     76.2           146 mV
+ff, RC high, hot  0.348       2.63         2.77          0.219     83.3           126 mV
+sf                0.346       0.31         3.77          0.146     79.6           144 mV
+fs                0.453       1.66         5.62          0.183     80.4           147 mV
+================  ==========  ===========  ============  ========  =============  ===========
+
+Each comparator entry is the worst of the three common modes, and settle_us was 0 at every
+crossed corner and ramp.
