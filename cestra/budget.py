@@ -21,10 +21,13 @@ TEMPERATURE = {"tt": 27, "ss_cold": -40, "ss_hot": 105, "ff_cold": -40}
 DRIFT = {27: 0.0, -40: -0.029, 105: 0.047}
 
 QUANTIZER_PER_MV = -0.0031
-THRESHOLD_ERROR_MV = 1.5
+# worst static threshold error of the comparator bench (ss_hot)
+THRESHOLD_ERROR_MV = 3.3
 DAC_FULL_SCALE = 0.03
 TRIM_STEP = lattice_fit.STEP
 EXCESS_DELAY_SPREAD = 0.15e-9
+PLAN_BUDGET = 25
+LIMIT = 30
 
 
 def fitted_error(mode, netlist):
@@ -111,6 +114,11 @@ def main(argv=None):
     modes = [Mode(1, args.netlist), Mode(0, args.netlist)]
     lines = {(mode, corner): line(mode, corner)[3] for mode in modes for corner in RESISTANCE}
     (worst_mode, worst_corner), worst = max(lines.items(), key=lambda item: item[1])
+    over = [f"{mode.name} mode at {corner} ({value:.1f} %)" for (mode, corner), value in lines.items()
+            if value > PLAN_BUDGET]
+    verdict = f"Lines above the plan's {PLAN_BUDGET} %: {', '.join(over)}." if over else \
+        f"Every line is within the plan's {PLAN_BUDGET} %."
+    verdict += " None is above the limit." if worst <= LIMIT else f" The worst is above the limit of {LIMIT} %."
     text = f"""Leakage budget
 ==============
 
@@ -127,6 +135,8 @@ the stage. The limit is the
 specification's 30%, and the plan's budget is 25% at every corner.
 
 {table(modes)}
+
+{verdict}
 
 Terms of the worst line ({worst_mode.name} mode, {worst_corner}):
 
