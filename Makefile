@@ -23,16 +23,16 @@ fit:
 bank-switch:
 	$(PYTHON) tools/bank_switch.py
 
-input-cm:
+input-cm: layout
 	$(PYTHON) tools/input_cm.py
 
 budget:
 	$(PYTHON) -m cestra.budget
 
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
-trim-grid:
+trim-grid: layout
 	$(PYTHON) tools/trim_grid.py
 
 clean:

@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/crossings.toml"
-BENCHES = ("bias", "comparator", "loop", "powerup", "leakage")
-JOBS = "6"
+# each block's shortest bench; the delay line's is the trim search, run by make trim-grid
+BENCHES = {"bias": [], "comparator": ["fast=1"], "dac_headroom": [], "loop": ["fast=1"],
+           "powerup": ["fast=0,1"]}
+JOBS = "8"
 
 
 def crossing_corners():
@@ -17,6 +19,8 @@ def crossing_corners():
 
 def run(bench, corners):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", JOBS]
+    for setting in BENCHES[bench]:
+        command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(("row ", f"{bench} "))]
     if result.returncode != 0 or not any(line.startswith("row ") for line in lines):
@@ -40,10 +44,13 @@ def main():
         "Crossed corners",
         "===============",
         "",
-        "Written by ``make crossings`` (tools/crossings.py), which runs each block's shortest bench on",
-        "the schematic at the crossed corners of tools/crossings.toml with ``signoff sim``, outside CI.",
-        f"The corners are {', '.join(corners)}. Every row that a bench holds is printed as signoff",
-        "printed it, met or not; the first lines of each part are the bench's figures at every corner.",
+        "Written by ``make crossings`` (tools/crossings.py), which runs each block's shortest bench at",
+        "the crossed corners of tools/crossings.toml with ``signoff sim``, outside CI, with the amplifier",
+        f"extracted from its layout and every other block as its schematic. The corners are",
+        f"{', '.join(corners)}. The comparator and loop benches run in fast mode",
+        "only, at each input common mode that their rows hold. Every row that a bench holds is printed",
+        "as signoff printed it, met or not, after the bench's figures at every corner. The delay",
+        "line's trim search at the same corners is recorded in doc/trim_grid.rst.",
         "",
     ] + sections
     (ROOT / "doc/crossings.rst").write_text("\n".join(text))
