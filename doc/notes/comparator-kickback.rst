@@ -20,3 +20,6 @@ at ss, 1.71 V, -40 C, 0.85 V. The input pair went from 4/0.25 to 6/0.25 and the 
 8 um. An nfet_01v8_lvt pair was also tried: it decided in 0.53 ns but raised the offset sigma to
 8.8 mV on 20 seeds against 4.2 mV for the old pair, and a larger lvt pair without cancellation
 no longer toggled at all. The same 20 seeds give 3.3 mV for the new comparator.
+
+After the change the comparator testbench prints 0.606 ns at ss, 1.71 V, -40 C, 0.85 V, fast
+mode, and the offset testbench gives 4.51 mV sigma over its 40 samples at tt (5.44 mV before).

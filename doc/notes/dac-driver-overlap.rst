@@ -12,3 +12,6 @@ other.
 Each gate is now driven by a nor2_2 whose second input is the partner's gate (dn from q and dp,
 dp from the inverted q and dn). A gate can rise, turning its switch off, only after the other
 gate is low, on both edges.
+
+The same testbench now prints overlap_rise_ps = 333 and overlap_fall_ps = 324, with the cascode
+node jumping 25.5 mV on a rise and 30.5 mV on a fall.

@@ -15,3 +15,8 @@ the ends' capacitance, and the inner comparators are now fed through 102 um of t
 res_high_po_1p41 (about four string units). A res_high_po_0p35 of the same delay at tt was
 tried first and drifted from the outer taps by 72 ps at ss, 1.71 V, 105 C and by -52 ps at ff,
 1.89 V, -40 C, while the string's own resistor stays within 11 ps.
+
+The tap-delay testbench (benches/flash_taps.sp) now gives 1082 and 1083 ps at tt, and the outer
+and inner taps stay within 11 ps of each other at ss and ff. The comparator testbench's
+dynamic threshold error with the -1 dBFS band-edge tone is 8.66 mV at worst (ss, 1.71 V, 105 C,
+0.85 V, fast mode), most of it the string's gain at the tone on top of 3.3 mV of static error.
