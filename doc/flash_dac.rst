@@ -204,21 +204,22 @@ Effect on the trim search
 The leakage bench cannot run on the current residue-path netlists, because it still instantiates
 cestra_ota with the port list it had before the common-mode sense node and the error amplifier's
 gate were split. In a copy of the project with only that instance completed (both new pins on
-the sense node), ``signoff sim`` of the leakage bench in fast mode gave:
+the sense node), ``signoff sim`` of the leakage bench gave:
 
-=======  ==================================  ==================================
-Corner   Before (flash and DAC of the first  This revision
-         build)
-=======  ==================================  ==================================
-tt       code 3, path 15.87 ns, 3.30 %       code 4, path 16.71 ns, 3.44 %
-ss_hot   code 1, 6.08 %                      code 1, path 16.92 ns, 2.35 %
-ff_cold  code 7, 4.4 %                       code 7, path 16.37 ns, 12.58 %
-=======  ==================================  ==================================
+===============  =====================================  =====================================
+Corner and mode  Flash, comparator, DAC and bias of      This revision
+                 the first build
+===============  =====================================  =====================================
+tt, fast         code 3, path 15.87 ns, 3.30 %           code 4, path 16.71 ns, 3.44 %
+ss_hot, fast     code 1, 6.08 % (recorded)               code 1, path 16.92 ns, 2.35 %
+ff_cold, fast    code 7, path 15.84 ns, 4.41 %           code 7, path 16.37 ns, 12.58 %
+ff_cold, slow    not run                                 code 7, path 31.57 ns, 12.48 %
+===============  =====================================  =====================================
 
-The first-build figures at ss_hot and ff_cold are those recorded in the project's results and
-design notes, not rerun here. The path transient of the trim search, rerun at tt with one block
-changed at a time, splits the 0.84 ns of added path delay into about 0.39 ns from the matched
-tap delays and 0.12 ns from the DAC, while the comparator's larger input load and the lighter
-string ends account for the rest. At
-ff_cold the search already picked the last code, so the added delay raises the leakage there.
-Every row stays within its 30 % limit, but the grid has no spare code at ff_cold in fast mode.
+The first-build figure at ss_hot is the one recorded in the project's results, not rerun here.
+The path transient of the trim search, rerun at tt with one block changed at a time, splits the
+0.84 ns of added path delay into about 0.39 ns from the matched tap delays and 0.12 ns from the
+DAC, while the comparator's larger input load and the lighter string ends account for the rest.
+At ff_cold the search already picked the last code, so the added delay raises the leakage there
+from 4.41 % to 12.58 %. Every figure stays within the specification's 30 %, but the trim grid
+has no spare code at ff_cold, and either the grid or the flash's common delay must move.
