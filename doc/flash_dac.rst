@@ -201,10 +201,9 @@ crossed corner and ramp.
 Effect on the trim search
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The leakage bench cannot run on the current residue-path netlists, because it still instantiates
-cestra_ota with the port list it had before the common-mode sense node and the error amplifier's
-gate were split. In a copy of the project with only that instance completed (both new pins on
-the sense node), ``signoff sim`` of the leakage bench gave:
+These runs were made on the first build's delay line and amplifier, before the residue-path
+parent existed, in a copy of the project whose leakage bench had only the amplifier's instance
+completed (both new pins on the sense node). ``signoff sim`` of the leakage bench gave:
 
 ===============  =====================================  =====================================
 Corner and mode  Flash, comparator, DAC and bias of      This revision
@@ -222,4 +221,7 @@ The path transient of the trim search, rerun at tt with one block changed at a t
 DAC, while the comparator's larger input load and the lighter string ends account for the rest.
 At ff_cold the search already picked the last code, so the added delay raises the leakage there
 from 4.41 % to 12.58 %. Every figure stays within the specification's 30 %, but the trim grid
-has no spare code at ff_cold, and either the grid or the flash's common delay must move.
+had no spare code at ff_cold. The delay line was then refitted for the new path delay (1.71 ns
+fast and 1.39 ns slow beyond 1.5 periods at tt) and its grid placed from the searched corners
+(doc/lattice.rst, doc/trim_grid.rst). The leakage rows of the CI run named in the README are on
+that line, with the amplifier extracted.

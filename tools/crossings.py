@@ -10,7 +10,7 @@ CONFIG = "tools/crossings.toml"
 # each block's shortest bench; the delay line's is the trim search, run by make trim-grid
 BENCHES = {"bias": [], "comparator": ["fast=1"], "dac_headroom": [], "loop": ["fast=1"],
            "powerup": ["fast=0,1"]}
-JOBS = "8"
+JOBS = "4"
 
 
 def crossing_corners():

@@ -25,7 +25,7 @@ def grid():
 
 def searches():
     command = ["signoff", "sim", CONFIG, "trim_search", "--corner", ",".join(CORNERS),
-               "--at", "fast=0,1", "-j", "7"]
+               "--at", "fast=0,1", "-j", "4"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = {}
     for line in result.stdout.splitlines():
