@@ -10,95 +10,153 @@ at 50 MHz for a 10 MHz band (slow mode), and a 3-bit trim code steps the lattice
 the kit's RC spread.
 
 ```
-                  +--------------------------------+
- vinp, vinn --+-->| cestra_lattice                 |-- sp, sn --+--> cestra_ota + CMFB --> voutp, voutn
-              |   | 4 RC lattice sections, 1:2:1   |            |        ^                 (1 pF each)
-              |   | last section, mode + trim banks|            |        |
-              |   +--------------------------------+            +--- Rf || Cf (fast: 1 pF, slow: 2 pF)
-              |                                                 |
-              |   +-----------------------+   +--------------+  |
-              +-->| cestra_flash          |-->| cestra_dac   |--+
-                  | strings on the pins,  |   | 4 cascoded   |
-   clk ---------->| 4 StrongARM, 4 dfxtp  |   | unit cells   |
-                  +-----------------------+   +--------------+
-   fast, trim[2:0] --> lattice banks, Cf switch, OTA bias            cestra_bias --> every block
-   d[3:0] <-- retimed thermometer code
+                  +-------------------------------- cestra_residue ---------------------------------+
+                  | +--------------------------------+                                              |
+ vinp, vinn --+---->| cestra_lattice                 |-- sp, sn --+--> cestra_ota + CMFB --> outp,  |--> voutp, voutn
+              |   | | 4 RC lattice sections, 1:2:1   |            |     (drawn)   cm | cmg    outn   |    (1 pF each)
+              |   | | last section, mode + trim banks|            |                                 |
+              |   | +--------------------------------+            +--- Rf || Cf (fast: 1 pF, slow: 2 pF)
+              |   | mode and trim drivers                         |       fbp, fbn                  |
+              |   |                                  +----------+ |                                 |
+              |   +----------------------------------| cestra_  |-+---------------------------------+
+              |                                      | dac      |
+              |   +-----------------------+          +----------+
+              +-->| cestra_flash          |-- dp, dn --^
+   clk ---------->| strings on the pins,  |
+                  | 4 StrongARM, 4 dfxtp  |--> d[3:0], the retimed thermometer code
+                  +-----------------------+
+   fast, trim[2:0] --> cestra_residue            cestra_bias --> every block
 ```
+
+The top cell joins the amplifier's outputs to the feedback side and the common-mode sense node cm
+to the error amplifier's gate cmg. Both pairs are pins of cestra_residue, so the loop bench can
+break either loop inside with a Tian probe, also after the amplifier is extracted.
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` in a clean clone of commit a8ae6d7 on
-the 8-core machine (later commits change only this page), whose `signoff run
-signoff/cestra.toml` simulated the schematic: transistor-level netlists of every block with
-estimated wire loads, no layout extracted. That run took 19 min 19 s and ended SIGNOFF OPEN. Worst means the worst corner of tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C),
-ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner named.
+Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
+commit 67465e2 on the 8-core machine, with shared/ beside it. Later commits change only documents,
+the recording tools, the budget's arithmetic and the project's own items in signoff/pending (the
+crossed-corner misses found after it), no netlist, bench or configuration. That run took
+70 min 28 s and ended SIGNOFF OPEN on signoff/cestra.toml, with every failure in signoff/pending,
+and SIGNOFF PASS on signoff/ota.toml. From about its 40th minute to its end it shared the machine
+with other simulations (a leakage run of the flash block's own, then the crossed-corner and
+trim-grid runs), so it took longer than it would alone. Every bench that contains the residue amplifier
+(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted from the drawn
+layout, with the other blocks as schematics with estimated wire loads. The comparator, offset,
+bias, flash and DAC benches contain no amplifier and ran on schematics. Worst means the worst of
+tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V,
+-40 °C), with the corner named.
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
-| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 3.30 % (code 3) | 5.18 % (code 3) | schematic, leakage bench |
-| Residue leakage, worst corner | ≤ 30 % | 6.08 % (ss_hot, code 1) | 6.66 % (ss_hot, code 1) | schematic, leakage bench |
-| Residue leakage, stretch | ≤ 20 % | 6.08 % | | schematic, leakage bench |
-| Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.13 mW | 2.43 mW | schematic, leakage bench |
-| Differential-loop phase margin, worst corner | ≥ 55° | 112.4° (ss_cold) | 102.4° (ff_cold) | schematic, loop bench |
-| Common-mode loop phase margin, worst corner | ≥ 45° | 64.3° (ff_cold) | 54.0° (ff_cold) | schematic, loop bench |
-| HD3 at 0.8 Vppd, DAC held, worst corner | ≤ -50 dBc | -76.8 dBc (ss_cold, 10 MHz) | -80.4 dBc (ss_hot, 5 MHz) | schematic, hd3 bench |
-| Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.88 ns (ss_cold) | 0.89 ns (ss_cold) | schematic, comparator bench |
-| Flash threshold systematic error, worst corner (architecture budget, no row) | ≤ 10 mV | 2.70 mV (ss_cold) | 2.70 mV (ss_cold) | schematic, comparator bench |
-| Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 5.44 mV | 5.44 mV | schematic, offset bench |
+| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 2.87 % (code 3) | 5.79 % (code 3) | extracted amplifier, leakage bench |
+| Residue leakage, worst corner | ≤ 30 % | 12.48 % (ff_cold, code 6) | 6.55 % (ss_cold, code 1) | extracted amplifier, leakage bench |
+| Residue leakage, stretch | ≤ 20 % | 12.48 % | | extracted amplifier, leakage bench |
+| Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 6.20 % | 6.31 % | extracted amplifier, leakage bench |
+| Residue peak with offset, worst corner (own row) | ≤ 85 % | 61.1 % (ff_cold) | 64.4 % (ff_cold) | extracted amplifier, leakage bench |
+| Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.13 mW | 2.43 mW | extracted amplifier, leakage bench |
+| Differential-loop phase margin, worst corner and end code | ≥ 55° | 71.5° (ss_hot) | 70.7° (ss_hot) | extracted amplifier, loop bench |
+| The same at 0.85 and 0.95 V input common mode (own row) | ≥ 55° | | 70.5° (ss_hot, 0.85 V) worst of both modes | extracted amplifier, loop bench |
+| Common-mode loop phase margin, worst corner and end code | ≥ 45° | 75.4° (ff_cold) | 66.1° (ff_cold) | extracted amplifier, loop bench |
+| The same at 0.85 and 0.95 V (own row) | ≥ 45° | | 65.9° (ff_cold, 0.85 V) worst of both modes | extracted amplifier, loop bench |
+| Output common mode less vcm, 0.85 to 0.95 V (own rows) | within ±15 mV | -8.8 to +10.7 mV | | extracted amplifier, loop bench |
+| HD3 at 0.8 Vppd, DAC held, worst corner and end code | ≤ -50 dBc | -80.4 dBc (ss_hot, 10 MHz) | -73.9 dBc (ss_hot, 5 MHz) | extracted amplifier, hd3 bench |
+| HD3 at 0.85 and 0.95 V, ss_cold (own row) | ≤ -50 dBc | | -73.1 dBc (0.85 V, slow) worst of both modes | extracted amplifier, hd3 bench |
+| Residue output offset, 3 sigma of 20 fixed-seed samples at tt (own row) | within ±35 mV | | -27.7 to +25.3 mV, both modes | extracted amplifier, residue offset bench |
+| Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.52 ns (ss_cold) | 0.52 ns (ss_cold) | schematic, comparator bench |
+| The same at 0.85 and 0.95 V (own row) | ≤ 1.5 ns | | 0.61 ns (ss_cold, 0.85 V) worst of both modes | schematic, comparator bench |
+| Flash threshold error, static, worst corner (own row) | ≤ 10 mV | 3.24 mV (ss_hot) | 3.24 mV (ss_hot) | schematic, comparator bench |
+| Flash threshold error with a band-edge sine, 0.85 to 0.95 V (own rows) | ≤ 10 mV | 8.66 mV (ss_hot, 0.85 V) | 4.73 mV or less | schematic, comparator bench |
+| Net DC pin current of the strings (own row) | ≤ 0.5 µA | 0.17 µA (ss_cold) | | schematic, comparator bench |
+| Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 4.51 mV | 4.51 mV | schematic, offset bench |
+| Flash threshold sigma from strings and mirrors, 30 samples at tt (own rows) | ≤ 2 mV | 1.13 mV worst | | schematic, flash mismatch bench |
+| Common scale of the flash thresholds, sigma, 30 samples at tt (own row) | ≤ 1 % | 3.27 %, unmet, pending | | schematic, flash mismatch bench |
+| DAC unit current against the mean, sigma, 30 samples at tt (own rows) | ≤ 0.3 % | 0.238 % worst | | schematic, DAC mismatch bench |
+| DAC switch overlap, both edges, worst corner (own rows) | > 0 ps | 195 ps (ff_cold) | | schematic, DAC switching bench |
+| DAC and bias amplifier vds - vdsat at 0.85 and 0.95 V (own row) | ≥ 100 mV | 113.5 mV (ss_hot, 0.85 V) | | schematic, DAC headroom bench |
+| DAC net common-mode current a side (own rows) | ≤ 2 µA | 1.02 µA (ff_cold, 0.85 V) | | schematic, DAC headroom bench |
 | Bias start-up after 1 µs and 1 ms ramps, worst corner | ≤ 10 µs | 0 µs | | schematic, bias bench |
-| Bias amplifier loop phase margin, worst corner | ≥ 45° | 81.7° (ss_cold) | | schematic, bias bench |
-| Power-up with the driver rising after the supply, ss_cold | recovers | recovers | recovers | schematic, power-up benches (residue path and whole stage) |
+| Bias amplifier loop phase margin, worst corner | ≥ 45° | 77.0° (ff_cold) | | schematic, bias bench |
+| Power-up with the driver rising after the supply, ss_cold (own rows) | recovers | recovers | recovers | extracted amplifier, power-up benches (residue path and whole stage) |
+| Differential-loop phase margin of the drawn amplifier, signoff/ota.toml | ≥ 55° | 71.5° (ss_hot) | 70.7° (ss_hot) | extracted amplifier, loop bench |
 | SNDR with 5 ps rms DAC jitter | ≥ 54 dB | not built | not built | the model is not built yet |
 | Model against transistors on leakage at typical | within 1.5 dB | not built | not built | the model is not built yet |
 
-Every transistor row above is met at every corner. The power-up rows are the project's own, from
-a second review of the plan. What is not built yet (the error model with its SNDR rows and
-agreement goals, the logic and its flow, the OTA layout and the planted faults) stands in
-signoff/pending with its reason.
+Every locked transistor row is met at every corner with the amplifier extracted. Of the project's
+own rows, all are met except the common scale of the flash thresholds, which the bias generator's
+own mismatch sets and which stands in signoff/pending with its figure. The crossed corners and the
+trim grid's spare codes found three more misses, listed below and in signoff/pending. The loop and hd3 benches
+run the two end trim codes, which bound the code that the search picks (doc/notes/departures.rst).
+The drawn amplifier passes DRC in the kit's KLayout deck and Magic's full rules with no error and
+matches its schematic in LVS (signoff/ota.toml, doc/ota_layout.rst). Both planted faults of this
+build are caught: the crossed feedback capacitors by pm_fast and the swapped centroid gate by LVS.
+What is not built yet (the error model with its SNDR rows and agreement goals, the logic and its
+flow, and their planted faults) stands in signoff/pending with its reason.
+
+![Layout of cestra_ota](doc/ota_layout.png)
 
 Installed MIM, counted from the netlists' cap_mim_m3_1 areas at 2.0 fF/µm² (edge capacitance left
-out): 43.3 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the OTA and 1.8 pF
-in the bias generator, 50.8 pF in all against the budget of 80 pF.
+out): 72.5 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the amplifier and
+1.8 pF in the bias generator, 79.9 pF in all against the budget of 80 pF.
 
-Other recorded runs, each on the schematic:
+CI time is over the plan's 25 minutes. The leakage bench's trim search and whole-stage transient
+take 14 to 21 minutes a run with the amplifier extracted, and the stage has 10 of them. This
+stays open.
+
+Other recorded runs:
 
 | Run | Result | Record |
 |---|---|---|
-| `make bank-switch`: bank switches over 0.65 to 1.15 V at ss, 1.71 V, -40 °C | worst ωRonC 0.045 against 0.05, 0 of 56 fail | doc/bank_switch.rst |
-| `make input-cm`: leakage at tt, fast mode, input common mode 0.85 and 0.95 V | 3.07 % and 3.55 %, code 3 | doc/input_cm.rst |
-| `make fit`: the delay line's fit before transistors, typical, code 3 | 4.69 % fast, 4.32 % slow | doc/lattice.rst |
-| `make budget`: signed worst-case leakage budget | worst line 26.6 % (fast, ff_cold) | doc/budget.rst |
+| `make fit`: the delay line's fit before transistors, typical, code 3 | 4.52 % fast, 3.59 % slow, 72.48 pF of MIM | doc/lattice.rst |
+| `make trim-grid`: the trim search at typical, ss, ff and their crossings, extracted amplifier | ideal codes 0.76 to 6.64; half a step spare everywhere except in slow mode at ff_cold (6.63) and at ss with res and cap low at 105 °C (6.64), against 6.5, pending | doc/trim_grid.rst |
+| `make crossings`: each block's shortest bench at seven crossed corners, extracted amplifier | every row met except the DAC's headroom at ss, 105 °C, res and cap low (67.1 mV) and at ff, 1.71 V, 105 °C, 0.95 V (72.4 mV) against 100 mV, and the output common mode at fs_cold (17.5 and 20.7 mV) against 15 mV, all pending | doc/crossings.rst |
+| `make bank-switch`: bank switches over 0.60 to 1.20 V at ss, 1.71 V, -40 °C | worst ωRonC 0.044 against 0.05, 0 of 48 fail | doc/bank_switch.rst |
+| `make budget`: signed worst-case leakage budget, arithmetic | worst line 29.7 % (fast, ff_cold), above the plan's 25 % and within the limit | doc/budget.rst |
+| Flash, DAC and bias runs at the corners and four crossings, schematic | every figure within its limit | doc/flash_dac.rst |
+| Amplifier loop, headroom and power-up runs, schematic | pm_cm ≥ 64.1° and ≥ 60.0° with 100 fF on pc and 20 fF on cm | doc/ota.rst |
+
+`make input-cm` (doc/input_cm.rst) was not rerun on this build, so its page still holds the first
+build's figures. The row leakage_cm_low covers 0.85 V at ss_cold in CI.
 
 ## Commands
 
-The main job runs the whole stage at the typical corner in fast mode (trim search, source level,
-transient and tone fit) and prints its leakage and power:
+The main job draws the amplifier, then runs the whole stage at the typical corner in fast mode
+(trim search, source level, transient and tone fit) and prints its leakage and power:
 
     make stage
 
-The tests run the measurement's unit tests, then the whole sign-off, and print the pending list:
+The tests run the measurement's unit tests, draw the amplifier (build/layout/cestra_ota.gds, never
+committed), run `signoff run` whole on each configuration in signoff/ and print the pending list:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make test`.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make test`. Longer runs are
+make targets whose results are recorded in doc/, failures too: `make fit`, `make trim-grid`,
+`make crossings`, `make bank-switch`, `make input-cm` and `make budget`. `make layout-picture`
+redraws doc/ota_layout.png from the GDS.
 
 ## Tools
 
-The project needs ngspice (45), Python 3.11 with numpy and scipy (pytest for the tests), make, the
-sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off:
-it runs the benches named in signoff/cestra.toml at every corner of the locked limits
-(signoff/cestra.limits.toml) and holds each figure to the specification. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
-in signoff/pending with its reason.
+The project needs ngspice (45), Python 3.11 with numpy, scipy, matplotlib and the klayout package
+(pytest for the tests), Magic and Netgen for the amplifier's checks, make, the sky130A PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off: it runs the
+benches named in signoff/cestra.toml at every corner of the locked limits
+(signoff/cestra.limits.toml) and holds each figure to the specification, and for the drawn
+amplifier (signoff/ota.toml with signoff/ota.limits.toml) it also requires zero DRC errors, an LVS
+match and the extracted loop's margin. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its
+reason.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: cestra_lattice (generated by its fit), cestra_comparator, cestra_flash, cestra_dac, cestra_ota, cestra_bias, and the top cell cestra with cestra_feedback |
-| benches/ | ngspice decks: loop, hd3, comparator, offset, bias, power-up (residue path and whole stage), bank switch, resistor and capacitor corner factors |
-| cestra/ | Python: the leakage bench (cestra.leakage_bench), the tone measurement (cestra.measure), the lattice fit (cestra.lattice_fit) and the budget (cestra.budget) |
-| tools/ | Recorded sweeps (bank switches, input common mode), the summing-node measurement and the delay line's transistor check |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design notes, the review table, the budget, the delay line, recorded sweeps and design failures (doc/notes) |
-| tests/ | Unit tests of the measurement and of the trim search's choice, and their inputs (tests/cases) |
+| spice/ | One subcircuit a file: cestra_lattice (generated by its fit), cestra_comparator, cestra_flash, cestra_dac, cestra_ota, cestra_bias, and in cestra.spice the feedback network, the residue-path parent cestra_residue and the top cell cestra |
+| layout/ | The klayout.db script that draws cestra_ota with its common-mode feedback, its picture script and the primitives' test configuration |
+| benches/ | ngspice decks: loop, hd3, comparator, offset, bias, power-up (residue path and whole stage), residue offset, flash taps and mismatch, DAC switching, headroom and mismatch, bank switch, resistor and capacitor corner factors |
+| cestra/ | Python: the leakage bench with its trim search (cestra.leakage_bench), the tone measurement (cestra.measure), the lattice fit (cestra.lattice_fit) and the budget (cestra.budget) |
+| tools/ | Recorded runs (trim grid, crossed corners and their configuration, bank switches, input common mode) and the delay line's transistor check |
+| signoff/ | The two configurations, the locked limits and the pending list |
+| doc/ | The review table, the block pages (delay line, amplifier, amplifier layout, flash and DAC), the budget, recorded runs and design failures (doc/notes) |
+| tests/ | Unit tests of the measurement and of the trim search, their inputs (tests/cases) and the planted faults (tests/faults) |
