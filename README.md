@@ -67,7 +67,7 @@ tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_c
 | Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.52 ns (ss_cold) | 0.52 ns (ss_cold) | schematic, comparator bench |
 | The same at 0.85 and 0.95 V (own row) | ≤ 1.5 ns | | 0.61 ns (ss_cold, 0.85 V) worst of both modes | schematic, comparator bench |
 | Flash threshold error, static, worst corner (own row) | ≤ 10 mV | 3.24 mV (ss_hot) | 3.24 mV (ss_hot) | schematic, comparator bench |
-| Flash threshold error with a band-edge sine, 0.85 to 0.95 V (own rows) | ≤ 10 mV | 8.66 mV (ss_hot, 0.85 V) | 4.73 mV or less | schematic, comparator bench |
+| Flash threshold error with a band-edge sine, 0.85 to 0.95 V (own rows) | ≤ 10 mV | 8.66 mV (ss_hot, 0.85 V) | 4.73 mV (ss_hot, 0.85 V) | schematic, comparator bench |
 | Net DC pin current of the strings (own row) | ≤ 0.5 µA | 0.17 µA (ss_cold) | | schematic, comparator bench |
 | Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 4.51 mV | 4.51 mV | schematic, offset bench |
 | Flash threshold sigma from strings and mirrors, 30 samples at tt (own rows) | ≤ 2 mV | 1.13 mV worst | | schematic, flash mismatch bench |
