@@ -36,7 +36,7 @@ break either loop inside with a Tian probe, also after the amplifier is extracte
 
 Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
 commit 67465e2 on the 8-core machine, with shared/ beside it. Later commits change only documents,
-the recording tools, the budget's arithmetic and the project's own items in signoff/pending (the
+the recording tools and their make targets, the budget's arithmetic and the project's own items in signoff/pending (the
 crossed-corner misses found after it), no netlist, bench or configuration. That run took
 70 min 28 s and ended SIGNOFF OPEN on signoff/cestra.toml, with every failure in signoff/pending,
 and SIGNOFF PASS on signoff/ota.toml. From about its 40th minute to its end it shared the machine
