@@ -46,7 +46,7 @@ def main():
         "",
         "Written by ``make crossings`` (tools/crossings.py), which runs each block's shortest bench at",
         "the crossed corners of tools/crossings.toml with ``signoff sim``, outside CI, with the amplifier",
-        f"extracted from its layout and every other block as its schematic. The corners are",
+        "extracted from its layout and every other block as its schematic. The corners are",
         f"{', '.join(corners)}. The comparator and loop benches run in fast mode",
         "only, at each input common mode that their rows hold. Every row that a bench holds is printed",
         "as signoff printed it, met or not, after the bench's figures at every corner. The delay",
