@@ -5,6 +5,10 @@ cestra flash comparator decision delay at 10 mV overdrive and static and dynamic
 .param cm=0.9
 .param period={10n*(2-fast)}
 .param tone={25/(128*period)}
+* points a period, against 500 and 250 at ss_cold and 0.85 V: delay 0.601 ns against 0.606 ns,
+* dynamic threshold error 6.848 mV against 6.834 mV
+.param delaysteps=200
+.param tonesteps=100
 
 vdd vdd 0 {vdd}
 
@@ -12,6 +16,8 @@ vdd vdd 0 {vdd}
 vperiod periodnode 0 {period}
 vtonevalue tonenode 0 {tone}
 vcommon commonnode 0 {cm}
+vdelaysteps delaystepsnode 0 {delaysteps}
+vtonesteps tonestepsnode 0 {tonesteps}
 
 * bias generator with the other blocks' diode loads
 xbias vcm ibota ibias ibdac vdd 0 cestra_bias
@@ -52,7 +58,7 @@ cdn3 dn3 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(periodnode) v(tonenode) v(commonnode) v(vinp) v(vinn) i(vmeterp) i(vmetern)
+save v(clk) v(vdd) v(periodnode) v(tonenode) v(commonnode) v(delaystepsnode) v(tonestepsnode) v(vinp) v(vinn) i(vmeterp) i(vmetern)
 save v(xflash.decision0) v(xflash.decision1) v(xflash.decision2) v(xflash.decision3)
 save v(xflash.p_plus188) v(xflash.p_plus63_delayed) v(xflash.p_minus63_delayed) v(xflash.p_minus188)
 save v(xflash.n_plus188) v(xflash.n_plus63_delayed) v(xflash.n_minus63_delayed) v(xflash.n_minus188)
@@ -123,7 +129,9 @@ let halfvdd = v(vdd)/2
 let startvalue = 3.25*period
 let latervalue = 4.25*period
 let stopvalue = 5.2*period
-let stepvalue = period/500
+let stepvalue = period/v(delaystepsnode)
+let coarsevalue = period/v(tonestepsnode)
+set coarse = $&coarsevalue
 let quartervdd = v(vdd)/4
 set half = $&halfvdd
 set quarter = $&quartervdd
@@ -178,12 +186,10 @@ alter @vstepn[pulse] = [ 0 0 0 100p 100p 1n 2n ]
 let frequencyvalue = const.tone
 let samplevalue = const.edge
 let finishvalue = const.edge + 0.2*const.period
-let coarsevalue = const.period/250
 let swingvalue = const.amplitude/2
 set frequency = $&frequencyvalue
 set sample = $&samplevalue
 set finish = $&finishvalue
-set coarse = $&coarsevalue
 set swing = $&swingvalue
 let const.m = 0
 while const.m < 8

@@ -12,6 +12,13 @@ vtone tonelevel 0 {tone}
 
 .param trim=3
 .param cm=0.9
+* two periods settle to within 0.01 dB of ten, and 256 points a period read within 0.5 dB of 512
+.param settle=2
+.param measured=4
+.param resolution=256
+vsettle settlelevel 0 {settle}
+vmeasured measuredlevel 0 {measured}
+vresolution resolutionlevel 0 {resolution}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -46,10 +53,20 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
-save voutp voutn tonelevel
+save voutp voutn tonelevel settlelevel measuredlevel resolutionlevel
 
 * The two end trim codes bound the code that the search picks, since the line's load on the
 * summing nodes grows monotonically with the code. The worse of the two is printed
+op
+let tone = v(tonelevel)
+let period = 1/tone
+let tstep = period/v(resolutionlevel)
+let tstart = v(settlelevel)*period
+let tstop = (v(settlelevel)+v(measuredlevel))*period
+set tone = $&tone
+set tstep = $&tstep
+set tstart = $&tstart
+set tstop = $&tstop
 setplot const
 let worst = -1000
 let vppd = 0
@@ -60,16 +77,6 @@ while const.index < 2
   alterparam trim=$&code
   alterparam amplitude=0.1
   reset
-  op
-  let tone = v(tonelevel)
-  let period = 1/tone
-  let tstep = period/512
-  let tstart = 10*period
-  let tstop = 18*period
-  set tone = $&tone
-  set tstep = $&tstep
-  set tstart = $&tstart
-  set tstop = $&tstop
 
   * source level for 0.8 Vppd at the output
   ac lin 1 $tone $tone
@@ -77,7 +84,7 @@ while const.index < 2
   alterparam amplitude=$&level
   reset
 
-  * ten periods to settle, eight measured
+  * settling periods, then whole periods measured
   tran $tstep $tstop $tstart $tstep
   let vdiff = v(voutp)-v(voutn)
   linearize vdiff

@@ -69,13 +69,14 @@ let pmcm = vector(2)
 let cmerror = vector(2)
 let dccm = vector(2)
 let highlevel = 0
+op
+let const.highlevel = v(vdd)
+setplot const
 while const.index < 2
   let const.code = const.codes[const.index]
   let const.bit0 = const.code - 2*floor(const.code/2)
   let const.bit1 = floor(const.code/2) - 2*floor(const.code/4)
   let const.bit2 = floor(const.code/4)
-  op
-  let const.highlevel = v(vdd)
   let level0 = const.highlevel*const.bit0
   let level1 = const.highlevel*const.bit1
   let level2 = const.highlevel*const.bit2

@@ -35,10 +35,12 @@ MIN_ARRAY = 20e-15
 # 80 pF for the stage, less the feedback (3.9 pF), the amplifier (1.7 pF) and the bias generator (1.8 pF)
 MIM_BUDGET = 72.5e-12
 
-# Ideal trim multipliers at the ss and ff ends relative to typical, from the search at the
-# corners and crossings (make trim-grid, doc/trim_grid.rst). The grid keeps typical on a whole
-# code at m = 1 and both ends at least half a step inside the outer codes.
-TRIM_RANGE = (0.7768, 1.3476)
+# Ideal trim multipliers at the ss and ff ends, from the search at the corners and crossings on
+# transistors (make trim-grid, doc/trim_grid.rst), 0.7775 and 1.3615, each widened by 0.01 for the
+# shift that a refit brings. They are taken as they are and not relative to typical, because
+# typical itself sits off m = 1 on transistors (1.0089 in slow mode). The grid keeps code 3 at
+# m = 1 and both ends at least half a step inside the outer codes.
+TRIM_RANGE = (0.7675, 1.3715)
 
 # res_high_po_2p85 and cap_mim_m3_1 at typical and 27 C, measured in ngspice
 RES_DEVICE = "sky130_fd_pr__res_high_po_2p85"

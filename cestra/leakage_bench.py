@@ -124,6 +124,23 @@ cloadn voutn 0 {LOAD_FARADS}
 """
 
 
+def node_voltages(path):
+    """The node voltages of an operating point written by wrdata, as .nodeset lines.
+
+    The residue path's operating point needs gmin stepping from the default start, several
+    seconds each time, and each AC run solves it again. Started from the operating point at the
+    same temperature, Newton converges directly at every code.
+    """
+    try:
+        names, values = path.read_text().split("\n")[:2]
+    except (OSError, ValueError):
+        raise BenchError(f"no operating point in {path}") from None
+    pairs = [(name, float(value)) for name, value in zip(names.split(), values.split()) if "#" not in name]
+    if not pairs:
+        raise BenchError(f"no node voltages in {path}")
+    return ".nodeset\n" + "\n".join(f"+ v({name})={value:.6g}" for name, value in pairs) + "\n"
+
+
 def residue_search(simulator, mode):
     """Residue path AC at the tone for every code and search temperature.
 
@@ -145,9 +162,15 @@ iinjectp 0 sp dc 0 ac 0
 iinjectn 0 sn dc 0 ac 0 180
 {RESIDUE_PATH}
 """
-    lines = []
-    for temp in SEARCH_TEMPS:
-        lines += [f"option temp={temp}", "op", "let reference = i(vdacbias)", "print reference"]
+    seed = []
+    for index, temp in enumerate(SEARCH_TEMPS):
+        seed += [f"option temp={temp}", "op", "let reference = i(vdacbias)", "print reference",
+                 "set wr_vecnames", f"wrdata nodes{index}.txt all"]
+    reference = printed(simulator.run("residue_seed", body, "\n".join(seed)), "reference")
+
+    text = ""
+    for index, temp in enumerate(SEARCH_TEMPS):
+        lines = [f"option temp={temp}"]
         for code in CODES:
             for pin, level in control_levels(code, mode.fast, SEARCH_VDD).items():
                 if pin != "fast":
@@ -164,11 +187,11 @@ iinjectn 0 sn dc 0 ac 0 180
                 "let transimpedance = (v(voutp) - v(voutn)) / 0.5",
                 "print real(transimpedance) imag(transimpedance)",
             ]
-    text = simulator.run("residue_search", body, "\n".join(lines))
+        nodeset = node_voltages(simulator.directory / f"nodes{index}.txt")
+        text += simulator.run(f"residue_search{index}", body + nodeset, "\n".join(lines))
     lattice = [complex(a, b) for a, b in zip(printed(text, "real(lattice)"), printed(text, "imag(lattice)"))]
     transimpedance = [complex(a, b) for a, b in zip(printed(text, "real(transimpedance)"),
                                                      printed(text, "imag(transimpedance)"))]
-    reference = printed(text, "reference")
     count = len(SEARCH_TEMPS) * len(CODES)
     if len(lattice) != count or len(transimpedance) != count or len(reference) != len(SEARCH_TEMPS):
         raise BenchError("the residue search did not print every code")

@@ -50,10 +50,8 @@ def main():
         inside = SPARE <= ideal <= 7 - SPARE
         table.append((corner, "fast" if fast else "slow", figures["trim_code"], f"{ideal:.2f}",
                       f"{m0 + ideal * step:.4f}", figures["path_delay_ns"], "yes" if inside else "no"))
-    # relative to the ideal multiplier at typical in the same mode, where the fit puts the line
-    relative = [(m0 + float(figures["ideal_code"]) * step) / (m0 + float(rows["tt", fast]["ideal_code"]) * step)
-                for (corner, fast), figures in rows.items()]
-    low, high = min(relative), max(relative)
+    multipliers = [m0 + float(figures["ideal_code"]) * step for figures in rows.values()]
+    low, high = min(multipliers), max(multipliers)
 
     columns = ("Corner", "Mode", "Code", "Ideal code", "Ideal m", "Path delay (ns)", "Half a step spare")
     widths = [max(len(column), *(len(row[i]) for row in table)) for i, column in enumerate(columns)]
@@ -66,8 +64,7 @@ def main():
              "whose worst predicted leakage over the search's three temperatures is least, from the",
              "residues interpolated between codes. It must lie between 0.5 and 6.5, so that at least",
              f"half a step stays spare at both ends. The grid in the netlist is m0 = {m0:.4f} and",
-             f"step = {step:.4f}. Relative to typical in the same mode, the ideal multipliers span",
-             f"{low:.4f} to {high:.4f}.", "",
+             f"step = {step:.4f}. The ideal multipliers span {low:.4f} to {high:.4f}.", "",
              rule, "  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip(), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in table]
     lines += [rule, ""]
