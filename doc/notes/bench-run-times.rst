@@ -1,0 +1,46 @@
+Bench run times
+===============
+
+CI took 70 min on the 8-core machine with the amplifier extracted. Single runs at tt in fast mode
+(``signoff sim``, one core each, with other simulations on the machine) showed where it went:
+a leakage run took 12.4 min (slow mode 17.5 min), an hd3 run 7.9 min, a comparator run 2.3 min
+and a loop run 0.8 min, and the stage power-up run at ss_cold 7.7 CPU-min.
+
+Operating points
+----------------
+
+Newton does not converge directly on the residue path or on the bias generator from the default
+start, so each operating point takes dynamic gmin stepping (2.6 s on the residue path) and, in
+slow mode at -40 C, true gmin stepping (about 10 s). Every AC analysis solves the operating point
+again. The trim search runs 48 of them, which took 2.1 min in fast mode and 5.8 min in slow mode.
+
+The search now solves one operating point at each of its three temperatures, writes its node
+voltages, and runs that temperature's 16 AC analyses in a deck that holds them as .nodeset
+values. Newton then converges directly at every code. On the netlists of the tt run above, the
+lattice and transimpedance figures of all 24 codes and temperatures agree with the unseeded search
+within 2.2e-5 relative, and the search takes about a minute. Nodesets on a few nodes (the outputs,
+the summing nodes, the bias generator's gate) did not help, and nodesets from one mode did not
+carry over to the other.
+
+The cause of the failed direct Newton iterations was not traced. The residue amplifier alone with
+ideal feedback converges directly once its outputs start at vcm, but not with its own feedback
+network in place.
+
+Transient steps
+---------------
+
+The hd3 bench settled ten periods and measured eight at 512 points a period. Two periods settle
+to within 0.003 dB of ten, and four measured periods read within 0.006 dB of eight at the first
+end code (tt, fast mode).
+256 points a period read 0.42 dB below 512 at -84.5 dBc, and 128 points 0.58 dB. The bench now
+settles two, measures four at 256 points, and takes about 40 s.
+
+The comparator bench stepped its delay transients at a 500th of a period and its tone transients
+at a 250th. At a 200th and a 100th the delay at ss_cold with 0.85 V is 0.601 ns against 0.606 ns,
+and the dynamic threshold error 6.848 mV against 6.834 mV, and a run takes 99 s instead of 152 s.
+About 40 s of a run is its 21 operating points.
+
+The leakage bench keeps its step of a 100th of a period. At a 40th, the path transient's delay
+moved from 16.71 to 16.45 ns and its gain by 1 %, and the stage transient's leakage at tt from
+2.87 to 2.95 %, for a quarter less time. ngspice's device bypass (option bypass=1) saved 16 % on
+the stage transient and moved the leakage to 7.84 %, so it is not used.
