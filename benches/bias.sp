@@ -15,9 +15,10 @@ xloadflash dflash dflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 vmeasdac ibdac ddac 0
 xloaddac ddac ddac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dummies of the reference resistor and of the probe resistor at the corner temperature
+* dummies of the reference resistor pair and of the probe resistor at the corner temperature
 vreference rreference 0 0.7
-xreference rreference 0 0 sky130_fd_pr__res_high_po_0p69 l=264.5
+xreference rreference 0 0 sky130_fd_pr__res_high_po_0p69 l=530.11
+xreferencepair rreference 0 0 sky130_fd_pr__res_high_po_0p69 l=530.11
 vprobedummy rprobe 0 0.7
 xprobedummy rprobe 0 0 sky130_fd_pr__res_high_po_0p69 l=10
 

@@ -10,13 +10,16 @@ xncopy1 pref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xncopy2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpref pr1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xprefc pref pcas pr1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* weak lvt diode splits the drop from vdd to the switches evenly between the sources and their
-* cascodes, which keeps 0.15 V of margin on both at ss, 105 C and 0.95 V input common mode
-xpcasb pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* ncas needs no accurate current, so its copy has no cascode, which would sit in triode
+* each cascode gate is a diode at the cascodes' own density behind a resistor, so the sources
+* keep the resistor's drop (0.37 V) and the sinks 0.43 V. The bias current times a res_high_po
+* resistance is flat, so the split holds over temperature, where the diodes alone let the pmos
+* cascodes leave saturation at 105 C and 1.71 V
+xrpcas vdd pcastop vss sky130_fd_pr__res_high_po_0p69 l=49.16
+xpcasb pcas pcas pcastop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ncas needs no accurate current, so its copy has no cascode
 xpcopy ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* long diode lifts ncas, so the sinks keep about 0.3 V of drain voltage
-xncasb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasb ncas ncas ncasbottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrncas ncasbottom vss vss sky130_fd_pr__res_high_po_0p69 l=57.32
 
 * unit sources, 31.25 uA each
 * 500 um2 each for 0.25 % sigma, since the overdrive cannot rise without costing the headroom

@@ -2,18 +2,20 @@
 
 * reference mirrors
 * every mirror is self-cascoded, the upper device with 8 times the lower's w/l
-* lower devices: l=4 for matching, upper devices: l=1, which halves the string ends' capacitance
-* against l=2 and still keeps the net pin current under 0.5 uA
-xnreflow nrefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lower devices: l=12, because the reference's own mismatch scales every threshold. They sit
+* behind the upper devices, so their size does not load the string ends
+* upper devices: l=1, which halves the string ends' capacitance against l=2 and still keeps the
+* net pin current under 0.5 uA
+xnreflow nrefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xnrefhigh ibias ibias nrefmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnpreflow nprefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnpreflow nprefmid ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xnprefhigh pref ibias nprefmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xppreflow pprefmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xppreflow pprefmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpprefhigh pref pref pprefmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * string on vinp
 * six 6.25k units, so every segment scales with the bias resistor
-xsourcelowp sourcepmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsourcelowp sourcepmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xsourcehighp p_plus188 pref sourcepmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrp0 p_plus188 p_plus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp1 p_plus125 p_plus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
@@ -22,13 +24,13 @@ xrp3 vinp p_minus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp4 p_minus63 p_minus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrp5 p_minus125 p_minus188 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xsinkhighp p_minus188 ibias sinkpmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsinklowp sinkpmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsinklowp sinkpmid ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * off dummies give both ends the same capacitance, so kickback stays common mode
 xdummynp p_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdummypp p_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * string on vinn
-xsourcelown sourcenmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsourcelown sourcenmid pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xsourcehighn n_plus188 pref sourcenmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrn0 n_plus188 n_plus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn1 n_plus125 n_plus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
@@ -37,7 +39,7 @@ xrn3 vinn n_minus63 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn4 n_minus63 n_minus125 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xrn5 n_minus125 n_minus188 vss sky130_fd_pr__res_high_po_1p41 l=25.93
 xsinkhighn n_minus188 ibias sinknmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsinklown sinknmid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsinklown sinknmid ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xdummynn n_plus188 vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdummypn n_minus188 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
