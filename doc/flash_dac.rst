@@ -6,8 +6,9 @@ Design
 
 Each input pin carries its own res_high_po_1p41 string of six 6.25 kohm units, fed at the top by
 a self-cascoded pfet_01v8_lvt source and at the bottom by a matching nfet_01v8 sink, both
-mirrored from the 10 uA that cestra_bias delivers. The pin sits at the middle of its string, so
-comparator k compares vinp - a(k) with vinn + a(k) and the thresholds follow the pins' own common
+mirrored from the 10 uA that cestra_bias delivers. The lower device of every mirror is l=12,
+because the reference's own mismatch scales all four thresholds. The pin sits at the middle of
+its string, so comparator k compares vinp - a(k) with vinn + a(k) and the thresholds follow the pins' own common
 mode. The outer comparators take the string ends (three units from the pin). The inner ones take
 the taps one unit from the pin through a further 102 um of the same resistor, so that all four
 reach their comparators with the same delay from the pins.
@@ -20,9 +21,17 @@ switch gate is driven by a nor2_2 that also waits for its partner's gate, so eve
 before it breaks on both edges.
 
 The DAC has four cascoded pfet_01v8 unit sources of 31.25 uA (100/5 each), lvt steering switches
-and matched cascoded sinks of 62.5 uA a side. The bias generator is a current-mode bandgap with
-one amplifier loop, whose output current times a res_high_po resistance is flat over
-temperature.
+and matched cascoded sinks of 62.5 uA a side. Each cascode gate is a diode at the cascodes' own
+density on a res_high_po_0p69 drop, 0.37 V for the sources and 0.43 V for the sinks. Because the
+bias current times that resistance is flat, the sources and sinks keep the same drain voltage at
+every corner, and the cascodes take what is left.
+
+The bias generator is a current-mode bandgap with one amplifier loop, whose output current times
+a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt of l=12 at w/l 2
+(24/12 for 10 uA), its amplifier pair is nfet_01v8_lvt 200/2, and each bandgap resistor is two in
+parallel, so that its output current varies little from one die to the next. The flash strings
+and the DAC take their currents from the same core mirror through separate output devices, so
+the flash thresholds and the DAC full scale move together with the generator's own error.
 
 Testbenches
 -----------
@@ -114,6 +123,12 @@ ff_cold  0.90    0.270       2.56         3.88          1.037              0.167
 ff_cold  0.95    0.249       2.56         3.39          1.005              0.140
 =======  ======  ==========  ===========  ============  =================  ================
 
+These two tables were run before the bias generator and the flash mirrors were resized for
+matching. After that change the testbench was run again only at cm = 0.85 V, at ss_hot (delay
+0.491 ns, static 3.31 mV, dynamic 9.49 mV fast and 4.87 mV slow, pin current 0.103 uA) and at
+ff_cold (0.316 ns, 4.75 mV, 5.78 mV fast and 6.32 mV slow, 0.197 uA). The other entries were not
+rerun.
+
 Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
 The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
 
@@ -148,43 +163,72 @@ Offset, bias generator and DAC
      - offset_mv sigma 4.51 mV (5.44 mV before)
      - 8 mV
    * - bias, tt, ss_cold, ss_hot, ff_cold, 1 us and 1 ms ramps
-     - settle_us 0 at every corner and ramp, pm_deg 76.95 (ff_cold) to 82.56 (ss_hot)
+     - settle_us at most 0.90 us (ss_hot, 1 us ramp), pm_deg 62.11 (ss_cold) to 69.91 (ss_hot)
      - 10 us, 45 deg
-   * - output current times a res_high_po_0p69 dummy, tt, -40 to 105 C
-     - -0.35 % and +0.07 % against 32.5 C
+   * - output current times a res_high_po_0p69 dummy, tt, -40 to 105 C (operating-point deck)
+     - -0.68 % and +0.18 % against 32.5 C
      - +-2 %
-   * - dac_switching, ss_cold, fast mode
-     - overlap 333 ps (rise) and 324 ps (fall), cascode node jump 25.5 mV (rise) and 30.5 mV
-       (fall). The first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV
+   * - dac_switching, tt, ss_cold, ss_hot, ff_cold, fast mode
+     - overlap 194.7 ps at least (fall, ff_cold). At ss_cold 333 ps (rise) and 324 ps (fall),
+       cascode node jump 25.1 mV (rise) and 30.0 mV (fall), and up to 46.9 mV at ff_cold. The
+       first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV at ss_cold
      - overlap above 0
    * - dac_headroom, tt, ss_cold, ss_hot, ff_cold at cm 0.85 and 0.95 V
-     - 113.5 mV worst (bias amplifier tail at ss_hot), 145.5 mV at tt. Common-mode current 0.04
-       to 1.02 uA a side at the middle code
+     - 163.2 mV worst (the reference cascode xnrefc at ss_hot), 180.9 mV at tt. Common-mode
+       current -0.72 to 0.28 uA a side at the middle code
      - 100 mV, 2 uA
    * - dac_mismatch, 30 samples at tt
-     - unit error sigma 0.207, 0.209, 0.219 and 0.238 % (0.59 % on 20 seeds with the 40/2
-       sources). The unit currents themselves vary by 3.9 to 4.0 % sigma, all together
+     - unit error sigma 0.248, 0.222, 0.291 and 0.269 %
      - 0.3 %
    * - flash_mismatch, 30 samples at tt
-     - residual sigma 1.11, 0.50, 0.43 and 1.13 mV (thresholds -375 to +375 mV). The raw errors
-       are 12.7, 4.2, 3.9 and 12.0 mV sigma, because the common scale varies by 3.27 % sigma
-     - 2 mV proposed
+     - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
+       are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma
+     - 2 mV proposed, scale 1 %
 
 The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV
 comparator offset, so that the string and its mirrors add less than 3 % to the random threshold
-error that the stage-2 headroom must absorb. The common scale comes from the bias generator's
-own mismatch (3.7 % sigma of its output current on 12 seeds at tt, 4.4 % with the amplifier as
-it was), and it moves the DAC full scale in the same direction, so the quantizer's loss of gain
-and the DAC's gain partly cancel. It stays open against the architecture's +-3 % DAC full-scale
-term.
+error that the stage-2 headroom must absorb.
+
+The common scale comes from the bias generator's own mismatch and that of the flash reference
+mirrors. The DAC full scale follows the same core mirror through xpdac, so it moves with the
+thresholds, and the quantizer's loss of gain and the DAC's gain partly cancel. The DAC adds the
+mismatch of its own reference mirror (xnref and xncopy1, 4/2 each). An operating-point deck of
+cestra_bias, the flash strings and cestra_dac on 60 seeds at tt, outside the signoff benches, gave
+0.76 % sigma for the thresholds' scale, 1.47 % for the DAC full scale and 1.29 % for their ratio.
+Without the mismatch of the DAC's reference mirror the full scale varied by 0.67 % and the ratio
+by 0.55 %. Three sigma of the DAC full scale (4.4 %) is still above the architecture's +-3 %
+full-scale term.
+
+The unit errors moved from 0.21 to 0.24 % to 0.22 to 0.29 % on the testbench's 30 seeds when the
+DAC gained its cascode-bias resistors. The kit draws each instance's mismatch in netlist order, so
+the seeds now fall on other values. The same operating point on 100 seeds gave 0.236 % before and
+0.223 % after, and the cascodes and switches contributed nothing measurable.
 
 Crossings
 ^^^^^^^^^
 
-Run once each (comparator in fast mode at cm 0.85, 0.90 and 0.95 V, bias at both ramps,
-dac_headroom at 0.85 and 0.95 V) at the kit's crossed corners: ss with res and cap low at
-1.71 V and -40 C, ff with res and cap high at 1.71 V and 105 C, and sf and fs at 1.8 V and
-27 C. Every figure met its limit.
+The bias and dac_headroom testbenches were run with ``signoff sim tools/crossings.toml`` at
+each crossed corner of that file, bias at both ramps and dac_headroom at cm 0.85 and 0.95 V,
+with the resized bias generator and the resistor-biased DAC cascodes. Every figure met its limit.
+Settle_us is that of the 1 us ramp (0 at every 1 ms ramp), and the headroom is the worse of the
+two common modes.
+
+==================  =============  ===========  =============  =====================
+Corner              Bias pm (deg)  Settle (us)  Headroom (mV)  Common current (uA)
+==================  =============  ===========  =============  =====================
+ss_cold_rclow       63.3           0.63         148.5          -1.23
+ss_hot_rclow        70.5           0.76         137.9          0.28
+ff_hot_lowv         70.8           0.71         145.9          0.36
+ff_hot_lowv_rchigh  70.4           0.87         131.0          0.32
+ff_cold_rchigh      62.9           0.71         218.2          0.18
+sf_cold             62.5           0.74         157.4          -1.05
+fs_cold             63.7           0.74         171.0          -0.64
+==================  =============  ===========  =============  =====================
+
+The comparator was run earlier, once each in fast mode at cm 0.85, 0.90 and 0.95 V, at the kit's
+crossed corners (ss with res and cap low at 1.71 V and -40 C, ff with res and cap high at 1.71 V
+and 105 C, and sf and fs at 1.8 V and 27 C), before the bias generator and the flash mirrors were
+resized, and was not rerun. The bias and headroom columns below come from that earlier build.
 
 ================  ==========  ===========  ============  ========  =============  ===========
 Corner            Delay (ns)  Static (mV)  Dynamic (mV)  Pin (uA)  Bias pm (deg)  Headroom
@@ -196,7 +240,7 @@ fs                0.453       1.66         5.62          0.183     80.4         
 ================  ==========  ===========  ============  ========  =============  ===========
 
 Each comparator entry is the worst of the three common modes, and settle_us was 0 at every
-crossed corner and ramp.
+crossed corner and ramp in that build.
 
 Effect on the trim search
 ^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -54,7 +54,9 @@ xst g y vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs, 20, 10 and 15.625 uA, the same l and density as the branches
 xpota ibota g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpflash ibflash g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 0.5 % narrow, which centres the flash thresholds' scale between ss at 105 C (+1.0 %) and ff at
+* -40 C (-1.1 %), since the string's own RC loss adds to the high end in the dynamic figure
+xpflash ibflash g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.88 l=12 ad=6.925 as=6.925 pd=48.34 ps=48.34
 xpdac ibdac g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.5 l=12 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
 * vdd/2, about 8 uA
