@@ -259,10 +259,14 @@ documents. Each was fixed at its cause.
      - ``make fit`` (doc/lattice.rst) and the leakage rows.
    * - 27
      - medium
-     - The slow-mode leakage runs took 17 to 21 minutes each and CI 25 min 53 s.
+     - The slow-mode leakage runs took 17 to 21 minutes each and CI 25 min 53 s, and with the
+       amplifier extracted CI took 70 min.
      - The step scales with the clock period, the leakage transient settles 16 cycles where a run
        shows 8 enough, the stage power-up is shorter, and the loop and hd3 benches run the two end
-       codes instead of repeating the trim search.
+       codes instead of repeating the trim search. The trim search starts each operating point
+       from the one at its temperature, hd3 settles two periods and measures four at 256 points a
+       period, and the comparator bench steps at a 200th and a 100th of a period, each checked
+       against the finer run (doc/notes/bench-run-times.rst).
      - CI's own duration, recorded in the README with its run.
    * - 28
      - low
