@@ -58,16 +58,19 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode error amplifier
 * the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
 * can be broken there after extraction
-* 80 uA a side. Degeneration of about 9 kohm between split tails costs no headroom.
+* 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom.
+* It turns each uA of tail imbalance into about 10 mV of output common-mode error, and
+* less of it would cost the common-mode margin in slow mode at 105 C.
 * Both bodies sit at its midpoint em, so the pair shares one well. w=60 leaves 0.12 V
 * on the tails at ss and -40 C
 xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=3.5
-xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=3.5
-* 85.8 (11 fingers of 7.8) balances the pair at typical to within 0.5 uA
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=85.8 l=1 ad=24.882 as=24.882 pd=172.18 ps=172.18
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=85.8 l=1 ad=24.882 as=24.882 pd=172.18 ps=172.18
+xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=2.8
+xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=2.8
+* 86.4 centres the output common-mode error between fs at 1.71 V and ff at 1.89 V, both
+* at -40 C, where the tails' vds sits at its two ends
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
 
 * mirror reference, 1:3 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
