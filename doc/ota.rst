@@ -184,6 +184,10 @@ mode at ss, 1.71 V and 105 C with low passives, 1.9 degrees above the 55 degrees
 architecture's 10 degree layout allowance asks for. The design note Output common-mode spread
 over the crossed corners gives the cause of the spread and the changes that were tried.
 
+The hd3 bench with the amplifier extracted gave -81.3 dBc at ss, 1.71 V and -40 C in fast mode
+with 0.95 V input common mode (``signoff sim signoff/cestra.toml hd3 --corner ss_cold --at
+fast=1 --at cm=0.95``, limit -50 dBc). The change moves the supply current by about 1 uA.
+
 Supply current and headroom
 ---------------------------
 
