@@ -44,3 +44,13 @@ The leakage bench keeps its step of a 100th of a period. At a 40th, the path tra
 moved from 16.71 to 16.45 ns and its gain by 1 %, and the stage transient's leakage at tt from
 2.87 to 2.95 %, for a quarter less time. ngspice's device bypass (option bypass=1) saved 16 % on
 the stage transient and moved the leakage to 7.84 %, so it is not used.
+
+Planted circuit fault
+---------------------
+
+The planted fault for pm_fast tied the feedback capacitors to the opposite summing nodes. With
+that positive feedback, the loop bench's operating points at ss_cold fell through gmin and source
+stepping to ngspice's transient fallback, and the run took more than 14 minutes after every other
+run had ended. The fault now draws the feedback capacitors at half their side (about 0.25 pF).
+The same row catches it: pm_diff at tt in fast mode falls from 75.0 to 39.4 deg, and the run takes
+a minute.
