@@ -9,9 +9,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole, and the pending list is printed whatever they end in
+# Every configuration runs whole, and the pending list is printed whatever they end in. The
+# stage's configuration takes all cores but one; the others run on that one meanwhile, one after
+# another, since their runs are short and the stage's last runs are long.
+CORES := $(shell nproc)
+OTHERS = $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; rm -f build/signoff-others.status; \
+	( others=0; for config in $(OTHERS); do \
+	    signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || others=1; \
+	  done; echo $$others > build/signoff-others.status ) & \
+	status=0; signoff run -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )) $(CONFIG) || status=1; wait; \
+	for config in $(OTHERS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	test "$$(cat build/signoff-others.status 2>/dev/null)" = 0 || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 stage: layout
