@@ -112,10 +112,10 @@ netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml 
 Results
 -------
 
-The figures below come from ``signoff run signoff/ota.toml`` at commit bebd318, with the loop
-testbench that sweeps every trim code and prints the worst margin (verdict SIGNOFF PASS). DRC ran
-the kit's KLayout deck on one thread with the front-end, back-end and off-grid rules, and Magic's
-full rules. Density and antenna rules were not run.
+The figures below come from the CI run of c585867 (``signoff run signoff/ota.toml`` inside
+``bash .ci/run``, verdict SIGNOFF PASS), whose loop testbench runs the two end trim codes and
+prints the worse. DRC ran the kit's KLayout deck on one thread with the front-end, back-end and
+off-grid rules, and Magic's full rules. Density and antenna rules were not run.
 
 =====================  ===========================================================
 Check                  Result
@@ -123,35 +123,33 @@ Check                  Result
 drc                    no violation in either deck
 lvs                    Magic's flattened extraction and netgen match uniquely
 pex                    capacitance only (parasitics "c")
-pm_diff_extracted      70.6 deg worst (ss_hot, fast=0), 70.6 to 87.4 deg over
+pm_diff_extracted      69.9 deg worst (ss_hot, fast=1), 69.9 to 86.6 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs
 area                   15226 um\ :sup:`2` (signoff's figure)
 =====================  ===========================================================
 
 The loop testbench also prints the common-mode margin and the output common-mode error. The
-table holds the worst over the eight trim codes at each point, from the run above for the
-extracted netlist and from ``signoff sim signoff/ota.toml loop --corner tt,ss_cold,ss_hot,ff_cold
---at fast=0,1 --schematic`` on the same commit for the schematic. Only pm_diff_deg has a row in
-signoff/ota.toml.
+table holds them for the extracted netlist from the stage's rows in the same CI run
+(signoff/cestra.toml, input common mode 0.9 V). Only pm_diff_deg has a row in signoff/ota.toml.
+The schematic was not run on this commit.
 
-=========  ====  ===================  ===================  ===================
-Corner     fast  pm_diff_deg          pm_cm_deg            cm_error_mv
-                 schematic/extracted  schematic/extracted  schematic/extracted
-=========  ====  ===================  ===================  ===================
-tt         0     78.9 / 76.6          65.0 / 67.1          -5.4 / -5.5
-tt         1     78.8 / 76.6          74.3 / 76.9          -4.5 / -4.7
-ss_cold    0     90.3 / 87.4          70.7 / 72.0          1.6 / 1.6
-ss_cold    1     89.8 / 87.0          79.8 / 81.6          7.3 / 7.4
-ss_hot     0     72.7 / 70.6          66.5 / 67.7          -6.2 / -6.2
-ss_hot     1     73.5 / 71.5          76.2 / 78.1          -3.9 / -3.9
-ff_cold    0     85.5 / 83.0          63.0 / 66.1          -5.4 / -5.6
-ff_cold    1     84.2 / 81.7          72.0 / 75.4          -6.0 / -6.3
-=========  ====  ===================  ===================  ===================
+=========  ====  ===========  =========  ===========
+Corner     fast  pm_diff_deg  pm_cm_deg  cm_error_mv
+=========  ====  ===========  =========  ===========
+tt         0     76.3         63.7       -7.8
+tt         1     74.8         74.5       -9.3
+ss_cold    0     86.6         69.0       -1.4
+ss_cold    1     84.7         79.7       1.6
+ss_hot     0     70.5         64.4       -8.5
+ss_hot     1     69.9         75.6       -8.7
+ff_cold    0     82.6         62.9       -7.8
+ff_cold    1     79.9         73.2       -10.6
+=========  ====  ===========  =========  ===========
 
-The layout costs 2.0 to 2.9 degrees of differential margin. The extracted common-mode margin is
-1.2 to 3.4 degrees above the schematic's at every point, and the output common-mode error moves
-by 0.3 mV at most.
+On the commit bebd318, before the common-mode loop's degeneration was lowered, the layout cost
+2.0 to 2.9 degrees of differential margin against the schematic, and the extracted common-mode
+margin was 1.2 to 3.4 degrees above the schematic's at every point.
 
 Planted fault
 -------------

@@ -24,7 +24,11 @@ carry over to the other.
 
 The cause of the failed direct Newton iterations was not traced. The residue amplifier alone with
 ideal feedback converges directly once its outputs start at vcm, but not with its own feedback
-network in place.
+network in place. A likely cause is the capacitor side of every switch that is off (the slow
+feedback capacitors in fast mode, the unused trim and slow banks of the delay line). Both switch
+bodies are tied there, so that node is held only by two junctions' leakage. The loop and hd3
+benches reach ngspice's transient fallback at ss_cold, which signoff notes, and a loop run there
+takes about four minutes against one at tt. Nothing was changed for it.
 
 Transient steps
 ---------------

@@ -35,64 +35,62 @@ break either loop inside with a Tian probe, also after the amplifier is extracte
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
-commit 67465e2 on the 8-core machine, with shared/ beside it. Later commits change only documents,
-the recording tools and their make targets, the budget's arithmetic and the project's own items in signoff/pending (the
-crossed-corner misses found after it), no netlist, bench or configuration. That run took
-70 min 28 s and ended SIGNOFF OPEN on signoff/cestra.toml, with every failure in signoff/pending,
-and SIGNOFF PASS on signoff/ota.toml. From about its 40th minute to its end it shared the machine
-with other simulations (a leakage run of the flash block's own, then the crossed-corner and
-trim-grid runs), so it took longer than it would alone. Every bench that contains the residue amplifier
-(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted from the drawn
-layout, with the other blocks as schematics with estimated wire loads. The comparator, offset,
-bias, flash and DAC benches contain no amplifier and ran on schematics. Worst means the worst of
-tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V,
--40 °C), with the corner named.
+commit c585867 on the 8-core machine, with shared/ beside it and no other simulation on the
+machine. Later commits change only documents and the recorded runs of `make crossings`, no
+netlist, bench or configuration. That run took 57 min 26 s and ended SIGNOFF OPEN on
+signoff/cestra.toml (44 of 51 rows met, every failure in signoff/pending, the planted fault
+caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the residue amplifier
+(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted by Magic from the
+drawn layout, with the other blocks as schematics; signoff labels such rows "met on the
+schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
+benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V, 27 °C),
+ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
+named.
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
-| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 2.87 % (code 3) | 5.79 % (code 3) | extracted amplifier, leakage bench |
-| Residue leakage, worst corner | ≤ 30 % | 12.48 % (ff_cold, code 6) | 6.55 % (ss_cold, code 1) | extracted amplifier, leakage bench |
-| Residue leakage, stretch | ≤ 20 % | 12.48 % | | extracted amplifier, leakage bench |
-| Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 6.20 % | 6.31 % | extracted amplifier, leakage bench |
-| Residue peak with offset, worst corner (own row) | ≤ 85 % | 61.1 % (ff_cold) | 64.4 % (ff_cold) | extracted amplifier, leakage bench |
-| Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.13 mW | 2.43 mW | extracted amplifier, leakage bench |
-| Differential-loop phase margin, worst corner and end code | ≥ 55° | 71.5° (ss_hot) | 70.7° (ss_hot) | extracted amplifier, loop bench |
-| The same at 0.85 and 0.95 V input common mode (own row) | ≥ 55° | | 70.5° (ss_hot, 0.85 V) worst of both modes | extracted amplifier, loop bench |
-| Common-mode loop phase margin, worst corner and end code | ≥ 45° | 75.4° (ff_cold) | 66.1° (ff_cold) | extracted amplifier, loop bench |
-| The same at 0.85 and 0.95 V (own row) | ≥ 45° | | 65.9° (ff_cold, 0.85 V) worst of both modes | extracted amplifier, loop bench |
-| Output common mode less vcm, 0.85 to 0.95 V (own rows) | within ±15 mV | -8.8 to +10.7 mV | | extracted amplifier, loop bench |
-| HD3 at 0.8 Vppd, DAC held, worst corner and end code | ≤ -50 dBc | -80.4 dBc (ss_hot, 10 MHz) | -73.9 dBc (ss_hot, 5 MHz) | extracted amplifier, hd3 bench |
-| HD3 at 0.85 and 0.95 V, ss_cold (own row) | ≤ -50 dBc | | -73.1 dBc (0.85 V, slow) worst of both modes | extracted amplifier, hd3 bench |
-| Residue output offset, 3 sigma of 20 fixed-seed samples at tt (own row) | within ±35 mV | | -27.7 to +25.3 mV, both modes | extracted amplifier, residue offset bench |
-| Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.52 ns (ss_cold) | 0.52 ns (ss_cold) | schematic, comparator bench |
-| The same at 0.85 and 0.95 V (own row) | ≤ 1.5 ns | | 0.61 ns (ss_cold, 0.85 V) worst of both modes | schematic, comparator bench |
-| Flash threshold error, static, worst corner (own row) | ≤ 10 mV | 3.24 mV (ss_hot) | 3.24 mV (ss_hot) | schematic, comparator bench |
-| Flash threshold error with a band-edge sine, 0.85 to 0.95 V (own rows) | ≤ 10 mV | 8.66 mV (ss_hot, 0.85 V) | 4.73 mV (ss_hot, 0.85 V) | schematic, comparator bench |
-| Net DC pin current of the strings (own row) | ≤ 0.5 µA | 0.17 µA (ss_cold) | | schematic, comparator bench |
+| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 2.33 % (code 3) | 6.20 % (code 3) | extracted amplifier, leakage bench |
+| Residue leakage, worst corner | ≤ 30 % | 8.28 % (ff_cold, code 6) | 12.25 % (ff_cold, code 6) | extracted amplifier, leakage bench |
+| Residue leakage, stretch | ≤ 20 % | 8.28 % | | extracted amplifier, leakage bench |
+| Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 6.48 % | 8.29 % | extracted amplifier, leakage bench |
+| Residue peak with offset, worst corner (own row) | ≤ 85 % | 56.2 % (ss_cold) | 68.4 % (ff_cold) | extracted amplifier, leakage bench |
+| Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.12 mW | 2.42 mW | extracted amplifier, leakage bench |
+| Differential-loop phase margin, worst corner and end code | ≥ 55° | 69.9° (ss_hot) | 70.5° (ss_hot) | extracted amplifier, loop bench |
+| The same at 0.85 and 0.95 V input common mode (own row) | ≥ 55° | | 69.7° (ss_hot, 0.85 V, fast) worst of both modes | extracted amplifier, loop bench |
+| Common-mode loop phase margin, worst corner and end code | ≥ 45° | 73.2° (ff_cold) | 62.9° (ff_cold) | extracted amplifier, loop bench |
+| The same at 0.85 and 0.95 V (own row) | ≥ 45° | | 62.7° (ff_cold, 0.85 V, slow) worst of both modes | extracted amplifier, loop bench |
+| Output common mode less vcm, 0.85 to 0.95 V (own rows) | within ±15 mV | -13.0 to +4.2 mV, both modes | | extracted amplifier, loop bench |
+| HD3 at 0.8 Vppd, DAC held, worst corner and end code | ≤ -50 dBc | -79.2 dBc (ss_hot, 10 MHz) | -73.9 dBc (ss_hot, 5 MHz) | extracted amplifier, hd3 bench |
+| HD3 at 0.85 and 0.95 V, ss_cold (own row) | ≤ -50 dBc | | -73.2 dBc (0.85 V, slow) worst of both modes | extracted amplifier, hd3 bench |
+| Residue output offset, 3 sigma of 20 fixed-seed samples at tt (own row) | within ±35 mV | | -27.3 to +27.0 mV, both modes | extracted amplifier, residue offset bench |
+| Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.52 ns (ss_cold) | 0.51 ns (ss_cold) | schematic, comparator bench |
+| The same at 0.85 and 0.95 V (own row) | ≤ 1.5 ns | | 0.61 ns (ss_cold, 0.85 V, slow) worst of both modes | schematic, comparator bench |
+| Flash threshold error, static, worst corner (own row) | ≤ 10 mV | 4.71 mV (ff_cold) | 4.71 mV (ff_cold) | schematic, comparator bench |
+| Flash threshold error with a band-edge sine, 0.85 to 0.95 V (own rows) | ≤ 10 mV | 9.51 mV (ss_hot, 0.85 V) | 6.18 mV (ff_cold, 0.85 V) | schematic, comparator bench |
+| Net DC pin current of the strings (own row) | ≤ 0.5 µA | 0.17 µA (ff_cold) | | schematic, comparator bench |
 | Comparator offset sigma, 40 fixed-seed samples at tt | ≤ 8 mV | 4.51 mV | 4.51 mV | schematic, offset bench |
-| Flash threshold sigma from strings and mirrors, 30 samples at tt (own rows) | ≤ 2 mV | 1.13 mV worst | | schematic, flash mismatch bench |
-| Common scale of the flash thresholds, sigma, 30 samples at tt (own row) | ≤ 1 % | 3.27 %, unmet, pending | | schematic, flash mismatch bench |
-| DAC unit current against the mean, sigma, 30 samples at tt (own rows) | ≤ 0.3 % | 0.238 % worst | | schematic, DAC mismatch bench |
+| Flash threshold sigma from strings and mirrors, 30 samples at tt (own rows) | ≤ 2 mV | 0.64 mV worst | | schematic, flash mismatch bench |
+| Common scale of the flash thresholds, sigma, 30 samples at tt (own row) | ≤ 1 % | 0.785 % | | schematic, flash mismatch bench |
+| DAC unit current against the mean, sigma, 30 samples at tt (own rows) | ≤ 0.3 % | 0.291 % worst | | schematic, DAC mismatch bench |
 | DAC switch overlap, both edges, worst corner (own rows) | > 0 ps | 195 ps (ff_cold) | | schematic, DAC switching bench |
-| DAC and bias amplifier vds - vdsat at 0.85 and 0.95 V (own row) | ≥ 100 mV | 113.5 mV (ss_hot, 0.85 V) | | schematic, DAC headroom bench |
-| DAC net common-mode current a side (own rows) | ≤ 2 µA | 1.02 µA (ff_cold, 0.85 V) | | schematic, DAC headroom bench |
-| Bias start-up after 1 µs and 1 ms ramps, worst corner | ≤ 10 µs | 0 µs | | schematic, bias bench |
-| Bias amplifier loop phase margin, worst corner | ≥ 45° | 77.0° (ff_cold) | | schematic, bias bench |
+| DAC and bias amplifier vds - vdsat at 0.85 and 0.95 V (own row) | ≥ 100 mV | 163.2 mV (ss_hot) | | schematic, DAC headroom bench |
+| DAC net common-mode current a side (own rows) | ≤ 2 µA | 0.72 µA (ss_cold, 0.95 V) | | schematic, DAC headroom bench |
+| Bias start-up after 1 µs and 1 ms ramps, worst corner | ≤ 10 µs | 0.90 µs (ss_hot, 1 µs ramp) | | schematic, bias bench |
+| Bias amplifier loop phase margin, worst corner | ≥ 45° | 62.1° (ss_cold) | | schematic, bias bench |
 | Power-up with the driver rising after the supply, ss_cold (own rows) | recovers | recovers | recovers | extracted amplifier, power-up benches (residue path and whole stage) |
-| Differential-loop phase margin of the drawn amplifier, signoff/ota.toml | ≥ 55° | 71.5° (ss_hot) | 70.7° (ss_hot) | extracted amplifier, loop bench |
+| Differential-loop phase margin of the drawn amplifier, signoff/ota.toml | ≥ 55° | 69.9° (ss_hot) | 70.5° (ss_hot) | extracted amplifier, loop bench |
 | SNDR with 5 ps rms DAC jitter | ≥ 54 dB | not built | not built | the model is not built yet |
 | Model against transistors on leakage at typical | within 1.5 dB | not built | not built | the model is not built yet |
 
-Every locked transistor row is met at every corner with the amplifier extracted. Of the project's
-own rows, all are met except the common scale of the flash thresholds, which the bias generator's
-own mismatch sets and which stands in signoff/pending with its figure. The crossed corners and the
-trim grid's spare codes found three more misses, listed below and in signoff/pending. The loop and hd3 benches
-run the two end trim codes, which bound the code that the search picks (doc/notes/departures.rst).
-The drawn amplifier passes DRC in the kit's KLayout deck and Magic's full rules with no error and
-matches its schematic in LVS (signoff/ota.toml, doc/ota_layout.rst). Both planted faults of this
-build are caught: the crossed feedback capacitors by pm_fast and the swapped centroid gate by LVS.
-What is not built yet (the error model with its SNDR rows and agreement goals, the logic and its
-flow, and their planted faults) stands in signoff/pending with its reason.
+Every locked transistor row and every row of the project's own is met at every corner with the
+amplifier extracted. The loop and hd3 benches run the two end trim codes, which bound the code that
+the search picks (doc/notes/departures.rst). The drawn amplifier passes DRC in the kit's KLayout
+deck and Magic's full rules with no error and matches its schematic in LVS (signoff/ota.toml,
+doc/ota_layout.rst). Both planted faults of this build are caught: the feedback capacitors at a
+quarter of their area by pm_fast, and the swapped centroid gate by LVS. What is not built yet (the
+error model with its SNDR rows and agreement goals, the logic and its flow, and their planted
+faults) stands in signoff/pending with its reason, and so does the DAC full scale's own mismatch,
+which has no row yet.
 
 ![Layout of cestra_ota](doc/ota_layout.png)
 
@@ -100,21 +98,25 @@ Installed MIM, counted from the netlists' cap_mim_m3_1 areas at 2.0 fF/µm² (ed
 out): 72.5 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the amplifier and
 1.8 pF in the bias generator, 79.9 pF in all against the budget of 80 pF.
 
-CI time is over the plan's 25 minutes. The leakage bench's trim search and whole-stage transient
-take 14 to 21 minutes a run with the amplifier extracted, and the stage has 10 of them. This
-stays open.
+CI time is over the plan's 25 minutes. In the run above, signoff/cestra.toml took 3220 s for its
+rows on seven cores and 217 s for its planted fault, and signoff/ota.toml ran on the eighth core
+beside it (1487 s). The leakage bench's runs take 10 to 19 minutes each (ff_cold the longest,
+most of it the whole-stage transient), there are ten of them, and the two at 0.85 V start only
+after the locked rows' runs. The loop bench at ss_cold falls back to ngspice's transient operating
+point and takes about four minutes a run. What was shortened, and what was tried and left out, is
+in doc/notes/bench-run-times.rst. This stays open.
 
 Other recorded runs:
 
 | Run | Result | Record |
 |---|---|---|
-| `make fit`: the delay line's fit before transistors, typical, code 3 | 4.52 % fast, 3.59 % slow, 72.48 pF of MIM | doc/lattice.rst |
-| `make trim-grid`: the trim search at typical, ss, ff and their crossings, extracted amplifier | ideal codes 0.76 to 6.64; half a step spare everywhere except in slow mode at ff_cold (6.63) and at ss with res and cap low at 105 °C (6.64), against 6.5, pending | doc/trim_grid.rst |
-| `make crossings`: each block's shortest bench at seven crossed corners, extracted amplifier | every row met except the DAC's headroom at ss, 105 °C, res and cap low (67.1 mV) and at ff, 1.71 V, 105 °C, 0.95 V (72.4 mV) against 100 mV, and the output common mode at fs_cold (17.5 and 20.7 mV) against 15 mV, all pending | doc/crossings.rst |
-| `make bank-switch`: bank switches over 0.60 to 1.20 V at ss, 1.71 V, -40 °C | worst ωRonC 0.044 against 0.05, 0 of 48 fail | doc/bank_switch.rst |
-| `make budget`: signed worst-case leakage budget, arithmetic | worst line 29.7 % (fast, ff_cold), above the plan's 25 % and within the limit | doc/budget.rst |
-| Flash, DAC and bias runs at the corners and four crossings, schematic | every figure within its limit | doc/flash_dac.rst |
-| Amplifier loop, headroom and power-up runs, schematic | pm_cm ≥ 64.1° and ≥ 60.0° with 100 fF on pc and 20 fF on cm | doc/ota.rst |
+| `make fit`: the delay line's fit before transistors, typical, code 3 | 4.53 % fast, 3.76 % slow, 72.50 pF of MIM | doc/lattice.rst |
+| `make trim-grid`: the trim search at typical, ss, ff and their crossings, extracted amplifier, run on e2b7490 before the DAC, bias and common-mode changes | ideal codes 0.91 to 6.41, half a step spare at every corner; the CI run's searches at the locked corners gave 0.92 to 6.40 | doc/trim_grid.rst |
+| `make crossings`: each block's shortest bench at seven crossed corners, extracted amplifier, on the netlists of c585867 after its CI run | every row met: DAC headroom ≥ 131.0 mV, output common mode -14.4 to +13.3 mV (thinnest at ff with res and cap high, -40 °C, 0.85 V), pm_diff ≥ 65.8°, pm_cm ≥ 68.6° in fast mode, comparator delay ≤ 0.64 ns, dynamic thresholds ≤ 6.96 mV | doc/crossings.rst |
+| `make bank-switch`: bank switches over 0.60 to 1.20 V at ss, 1.71 V, -40 °C | worst ωRonC 0.0447 against 0.05, 0 of 48 fail | doc/bank_switch.rst |
+| `make budget`: signed worst-case leakage budget, arithmetic | worst line 30.7 % (fast, ff_cold), above the plan's 25 % and the limit of 30 %, from the coarser trim step; the leakage bench measures 8.28 % there | doc/budget.rst |
+| Flash, DAC and bias runs at the corners and crossings, schematic | every figure within its limit; the DAC full scale's own mismatch (1.47 % sigma) is pending | doc/flash_dac.rst |
+| Amplifier loop runs at the corners and crossings, extracted, after the common-mode change | output common mode -14.2 to +13.5 mV, pm_cm ≥ 56.9° | doc/ota.rst |
 
 `make input-cm` (doc/input_cm.rst) was not rerun on this build, so its page still holds the first
 build's figures. The row leakage_cm_low covers 0.85 V at ss_cold in CI.
