@@ -22,9 +22,10 @@ def main():
 
     write_table(
         "doc/input_cm.rst", "Leakage against the input common mode",
-        "Written by ``make input-cm`` (tools/input_cm.py), which runs the leakage bench on the\n"
-        "schematic at the typical corner in fast mode, with the driver's common mode at each end of\n"
-        f"its range. The limit is the specification's {LIMIT}% of stage-2 full scale.",
+        "Written by ``make input-cm`` (tools/input_cm.py), which runs the leakage bench with the\n"
+        "amplifier extracted from its layout and the other blocks as schematics, at the typical\n"
+        "corner in fast mode, with the driver's common mode at each end of its range. The limit is\n"
+        f"the specification's {LIMIT}% of stage-2 full scale.",
         ["Common mode (V)", *NAMES, "Result"], rows)
     return 0 if all(row[-1] == "met" for row in rows) else 1
 

@@ -36,8 +36,8 @@ break either loop inside with a Tian probe, also after the amplifier is extracte
 
 Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
 commit c585867 on the 8-core machine, with shared/ beside it and no other simulation on the
-machine. Later commits change only documents and the recorded runs of `make crossings`, no
-netlist, bench or configuration. That run took 57 min 26 s and ended SIGNOFF OPEN on
+machine. Later commits change only documents, the records of `make crossings` and `make
+input-cm` and the latter's page text, no netlist, bench or configuration. That run took 57 min 26 s and ended SIGNOFF OPEN on
 signoff/cestra.toml (44 of 51 rows met, every failure in signoff/pending, the planted fault
 caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the residue amplifier
 (leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted by Magic from the
@@ -118,8 +118,9 @@ Other recorded runs:
 | Flash, DAC and bias runs at the corners and crossings, schematic | every figure within its limit; the DAC full scale's own mismatch (1.47 % sigma) is pending | doc/flash_dac.rst |
 | Amplifier loop runs at the corners and crossings, extracted, after the common-mode change | output common mode -14.2 to +13.5 mV, pm_cm ≥ 56.9° | doc/ota.rst |
 
-`make input-cm` (doc/input_cm.rst) was not rerun on this build, so its page still holds the first
-build's figures. The row leakage_cm_low covers 0.85 V at ss_cold in CI.
+`make input-cm` (doc/input_cm.rst), run on the netlists of c585867 after its CI run with the
+amplifier extracted, gives 2.12 % at 0.85 V and 2.56 % at 0.95 V input common mode at typical in
+fast mode, both at code 3. The row leakage_cm_low covers 0.85 V at ss_cold in CI.
 
 ## Commands
 
