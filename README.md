@@ -38,11 +38,11 @@ Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a
 commit c585867 on the 8-core machine, with shared/ beside it and no other simulation on the
 machine. Later commits change only documents, the records of `make crossings` and `make
 input-cm` and the latter's page text, no netlist, bench or configuration. That run took 57 min
-26 s and ended SIGNOFF OPEN on signoff/cestra.toml (44 of 51 rows met, every failure in signoff/pending, the planted fault
-caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the residue amplifier
-(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted by Magic from the
-drawn layout, with the other blocks as schematics; signoff labels such rows "met on the
-schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
+26 s and ended SIGNOFF OPEN on signoff/cestra.toml (44 of 51 rows met, every failure in
+signoff/pending, the planted fault caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that
+contains the residue amplifier (leakage, loop, hd3, power-up, residue offset) simulated its
+netlist extracted by Magic from the drawn layout, with the other blocks as schematics. signoff
+labels such rows "met on the schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
 benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V, 27 °C),
 ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
 named.
