@@ -10,8 +10,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the pending list is printed whatever they end in. The
-# stage's configuration takes all cores but one; the others run on that one meanwhile, one after
-# another, since their runs are short and the stage's last runs are long.
+# stage's configuration takes every core, and the others run beside it on one core, one after
+# another, since their runs are few and short and end while the stage's first runs go on.
 CORES := $(shell nproc)
 OTHERS = $(filter-out $(CONFIG),$(CONFIGS))
 
@@ -20,7 +20,7 @@ signoff: layout
 	( others=0; for config in $(OTHERS); do \
 	    signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || others=1; \
 	  done; echo $$others > build/signoff-others.status ) & \
-	status=0; signoff run -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )) $(CONFIG) || status=1; wait; \
+	status=0; signoff run -j $(CORES) $(CONFIG) || status=1; wait; \
 	for config in $(OTHERS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	test "$$(cat build/signoff-others.status 2>/dev/null)" = 0 || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -49,10 +49,15 @@ trim-grid: layout
 clean:
 	rm -rf build
 
-layout: build/layout/cestra_ota.gds
+layout: build/layout/cestra_ota.gds build/layout/cestra_ota.reduced.spice
 
 build/layout/cestra_ota.gds: layout/cestra_ota.py spice/cestra_ota.spice
 	$(PYTHON) layout/cestra_ota.py --output $@
+
+# the benches simulate Magic's extraction with the parallel fingers merged
+build/layout/cestra_ota.reduced.spice: build/layout/cestra_ota.gds layout/reduce.py
+	signoff extract layout/extract.toml cestra_ota
+	$(PYTHON) layout/reduce.py build/extracted/cestra_ota.spice --output $@
 
 layout-picture: build/layout/cestra_ota.gds
 	$(PYTHON) layout/picture.py --gds $< --output doc/ota_layout.png

@@ -53,6 +53,7 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
+option klu
 save voutp voutn tonelevel settlelevel measuredlevel resolutionlevel
 
 * The two end trim codes bound the code that the search picks, since the line's load on the

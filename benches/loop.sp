@@ -52,6 +52,7 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
+option klu
 save vdd voutp voutn amplp ampln cm cmg vcm vprobep#branch vproben#branch vprobecm#branch
 
 * The lattice's capacitance on the summing nodes grows with the trim code and the margins move
@@ -68,10 +69,7 @@ let pmdiff = vector(2)
 let pmcm = vector(2)
 let cmerror = vector(2)
 let dccm = vector(2)
-let highlevel = 0
-op
-let const.highlevel = v(vdd)
-setplot const
+let highlevel = @vdd[dc]
 while const.index < 2
   let const.code = const.codes[const.index]
   let const.bit0 = const.code - 2*floor(const.code/2)

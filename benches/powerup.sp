@@ -41,6 +41,7 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
+option klu
 save voutp voutn sp sn vcm
 tran 5n 12u 0 5n
 let last = length(time)-1

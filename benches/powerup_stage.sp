@@ -29,6 +29,7 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
+option klu
 save voutp voutn xstage.sp xstage.sn xstage.vcm
 tran 1n 2.5u 0 1n
 meas tran outp avg voutp from=2.2u to=2.5u

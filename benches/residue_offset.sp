@@ -32,6 +32,7 @@ cloadn voutn 0 1p
 
 .control
 set num_threads=1
+option klu
 save voutp voutn
 op
 let residue_offset_mv = 1000*(v(voutp)-v(voutn))

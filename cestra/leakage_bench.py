@@ -20,8 +20,9 @@ COMMON_MODE = 0.9
 DRIVER_COMMON_MODE = float(os.environ.get("SIGNOFF_CM", COMMON_MODE))
 SOURCE_OHMS = 50
 LOAD_FARADS = 1e-12
-# a fast-mode run at typical settles its tone fit to 0.005 % within 8 cycles
-SETTLE_CYCLES = 16
+# at ss_cold in slow mode, a fit from cycle 8 reads within 0.007 % of stage-2 full scale of one
+# from cycle 16
+SETTLE_CYCLES = 8
 MEASURED_CYCLES = 128
 TONE_BINS = 25
 SEARCH_VDD = 1.8
@@ -91,7 +92,7 @@ class Simulator:
             f".include {KIT_CELLS}\n"
             f".include {ROOT / 'spice/cestra_flash.spice'}\n"
             f".include {ROOT / 'spice/cestra.spice'}\n"
-            f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+            f"{body}\n.control\nset num_threads=1\noption klu\n{control}\n.endc\n.end\n")
         log = self.directory / f"{name}.log"
         errors = self.directory / f"{name}.err"
         with open(log, "w") as output, open(errors, "w") as messages:
@@ -253,7 +254,6 @@ xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
 """
     start = (PATH_CYCLES - MEASURED_CYCLES) * mode.period
     control = f"""option temp=27
-option klu
 tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale
 set wr_vecnames
@@ -322,8 +322,7 @@ def stage_transient(simulator, mode, vdd, code, source_peak):
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * mode.period
     start = SETTLE_CYCLES * mode.period
     body = stimulus(mode, vdd, code, source_peak) + STAGE
-    control = f"""option klu
-tran 20p {stop} {start} {mode.max_step}
+    control = f"""tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale
 set wr_vecnames
 let supply = -i(vsupply)
