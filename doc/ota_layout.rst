@@ -100,14 +100,28 @@ root::
     make layout
     python3 layout/cestra_ota.py --primitives build/layout/primitives
     signoff run layout/primitives.toml --only drc,lvs
-    signoff extract signoff/ota.toml cestra_ota
     signoff run signoff/ota.toml
     python3 layout/picture.py
 
 The test cells hold nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, an ABBA pair with shared and
 with split sources in isolated wells, the two high-resistance poly widths, a MIM capacitor and
-the tap rails. Every test cell passes DRC and LVS. ``signoff extract`` writes the extracted
-netlist build/extracted/cestra_ota.spice, which every bench of signoff/ota.toml simulates.
+the tap rails. Every test cell passes DRC and LVS.
+
+``make layout`` also writes the netlist that the benches simulate. ``signoff extract
+layout/extract.toml cestra_ota`` writes Magic's flat extraction to build/extracted/cestra_ota.spice,
+with every finger as a device of its own and every node's capacitance to substrate.
+layout/reduce.py then merges the fingers that share all four nets, the model and every size into
+one device with ``m`` and ``mult`` (216 transistors to 71) and keeps every other line. ngspice
+solves the merged devices with the same currents and charges, and the kit's mismatch, which
+scales with 1/sqrt(w l mult), draws the spread of the fingers' mean. Both configurations name
+build/layout/cestra_ota.reduced.spice as the cell's extracted netlist, so signoff simulates it in
+every bench that holds the amplifier. Netgen's LVS still compares the layout with the schematic.
+
+On the netlists of c585867, a stage transient of 32 clock periods at tt gave the same residue
+within 3e-9 V with either netlist and took 13 % less time merged, and 100 fixed-seed samples of
+the residue offset bench gave a sigma of 7.53 mV merged and 7.57 mV unmerged (``signoff sim
+signoff/cestra.toml residue_offset --corner tt --at fast=1 --samples 100``, the unmerged run with
+the configuration pointed at Magic's netlist).
 
 Results
 -------

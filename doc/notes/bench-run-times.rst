@@ -1,7 +1,7 @@
 Bench run times
 ===============
 
-CI took 70 min on the 8-core machine with the amplifier extracted. Single runs at tt in fast mode
+CI took 70 min on the 8-core machine when the amplifier was first extracted. Single runs at tt in fast mode
 (``signoff sim``, one core each, with other simulations on the machine) showed where it went:
 a leakage run took 12.4 min (slow mode 17.5 min), an hd3 run 7.9 min, a comparator run 2.3 min
 and a loop run 0.8 min, and the stage power-up run at ss_cold 7.7 CPU-min.
@@ -58,3 +58,33 @@ stepping to ngspice's transient fallback, and the run took more than 14 minutes 
 run had ended. The fault now draws the feedback capacitors at half their side (about 0.25 pF).
 The same row catches it: pm_diff at tt in fast mode falls from 75.0 to 39.4 deg, and the run takes
 a minute.
+
+Solver, merged fingers and settling
+-----------------------------------
+
+CI then took 57 min 26 s (c585867). A profile of 32 clock periods of the stage transient at tt
+(``rusage all``) showed 4270 equations, 116 accepted time points a period, about four Newton
+iterations a point, and three quarters of the time in loading the devices. The extracted
+amplifier held 216 of the stage's 725 transistors, one for each drawn finger.
+
+* Magic's extraction is reduced for simulation by layout/reduce.py (doc/ota_layout.rst). The
+  stage transient then has 3545 equations and takes 13 % less time, with the same residue.
+* ngspice's KLU solver in the residue-path decks (loop, hd3, power-up, residue offset) and in the
+  leakage bench's seed and search decks. At ss_cold the loop bench's operating points had fallen
+  through gmin and source stepping to the transient fallback; with KLU, gmin stepping converges,
+  and a run took 1 min 7 s against 2 min 48 s side by side with the same figures. A search deck
+  took 8 s against 17 s, its figures within 9.4e-4 relative.
+* The stage settles for 8 clock periods instead of 16. At ss_cold in slow mode, a tone fit from
+  period 8 reads 9.7052 % and one from period 16 reads 9.6986 %.
+* The loop bench reads the supply from its source instead of an operating point.
+* The stage's configuration runs on every core. The amplifier's configuration, now a few minutes
+  on one core, runs beside it.
+
+A leakage run at tt in fast mode took 8 min 20 s against about 12 min: 21 s for the seed and
+search, 2 min 33 s for the path transient, and 5 min 13 s for the stage transient.
+
+Tried and left out: a tighter truncation-error tolerance (trtol=1) with longer maximum steps
+took as long and flipped a flash decision (doc/notes/leakage-near-threshold.rst). Fitting half
+of the 128-period pattern and taking the other half as its inverse read 0.15 to 0.2 % of full
+scale off the whole, because the residue is not exactly odd (8 mV rms of 92 mV). A shorter
+coherent pattern near the band edge widens the quantizer's spread at the tone.
