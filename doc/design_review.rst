@@ -261,12 +261,14 @@ documents. Each was fixed at its cause.
      - medium
      - The slow-mode leakage runs took 17 to 21 minutes each and CI 25 min 53 s, and with the
        amplifier extracted CI took 70 min.
-     - The step scales with the clock period, the leakage transient settles 16 cycles where a run
-       shows 8 enough, the stage power-up is shorter, and the loop and hd3 benches run the two end
-       codes instead of repeating the trim search. The trim search starts each operating point
-       from the one at its temperature, hd3 settles two periods and measures four at 256 points a
-       period, and the comparator bench steps at a 200th and a 100th of a period, each checked
-       against the finer run (doc/notes/bench-run-times.rst).
+     - The step scales with the clock period, the stage power-up is shorter, and the loop and hd3
+       benches run the two end codes instead of repeating the trim search. The trim search starts
+       each operating point from the one at its temperature, hd3 settles two periods and measures
+       four at 256 points a period, and the comparator bench steps at a 200th and a 100th of a
+       period, each checked against the finer run. The benches simulate the amplifier's
+       extraction with parallel fingers merged, the residue-path decks use ngspice's KLU solver,
+       and the leakage transient settles 8 cycles, checked at ss_cold (doc/notes/bench-run-times.rst).
+       CI took 57 min 26 s, then 30 min 15 s, against 25 min, so the CI time stays pending.
      - CI's own duration, recorded in the README with its run.
    * - 28
      - low

@@ -126,9 +126,10 @@ the configuration pointed at Magic's netlist).
 Results
 -------
 
-The figures below come from the CI run of c585867 (``signoff run signoff/ota.toml`` inside
-``bash .ci/run``, verdict SIGNOFF PASS), whose loop testbench runs the two end trim codes and
-prints the worse. DRC ran the kit's KLayout deck on one thread with the front-end, back-end and
+The figures below come from the CI run of 6a22dcb (``signoff run signoff/ota.toml`` inside
+``bash .ci/run``, verdict SIGNOFF PASS), on the reduced extraction, whose loop testbench runs the
+two end trim codes and prints the worse. The CI run of c585867, on Magic's netlist before the
+reduction, gave the same figures to the digits shown. DRC ran the kit's KLayout deck on one thread with the front-end, back-end and
 off-grid rules, and Magic's full rules. Density and antenna rules were not run.
 
 =====================  ===========================================================
@@ -136,7 +137,7 @@ Check                  Result
 =====================  ===========================================================
 drc                    no violation in either deck
 lvs                    Magic's flattened extraction and netgen match uniquely
-pex                    capacitance only (parasitics "c")
+pex                    capacitance only (parasitics "c"), 1227 fF of wiring
 pm_diff_extracted      69.9 deg worst (ss_hot, fast=1), 69.9 to 86.6 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs

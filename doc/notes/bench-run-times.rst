@@ -88,3 +88,10 @@ took as long and flipped a flash decision (doc/notes/leakage-near-threshold.rst)
 of the 128-period pattern and taking the other half as its inverse read 0.15 to 0.2 % of full
 scale off the whole, because the residue is not exactly odd (8 mV rms of 92 mV). A shorter
 coherent pattern near the band edge widens the quantizer's spread at the tone.
+
+CI on 6a22dcb took 30 min 15 s: 1708 s for the stage's rows on eight cores and 81 s for its
+planted fault. The eight leakage runs at the locked corners took 9.6 to 15.8 minutes (ff_cold the
+longest) with all eight cores busy, and the two at 0.85 V input common mode started only after
+the locked rows' runs, at 16 minutes, and set the end of the spec check. The plan's 25 minutes is
+still missed after three rounds of changes, and the CI time stays in signoff/pending. The next
+step in view is the trim search's path transient, which the plan asks to be short.

@@ -35,13 +35,13 @@ break either loop inside with a Tian probe, also after the amplifier is extracte
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
-commit c585867 on the 8-core machine, with shared/ beside it and no other simulation on the
-machine. Later commits change only documents, the records of `make crossings` and `make
-input-cm` and the latter's page text, no netlist, bench or configuration. That run took 57 min
-26 s and ended SIGNOFF OPEN on signoff/cestra.toml (44 of 51 rows met, every failure in
-signoff/pending, the planted fault caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that
-contains the residue amplifier (leakage, loop, hd3, power-up, residue offset) simulated its
-netlist extracted by Magic from the drawn layout, with the other blocks as schematics. signoff
+commit 6a22dcb on the 8-core machine, with shared/ beside it and no other simulation on the
+machine. Later commits change only documents. That run took 30 min 15 s and ended SIGNOFF OPEN
+on signoff/cestra.toml (44 of 51 rows met, every failure in signoff/pending, the planted fault
+caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the residue amplifier
+(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted by Magic from the
+drawn layout, with parallel fingers merged (doc/ota_layout.rst), and the other blocks as
+schematics. signoff
 labels such rows "met on the schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
 benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V, 27 °C),
 ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
@@ -49,10 +49,10 @@ named.
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
-| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 2.33 % (code 3) | 6.20 % (code 3) | extracted amplifier, leakage bench |
+| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 2.31 % (code 3) | 6.17 % (code 3) | extracted amplifier, leakage bench |
 | Residue leakage, worst corner | ≤ 30 % | 8.28 % (ff_cold, code 6) | 12.25 % (ff_cold, code 6) | extracted amplifier, leakage bench |
 | Residue leakage, stretch | ≤ 20 % | 8.28 % | | extracted amplifier, leakage bench |
-| Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 6.48 % | 8.29 % | extracted amplifier, leakage bench |
+| Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 6.46 % | 8.27 % | extracted amplifier, leakage bench |
 | Residue peak with offset, worst corner (own row) | ≤ 85 % | 56.2 % (ss_cold) | 68.4 % (ff_cold) | extracted amplifier, leakage bench |
 | Power at typical | ≤ 12 mW (fast), stretch ≤ 6 mW (slow) | 4.12 mW | 2.42 mW | extracted amplifier, leakage bench |
 | Differential-loop phase margin, worst corner and end code | ≥ 55° | 69.9° (ss_hot) | 70.5° (ss_hot) | extracted amplifier, loop bench |
@@ -62,7 +62,7 @@ named.
 | Output common mode less vcm, 0.85 to 0.95 V (own rows) | within ±15 mV | -13.0 to +4.2 mV, both modes | | extracted amplifier, loop bench |
 | HD3 at 0.8 Vppd, DAC held, worst corner and end code | ≤ -50 dBc | -79.2 dBc (ss_hot, 10 MHz) | -73.9 dBc (ss_hot, 5 MHz) | extracted amplifier, hd3 bench |
 | HD3 at 0.85 and 0.95 V, ss_cold (own row) | ≤ -50 dBc | | -73.2 dBc (0.85 V, slow) worst of both modes | extracted amplifier, hd3 bench |
-| Residue output offset, 3 sigma of 20 fixed-seed samples at tt (own row) | within ±35 mV | | -27.3 to +27.0 mV, both modes | extracted amplifier, residue offset bench |
+| Residue output offset, 3 sigma of 20 fixed-seed samples at tt (own row) | within ±35 mV | -20.9 to +18.9 mV | -22.3 to +19.9 mV | extracted amplifier, residue offset bench |
 | Comparator decision delay at 10 mV overdrive, worst corner | ≤ 1.5 ns | 0.52 ns (ss_cold) | 0.51 ns (ss_cold) | schematic, comparator bench |
 | The same at 0.85 and 0.95 V (own row) | ≤ 1.5 ns | | 0.61 ns (ss_cold, 0.85 V, slow) worst of both modes | schematic, comparator bench |
 | Flash threshold error, static, worst corner (own row) | ≤ 10 mV | 4.71 mV (ff_cold) | 4.71 mV (ff_cold) | schematic, comparator bench |
@@ -98,13 +98,13 @@ Installed MIM, counted from the netlists' cap_mim_m3_1 areas at 2.0 fF/µm² (ed
 out): 72.5 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the amplifier and
 1.8 pF in the bias generator, 79.9 pF in all against the budget of 80 pF.
 
-CI time is over the plan's 25 minutes. In the run above, signoff/cestra.toml took 3220 s for its
-rows on seven cores and 217 s for its planted fault, and signoff/ota.toml ran on the eighth core
-beside it (1487 s). The leakage bench's runs take 10 to 19 minutes each (ff_cold the longest,
-most of it the whole-stage transient), there are ten of them, and the two at 0.85 V start only
-after the locked rows' runs. The loop bench at ss_cold falls back to ngspice's transient operating
-point and takes about four minutes a run. What was shortened, and what was tried and left out, is
-in doc/notes/bench-run-times.rst. This stays open.
+CI time is over the plan's 25 minutes and just over the specification's aim of 30. In the run
+above, signoff/cestra.toml took 1708 s for its rows on eight cores and 81 s for its planted fault,
+and signoff/ota.toml ran beside it on one core (455 s for its rows). The leakage bench's runs
+took 9.6 to 15.8 minutes each (ff_cold the longest), about a quarter of each in the 136-period
+path transient of the trim search, and the two at 0.85 V input common mode start only after the
+locked rows' runs, so they end the spec check. What was shortened, and what was tried and left
+out, is in doc/notes/bench-run-times.rst. The CI time stays in signoff/pending.
 
 Other recorded runs:
 
@@ -129,8 +129,9 @@ The main job draws the amplifier, then runs the whole stage at the typical corne
 
     make stage
 
-The tests run the measurement's unit tests, draw the amplifier (build/layout/cestra_ota.gds, never
-committed), run `signoff run` whole on each configuration in signoff/ and print the pending list:
+The tests run the Python unit tests, draw the amplifier and reduce its extraction (build/layout/,
+never committed), run `signoff run` whole on each configuration in signoff/ and print the pending
+list:
 
     make test
 
