@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid layout layout-picture clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid layout layout-picture datasheet clean
 
 test: pytest signoff
 
@@ -45,6 +45,11 @@ crossings: layout
 
 trim-grid: layout
 	$(PYTHON) tools/trim_grid.py
+
+# the datasheet from a whole sign-off run: make datasheet RUN=build/signoff NAME="the CI run of abc1234"
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN) --name "$(NAME)"
 
 clean:
 	rm -rf build

@@ -107,6 +107,7 @@ while const.index < 2
   meas ac fc_diff_hz when diffdb=0 fall=1
   meas ac phase_diff find diffph at=fc_diff_hz
   let const.pmdiff[const.index] = 180+phase_diff
+  set diffcurrent = $curplot
 
   * common-mode loop, voltage then current injection
   alter @iprobep[acmag]=0
@@ -128,6 +129,15 @@ while const.index < 2
   meas ac dc_cm_db find cmdb at=1e4
   let const.pmcm[const.index] = 180+phase_cm
   let const.dccm[const.index] = dc_cm_db
+
+  * loop gains at the first code, for the datasheet
+  if const.index = 0
+    let diffdbcode0 = {$diffcurrent}.diffdb
+    let diffphcode0 = {$diffcurrent}.diffph
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loopgain.txt diffdbcode0 diffphcode0 cmdb cmph
+  end
   let const.index = const.index + 1
 end
 
