@@ -282,6 +282,9 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="the run, as the page names it")
     parser.add_argument("--output", type=Path, default=ROOT / "doc/datasheet.rst")
     args = parser.parse_args(argv)
+    if not args.name.strip():
+        print("datasheet: name the run (--name)", file=sys.stderr)
+        return 1
     try:
         rows, goals, corners = read_rows()
         locked = tomllib.loads((ROOT / "signoff/cestra.limits.toml").read_text())
