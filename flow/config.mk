@@ -1,0 +1,21 @@
+export DESIGN_NAME = cestra_ctrl
+export DESIGN_NICKNAME = cestra_ctrl
+export PLATFORM = sky130hd
+
+export PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))..)
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/cestra_ctrl.sv
+export SDC_FILE = $(PROJECT_DIR)/flow/cestra_ctrl.sdc
+
+# slow at 1.60 V and 100 C, fast at 1.95 V and -40 C, each past the stage's own supply range
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export SYNTH_ARGS = -noabc
+
+# the power straps on met4 and met5 repeat every 27 um, so the core holds two of each
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5 5 65 65
+export PLACE_DENSITY = 0.35
+
+export HOLD_SLACK_MARGIN = 0.1
