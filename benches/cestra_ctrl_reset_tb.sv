@@ -104,6 +104,8 @@ module cestra_ctrl_reset_tb;
         @(posedge clk);
         #3;
         rst_n = 1'b1;
+        #0.5;
+        check("released");
         watch(20, 1'b1, "after release");
 
         $display("checks = %0d", checks);

@@ -150,7 +150,7 @@ module cestra_ctrl_tb;
         return $random(seed);
     endfunction
 
-    logic [3:0] bubbles[3] = '{4'b0010, 4'b0101, 4'b1011};
+    logic [11:0] bubbles = {4'b1011, 4'b0101, 4'b0010};
 
     initial begin
         // release with every input active
@@ -171,11 +171,11 @@ module cestra_ctrl_tb;
             end
 
         // single bubbles beside each thermometer code
-        foreach (bubbles[index])
+        for (int index = 0; index < 3; index++)
             for (int level = 0; level <= 4; level++) begin
                 data_cycle(4'b1111 >> (4 - level));
-                data_cycle(bubbles[index]);
-                data_cycle(bubbles[index]);
+                data_cycle(bubbles[4 * index +: 4]);
+                data_cycle(bubbles[4 * index +: 4]);
             end
 
         // every setting loaded, then held while the inputs move
