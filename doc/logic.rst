@@ -46,8 +46,8 @@ from a register.
      - output
      - High when the code was taken from a pattern out of thermometer order
 
-A pattern of d on rising edge n is held in d_q at edge n, and its code and bubble flag appear
-after edge n+1. A setting presented with load high at edge n appears on fast and trim after that
+A pattern on d at rising edge n is taken into d_q on that edge, and its code and bubble flag
+appear after edge n+1. A setting presented with load high at edge n appears on fast and trim after that
 edge, and the outputs never change between edges.
 
 Encoding and bubble correction
@@ -86,8 +86,8 @@ Reset
 rst_n clears the synchroniser at once, and the synchroniser's output clears every other register
 in the same instant, so all outputs are 0 (slow mode, trim code 0, code 0) as soon as rst_n falls,
 with or without a clock. After rst_n rises, the synchroniser's output rises on the second rising
-edge, and the registers take their first new values on the third. rst_n has no minimum width and
-can be released at any point of the cycle.
+edge, and the registers take their first new values on the third. rst_n can therefore be released
+at any point of the cycle.
 
 Testbenches
 -----------
@@ -95,7 +95,8 @@ Testbenches
 Both testbenches run in Icarus (iverilog -g2012) through the logic bench (cestra/logic_bench.py),
 which compiles and runs them in the run's own folder and prints failures and unknowns. It fails
 when Icarus is missing, when a testbench does not compile or stops early, or when a count is
-missing, repeated, not a whole number, or backed by no checks at all.
+missing, repeated, not a whole number, or backed by no checks at all. The testbenches run on the
+RTL alone, and neither the synthesised nor the routed netlist is simulated.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +147,8 @@ Hold repair margin          0.1 ns
 
 violations is the number of routing DRC violations that the detailed router leaves plus the
 number of nets that fail the antenna check after its repair, both on the routed design that the
-fill step leaves unchanged. The routed GDS is not run through the kit's DRC deck and the flow's
+fill step leaves unchanged. The kit has no Liberty at 105 C, so the slow corner is 100 C at
+1.60 V, 0.11 V below the stage's lowest supply. The routed GDS is not run through the kit's DRC deck and the flow's
 LVS is not run (it fails as installed).
 
 Results
@@ -154,6 +156,7 @@ Results
 
 The figures below come from ``signoff sim signoff/cestra.toml logic --corner tt`` and
 ``signoff sim signoff/cestra.toml flow --corner tt`` (Icarus 13.0, the stock OpenROAD flow). The
+slack is the flow's own timing of the routed block with its extracted parasitics (OpenRCX). The
 flow run took 3 min 1 s of wall time on one core.
 
 =======================  =======  ====================================================
@@ -168,8 +171,8 @@ violations               0        0 DRC violations after routing, 0 antenna nets
 
 The corner of each worst path comes from report_checks with -corner on the final database and
 its parasitics with flow/cestra_ctrl.sdc. At the slow corner the hold slack is 0.35 ns, and at
-the fast corner the setup slack is 7.28 ns. The routed block holds 100 cells (46 tap cells, 14 flip-flops, 23 buffers from timing repair, 3
-clock buffers) in 811 um2, at 24 % of the core.
+the fast corner the setup slack is 7.28 ns. The routed block holds 100 cells (46 tap cells, 14
+flip-flops, 23 buffers from timing repair, 3 clock buffers) in 811 um2, at 24 % of the core.
 
 Planted fault
 -------------

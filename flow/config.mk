@@ -6,7 +6,8 @@ export PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))..)
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/cestra_ctrl.sv
 export SDC_FILE = $(PROJECT_DIR)/flow/cestra_ctrl.sdc
 
-# slow at 1.60 V and 100 C, fast at 1.95 V and -40 C, each past the stage's own supply range
+# The kit has no Liberty at 105 C. The slow view is 100 C at 1.60 V, below the stage's 1.71 V,
+# and the fast one -40 C at 1.95 V, above its 1.89 V.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
