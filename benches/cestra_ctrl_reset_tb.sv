@@ -11,11 +11,12 @@ module cestra_ctrl_reset_tb;
     logic       fast;
     logic [2:0] trim;
     logic [2:0] code;
+    logic [3:0] element;
     logic       bubble;
 
     cestra_ctrl dut (
         .clk(clk), .rst_n(rst_n), .d(d), .load(load), .fast_in(fast_in), .trim_in(trim_in),
-        .fast(fast), .trim(trim), .code(code), .bubble(bubble)
+        .fast(fast), .trim(trim), .code(code), .element(element), .bubble(bubble)
     );
 
     logic clock_on = 1'b0;
@@ -29,17 +30,17 @@ module cestra_ctrl_reset_tb;
     int     unknowns = 0;
 
     task automatic check(input string step);
-        logic [7:0] outputs;
+        logic [11:0] outputs;
         int unknown_bits;
-        outputs = {fast, trim, code, bubble};
+        outputs = {fast, trim, code, element, bubble};
         unknown_bits = 0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 12; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_bits++;
         checks++;
         unknowns += unknown_bits;
         if (unknown_bits > 0 && unknowns <= 40)
-            $display("unknown output at %0t ps (%s): fast %b trim %b code %b bubble %b",
-                     $time, step, fast, trim, code, bubble);
+            $display("unknown output at %0t ps (%s): fast %b trim %b code %b element %b bubble %b",
+                     $time, step, fast, trim, code, element, bubble);
     endtask
 
     task automatic unknown_inputs(input logic floating);

@@ -11,11 +11,12 @@ module cestra_ctrl_tb;
     logic       fast;
     logic [2:0] trim;
     logic [2:0] code;
+    logic [3:0] element;
     logic       bubble;
 
     cestra_ctrl dut (
         .clk(clk), .rst_n(rst_n), .d(d), .load(load), .fast_in(fast_in), .trim_in(trim_in),
-        .fast(fast), .trim(trim), .code(code), .bubble(bubble)
+        .fast(fast), .trim(trim), .code(code), .element(element), .bubble(bubble)
     );
 
     realtime half_period = 5.0;
@@ -29,6 +30,7 @@ module cestra_ctrl_tb;
 
     logic [3:0] model_d = 4'b0000;
     logic [2:0] model_code = 3'd0;
+    logic [3:0] model_element = 4'b0000;
     logic       model_bubble = 1'b0;
     logic       model_fast = 1'b0;
     logic [2:0] model_trim = 3'd0;
@@ -60,6 +62,7 @@ module cestra_ctrl_tb;
     always @(negedge rst_n) begin
         model_d = 4'b0000;
         model_code = 3'd0;
+        model_element = 4'b0000;
         model_bubble = 1'b0;
         model_fast = 1'b0;
         model_trim = 3'd0;
@@ -72,6 +75,7 @@ module cestra_ctrl_tb;
             edges_since_release++;
             if (edges_since_release > 2) begin
                 {model_bubble, model_code} = expected(model_d);
+                model_element = model_d;
                 model_d = d;
                 if (load) begin
                     model_fast = fast_in;
@@ -84,12 +88,12 @@ module cestra_ctrl_tb;
 
     task automatic check(input string step);
         checks++;
-        if ({fast, trim, code, bubble} !== {model_fast, model_trim, model_code, model_bubble}) begin
+        if ({fast, trim, code, element, bubble} !== {model_fast, model_trim, model_code, model_element, model_bubble}) begin
             failures++;
             if (failures <= 10)
-                $display("mismatch at %0t ps (%s): d_q %b fast %b trim %0d code %0d bubble %b, model fast %b trim %0d code %0d bubble %b",
-                         $time, step, dut.d_q, fast, trim, code, bubble,
-                         model_fast, model_trim, model_code, model_bubble);
+                $display("mismatch at %0t ps (%s): d_q %b fast %b trim %0d code %0d element %b bubble %b, model fast %b trim %0d code %0d element %b bubble %b",
+                         $time, step, dut.d_q, fast, trim, code, element, bubble,
+                         model_fast, model_trim, model_code, model_element, model_bubble);
         end
     endtask
 

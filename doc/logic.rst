@@ -42,12 +42,16 @@ from a register.
    * - code[2:0]
      - output
      - Stage-1 code, 0 to 4
+   * - element[3:0]
+     - output
+     - The DAC units that were on for that code (d_q one edge later), for the recombination's
+       weight for each unit
    * - bubble
      - output
      - High when the code was taken from a pattern out of thermometer order
 
-A pattern on d at rising edge n is taken into d_q on that edge, and its code and bubble flag
-appear after edge n+1. A setting presented with load high at edge n appears on fast and trim after that
+A pattern on d at rising edge n is taken into d_q on that edge, and its code, element bits and
+bubble flag appear after edge n+1. A setting presented with load high at edge n appears on fast and trim after that
 edge, and the outputs never change between edges.
 
 Encoding and bubble correction
@@ -163,7 +167,7 @@ flow run took 3 min 1 s of wall time on one core.
 Figure                   Value    Note
 =======================  =======  ====================================================
 failures                 0        62,168 checks
-unknowns                 0        105 checks of 8 output bits
+unknowns                 0        105 checks of 12 output bits
 setup_slack_ns           6.061    slow corner, the fast output
 hold_slack_ns            0.107    fast corner, reset_sync[0] to reset_sync[1]
 violations               0        0 DRC violations after routing, 0 antenna nets

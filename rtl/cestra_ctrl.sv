@@ -8,6 +8,7 @@ module cestra_ctrl (
     output logic       fast,
     output logic [2:0] trim,
     output logic [2:0] code,
+    output logic [3:0] element,
     output logic       bubble
 );
 
@@ -29,18 +30,21 @@ module cestra_ctrl (
     assign ones = {2'b00, d_q[0]} + {2'b00, d_q[1]} + {2'b00, d_q[2]} + {2'b00, d_q[3]};
     assign out_of_order = |(d_q[3:1] & ~d_q[2:0]);
 
-    // second retiming, encoder and settings
+    // second retiming, encoder and settings; element keeps the DAC units that were on, for the
+    // recombination's weight for each unit, in step with code
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            d_q    <= 4'b0000;
-            code   <= 3'd0;
-            bubble <= 1'b0;
-            fast   <= 1'b0;
-            trim   <= 3'd0;
+            d_q     <= 4'b0000;
+            code    <= 3'd0;
+            element <= 4'b0000;
+            bubble  <= 1'b0;
+            fast    <= 1'b0;
+            trim    <= 3'd0;
         end else begin
-            d_q    <= d;
-            code   <= ones;
-            bubble <= out_of_order;
+            d_q     <= d;
+            code    <= ones;
+            element <= d_q;
+            bubble  <= out_of_order;
             if (load) begin
                 fast <= fast_in;
                 trim <= trim_in;
