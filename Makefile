@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid layout layout-picture clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid model-sweeps layout layout-picture clean
 
 test: pytest signoff
 
@@ -45,6 +45,18 @@ crossings: layout
 
 trim-grid: layout
 	$(PYTHON) tools/trim_grid.py
+
+# the model bench at tt in both modes, kept in build/model since each signoff sim empties its folder
+MODEL_RUNS = build/signoff/cestra.sim.model/spec/model
+
+build/model/tt_fast_%.json:
+	$(MAKE) layout
+	signoff sim $(CONFIG) model --corner tt --at fast=$*
+	mkdir -p build/model
+	cp $(MODEL_RUNS)/tt_fast_$*.0/model_parameters.json $@
+
+model-sweeps: build/model/tt_fast_1.json build/model/tt_fast_0.json
+	$(PYTHON) tools/model_sweeps.py $^ --record doc/model_sweeps.rst --plots doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,127 @@
+Error model
+===========
+
+The error model (cestra/model.py) follows the stage's signal path with numpy and scipy and holds
+no simulator. Its parameters come from block simulations at the corner and mode of the run, made
+by the model bench (cestra/model_bench.py, the command bench ``model``), which writes them to
+``model_parameters.json`` in the run's folder and then runs the model on that file. The bench
+prints ``sndr_db`` for the rows sndr_fast and sndr_slow and ``leakage_pct`` for the agreement
+goals model_agreement_fast and model_agreement_slow. Every figure of this page comes from the
+model, fed by schematic runs of the blocks with the amplifier extracted from its layout.
+
+Equations
+---------
+
+Time counts from the rising edges of the clock at the stage's pin, one period T apart.
+
+* **Flash.** Comparator k samples the pins at edge n plus its own sampling instant and sets its bit
+  when the differential pin voltage exceeds its threshold. The instant carries the common delay
+  and that comparator's dynamic error. For SNDR each threshold also gets a random offset, drawn
+  once with a fixed seed.
+* **DAC.** The bits are retimed on edge n+1 and the DAC switches its delay after that edge and
+  holds for one period (NRZ). Element k steers its unit current from one summing node to the
+  other, so the current into sp is minus the sum over k of the unit current times (bit - 1/2).
+  For a tone, the hold gives the sinc of f T and a delay of half a period.
+* **Delay line and amplifier.** The residue is the delay line's response times the pins plus the
+  transimpedance times the DAC current. Both responses are complex and come from AC runs of the
+  residue path at the chosen trim code, so they hold the amplifier's closed-loop bandwidth, the
+  Rf Cf pole and the loading. The DAC current is taken as a Fourier series over the record, exact
+  for its steps, and each edge's jitter enters as a power series in the jitter, so 5 ps rms
+  Gaussian jitter with a fixed seed needs no time grid. Harmonics up to 64 times the clock are
+  kept.
+* **Thermal noise.** The output noise density of the residue path from a .noise run is folded
+  into the stage-2 sampling rate and added to the samples as Gaussian noise with a fixed seed.
+  ngspice has no periodic noise analysis, so this is an estimate from .noise with the DAC held at
+  its middle code. The comparators' noise is not modelled.
+* **Stage 2.** An ideal 8-bit quantizer over 1 Vppd samples the residue on each clock edge.
+* **Recombination.** Two FIR filters of 33 taps are summed: one on the thermometer code, in
+  which element k is weighted by its own weight, and one on the stage-2 code. The output
+  estimates the pins at the flash's mean sampling instant.
+
+SNDR is taken on 1024 clock periods of the -1 dBFS tone at 25/128 of the clock (19.53 MHz fast,
+9.77 MHz slow), coherent, over the band up to a fifth of the clock (20 MHz fast, 10 MHz slow).
+The leakage is the tone's amplitude in the differential residue over the 128 periods of the
+leakage bench's pattern, in percent of 0.5 V, with the pins at -1 dBFS and at the phase that the
+stage's input network gives them at the corner, exactly as the leakage bench measures it. It is
+taken without random offsets, since the transistor run has none.
+
+Calibration
+-----------
+
+The recombination's filters and weights are fitted once for each process corner and mode, on the
+model of the stage at 1.8 V and 27 °C with the same process, and are then held over supply and
+temperature. At ss_cold, for example, the bench simulates the blocks both at 1.8 V and 27 °C and
+at 1.71 V and -40 °C, fits the filters on the first and judges the second. Refitting at each
+corner would hide the Rf Cf pole's drift with temperature (review case 12). The bench prints the
+refitted figure as ``sndr_calibrated_here_db`` beside ``sndr_db`` to show what the drift costs.
+
+The fit is least squares on the in-band error of a record of 2048 periods with 13 in-band tones
+of 0.15 V rms in all. Jitter, noise and stage 2's quantization are left out of that record,
+because a long calibration averages them. Bins beyond the band are weighted by 1e-3, since
+filters left free there grow taps near 1e6 that turn stage 2's quantization into in-band error.
+Each element is first given a filter of its own, the weights are the first singular vector of
+those filters, and the two shared filters are then fitted again with the weights held.
+
+Parameters
+----------
+
+=================================  ===========================================================  ================
+Parameter                          Run                                                          Status
+=================================  ===========================================================  ================
+Trim code                          The leakage bench's trim search, imported                    simulated
+Delay line response, per volt      AC of the residue path at the code, 10 kHz to 80 times the   simulated
+at the pins                        clock, and at the tone
+Transimpedance from the summing    The same AC deck with current injected at sp and sn           simulated
+nodes
+Unit currents                      The trim search's path transient (path.txt): the DAC          simulated
+                                   current's five levels read just before each edge
+DAC delay                          The same transient: the median time from the edge to each     simulated
+                                   step's midpoint, then set with the gain so that the model's
+                                   tone gain over the transient's own pattern equals the
+                                   transient's
+Comparator sampling instants       The same transient: for each comparator, the middle of the    simulated
+                                   range of instants that gives its bits from the fitted pin
+                                   sine and its static threshold
+Static thresholds                  Operating point of the flash with its strings and bias        simulated
+                                   generator, pins at the common mode, taps read
+DAC current over temperature       The DAC reference current at each point's operating point     simulated
+and supply
+Output noise density               .noise of the residue path, DAC held, without KLU              estimate
+Pin phase in the stage             AC of the whole stage's input network at the corner and code   simulated
+Comparator offset sigma            Not simulated here. The specification's 8 mV stands in         estimate
+                                   (the offset bench reads 4.51 mV at tt)
+Delay, instants and unit currents  Taken at 1.8 V and 27 °C, where the path transient runs, and   estimate away
+at other supplies and                                                                           from tt
+temperatures                       scaled by the DAC reference current
+DAC clock jitter                   5 ps rms Gaussian, fixed seed                                 given
+=================================  ===========================================================  ================
+
+Figures at typical
+------------------
+
+FIGURES
+
+Sweeps
+------
+
+``make model-sweeps`` runs the model bench at tt in both modes if its parameter files are not in
+build/model/, then records SNDR against input level and tone frequency and a spectrum of 16384
+clock periods below. The limit of 54 dB applies at -1 dBFS.
+
+.. include:: model_sweeps.rst
+
+.. image:: model_sndr_level.png
+
+.. image:: model_sndr_frequency.png
+
+.. image:: model_spectrum.png
+
+Tests
+-----
+
+tests/test_model.py checks the model against closed forms with ideal blocks: an exact delay line
+leaves the leakage of the quantizer's describing-function gain (1.0715 at -1 dBFS) times the
+sinc (0.9384 at the band-edge tone), stage 2 alone gives 57.68 dB with the amplifier's pole, jitter
+alone gives the SNR of impulses spread over the following samples by that pole, and white output
+noise gives its own SNR. A parameter file that is missing, cut short or short of a comparator or
+a response makes the bench exit non-zero. No test runs ngspice.
