@@ -183,9 +183,9 @@ def clock_edge(mode):
     return mode.period / 2 + CLOCK_EDGE_OFFSET
 
 
-def path_figures(directory, mode, thresholds, path_gain):
-    """The DAC path's unit currents, its delay and each comparator's sampling instant, from the
-    trim search's transient of the flash, flip-flop and DAC path (path.txt).
+def path_figures(path, mode, thresholds):
+    """The DAC path's unit currents, its delay and each comparator's sampling instant, from a
+    transient of the flash, flip-flop and DAC path (the trim search's path.txt or the bench's own).
 
     The codes are read from the DAC current just before each edge. Each comparator's instant is
     the middle of the range that gives its bits from the fitted pin sine. The DAC's gain and
@@ -193,11 +193,15 @@ def path_figures(directory, mode, thresholds, path_gain):
     measured one.
     """
     try:
-        table = measure.read_table(directory / "path.txt")
-    except measure.MeasurementError as error:
-        raise ModelBenchError(str(error)) from None
-    time_points, pins, current = table["time"], table["vpins"], table["idac"]
-    pin_tone = measure.fit_tone(time_points, pins, mode.tone)
+        table = measure.read_table(path)
+        time_points, pins, current = table["time"], table["vpins"], table["idac"]
+        # fits on the simulator's uneven points weigh the edges, so they take a uniform grid
+        uniform = measure.resample(table, mode.period / 64)
+        pin_tone = measure.fit_tone(uniform["time"], uniform["vpins"], mode.tone)
+        current_tone = measure.fit_tone(uniform["time"], uniform["idac"], mode.tone)
+    except (measure.MeasurementError, KeyError) as error:
+        raise ModelBenchError(f"{path}: {error}") from None
+    path_gain = (current_tone.amplitude / pin_tone.amplitude) * np.exp(1j * (current_tone.phase - pin_tone.phase))
     first = clock_edge(mode)
     omega = 2 * math.pi * mode.tone
     # the model's edges sit on the source clock's edges
@@ -254,26 +258,67 @@ def path_figures(directory, mode, thresholds, path_gain):
         "sampling_instants": instants,
         "decision_errors": int(np.sum(mismatches)),
         "gain_correction": [abs(correction), math.degrees(math.atan2(correction.imag, correction.real))],
-        "path_pin_peak": pin_tone.amplitude,
+        "pin_peak": pin_tone.amplitude,
+        "pin_phase": pin_tone.phase,
     }
+
+
+def phased_path(simulator, mode, vdd, temp, source_peak, phase):
+    """The trim search's flash, flip-flop and DAC path transient at a supply and temperature, with
+    the source at the given peak and sine phase (radians), written to model_path.txt."""
+    stop = bench.PATH_CYCLES * mode.period
+    start = (bench.PATH_CYCLES - bench.MEASURED_CYCLES) * mode.period
+    lines = bench.stimulus(mode, vdd, 0, source_peak).splitlines()
+    degrees = math.degrees(phase)
+    lines = [line.replace(" 0 0 0)", f" 0 0 {degrees:.6f})") if line.startswith(("vp ", "vn ")) else line
+             for line in lines]
+    body = "\n".join(lines) + f"""
+vsp sp 0 {bench.COMMON_MODE}
+vsn sn 0 {bench.COMMON_MODE}
+xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
+xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+cw_clkf clkf 0 30f
+xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
+"""
+    control = f"""option temp={temp}
+tran 20p {stop} {start} {mode.max_step}
+set wr_singlescale
+set wr_vecnames
+let idac = (i(vsp) - i(vsn)) / 2
+let vpins = v(vinp) - v(vinn)
+wrdata model_path.txt vpins idac
+"""
+    simulator.run("model_path", body, control)
+    return simulator.directory / "model_path.txt"
 
 
 def simulate(directory, header, netlist, mode, vdd, temp):
     """Every block run the model needs; returns the parameter file's contents."""
     simulator = bench.Simulator(directory, header, netlist)
     started = time.time()
-    code, scores, path_gain, ideal = bench.search_code(simulator, mode)
+    code, _, path_gain, _ = bench.search_code(simulator, mode)
     points = {"calibration": (CALIBRATION_VDD, CALIBRATION_TEMP), "corner": (vdd, temp)}
     thresholds = flash_thresholds(simulator, points)
-    path = path_figures(simulator.directory, mode, thresholds["calibration"], path_gain)
+    calibration_path = path_figures(simulator.directory / "path.txt", mode, thresholds["calibration"])
+
+    # the corner's own transient drives the pins at the stage's amplitude and phase, because the
+    # flash's decisions near a threshold move with the pins' phase against the clock
+    pins = pin_phasor(simulator, mode, vdd, temp, code)
+    search_peak = bench.pin_peak()
+    source_peak = search_peak * search_peak / calibration_path["pin_peak"]
+    source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
+    corner_path = path_figures(phased_path(simulator, mode, vdd, temp, source_peak, source_phase), mode,
+                               thresholds["corner"])
 
     parameters = {"mode": {"fast": mode.fast, "clock": mode.clock, "tone": mode.tone},
-                  "trim_code": code, "path_gain": [path_gain.real, path_gain.imag], "path": path,
+                  "trim_code": code, "search_path_gain": [path_gain.real, path_gain.imag],
                   "offset_sigma": OFFSET_SIGMA, "jitter_rms": model.JITTER_RMS}
     for label, (point_vdd, point_temp) in points.items():
         if label == "corner" and (point_vdd, point_temp) == points["calibration"]:
-            parameters["corner"] = dict(parameters["calibration"], vdd=vdd, temp=temp)
-            continue
+            parameters["corner"] = dict(parameters["calibration"])
+            break
         responses, reference = residue_responses(simulator, mode, point_vdd, point_temp, code, label)
         frequencies, density = output_noise(simulator, mode, point_vdd, point_temp, code, label)
         parameters[label] = {
@@ -283,7 +328,10 @@ def simulate(directory, header, netlist, mode, vdd, temp):
             "transimpedance": pack(*responses["transimpedance"]),
             "noise": pack(frequencies, density),
         }
-    pins = pin_phasor(simulator, mode, vdd, temp, code)
+    # at 1.8 V and 27 C both stages are one circuit, so they share the transient at the stage's phase
+    same_point = points["corner"] == points["calibration"]
+    parameters["calibration"]["path"] = corner_path if same_point else calibration_path
+    parameters["corner"]["path"] = corner_path
     parameters["corner"]["pin_phase"] = math.atan2(pins.imag, pins.real) + 2 * math.pi * mode.tone * clock_edge(mode)
     parameters["simulation_seconds"] = time.time() - started
     return parameters
@@ -301,12 +349,12 @@ def unpack(entry):
 
 def stage_from(parameters, label):
     """The model's stage at one point of the parameter file."""
-    point, path, mode = parameters[label], parameters["path"], parameters["mode"]
-    scale = point["dac_reference"] / parameters["calibration"]["dac_reference"]
+    point, mode = parameters[label], parameters["mode"]
+    path = point["path"]
     return model.Stage(
         clock=float(mode["clock"]),
         thresholds=np.array(point["thresholds"], dtype=float),
-        unit_currents=np.array(path["unit_currents"], dtype=float) * scale,
+        unit_currents=np.array(path["unit_currents"], dtype=float),
         sampling_instants=np.array(path["sampling_instants"], dtype=float),
         dac_delay=float(path["dac_delay"]),
         lattice=unpack(point["lattice"]),
@@ -346,8 +394,8 @@ def figures(path):
         "trim_code": parameters["trim_code"],
         "dac_delay_ns": corner.dac_delay * 1e9,
         "path_delay_ns": corner.path_delay() * 1e9,
-        "gain_correction": parameters["path"]["gain_correction"][0],
-        "decision_errors": parameters["path"]["decision_errors"],
+        "gain_correction": parameters["corner"]["path"]["gain_correction"][0],
+        "decision_errors": parameters["corner"]["path"]["decision_errors"],
     }
     if not all(math.isfinite(float(value)) for value in results.values()):
         raise ModelBenchError("the model gave a figure that is not finite")

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 import pytest
 
-from cestra import leakage_bench, measure, model, model_bench
+from cestra import leakage_bench, model, model_bench
 
 FAST = 100e6
 POLE = 20e6
@@ -152,7 +152,10 @@ def test_calibration_held_from_another_pole_costs_sndr():
 
 def point(stage):
     noise = (np.array([1e3, 1e9]), np.array([1e-9, 1e-9]))
-    return {"vdd": 1.8, "temp": 27, "dac_reference": 15.6e-6, "thresholds": stage.thresholds.tolist(),
+    path = {"unit_currents": stage.unit_currents.tolist(), "dac_delay": stage.dac_delay,
+            "sampling_instants": stage.sampling_instants.tolist(), "gain_correction": [1.0, 0.0],
+            "decision_errors": 0}
+    return {"vdd": 1.8, "temp": 27, "dac_reference": 15.6e-6, "thresholds": stage.thresholds.tolist(), "path": path,
             "lattice": model_bench.pack(stage.lattice.frequencies, stage.lattice.values),
             "transimpedance": model_bench.pack(stage.transimpedance.frequencies, stage.transimpedance.values),
             "noise": model_bench.pack(*noise), "pin_phase": 0.2}
@@ -161,10 +164,7 @@ def point(stage):
 def parameter_file(tmp_path, stage):
     parameters = {
         "mode": {"fast": 1, "clock": stage.clock, "tone": stage.tone}, "trim_code": 3,
-        "path_gain": [0, 0], "offset_sigma": model.OFFSET_SIGMA, "jitter_rms": model.JITTER_RMS,
-        "path": {"unit_currents": stage.unit_currents.tolist(), "dac_delay": stage.dac_delay,
-                 "sampling_instants": stage.sampling_instants.tolist(), "gain_correction": [1.0, 0.0],
-                 "decision_errors": 0},
+        "offset_sigma": model.OFFSET_SIGMA, "jitter_rms": model.JITTER_RMS,
         "calibration": point(stage), "corner": point(stage),
     }
     path = tmp_path / model_bench.PARAMETER_FILE
@@ -195,6 +195,12 @@ def test_parameter_file_without_a_comparator_fails(tmp_path):
     parameters["corner"]["thresholds"] = parameters["corner"]["thresholds"][:3]
     path.write_text(json.dumps(parameters))
     assert model_bench.main(["--parameters", str(path)]) == 1
+
+
+def test_path_transient_without_its_current_fails(tmp_path):
+    (tmp_path / "path.txt").write_text("time vpins\n0 0\n1e-9 0.1\n")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.path_figures(tmp_path / "path.txt", leakage_bench.Mode(1), model.THRESHOLDS)
 
 
 def test_parameter_file_with_a_missing_response_fails(tmp_path):
@@ -229,16 +235,14 @@ def synthetic_path(tmp_path, stage, phase=0.4):
         handle.write("time vpins idac\n")
         for row in zip(time, pins, current):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-    fitted_pins = measure.fit_tone(time, pins, mode.tone)
-    fitted_current = measure.fit_tone(time, current, mode.tone)
-    return mode, fitted_current.amplitude / fitted_pins.amplitude * np.exp(1j * (fitted_current.phase - fitted_pins.phase))
+    return mode
 
 
 def test_path_figures_recover_the_dac_and_flash_timing(tmp_path):
     units = model.UNIT_CURRENT * np.array([1.01, 0.99, 1.0, 1.005])
     stage = ideal_stage(PathParameters(unit_currents=units, dac_delay=0.8e-9, sampling_instant=0.15e-9))
-    mode, gain = synthetic_path(tmp_path, stage)
-    figures = model_bench.path_figures(tmp_path, mode, stage.thresholds, gain)
+    mode = synthetic_path(tmp_path, stage)
+    figures = model_bench.path_figures(tmp_path / "path.txt", mode, stage.thresholds)
     assert figures["decision_errors"] == 0
     assert figures["dac_delay"] == pytest.approx(0.8e-9, abs=10e-12)
     assert figures["unit_currents"] == pytest.approx(units.tolist(), rel=2e-3)
