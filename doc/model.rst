@@ -42,8 +42,10 @@ SNDR is taken on 1024 clock periods of the -1 dBFS tone at 25/128 of the clock (
 9.77 MHz slow), coherent, over the band up to a fifth of the clock (20 MHz fast, 10 MHz slow).
 The leakage is the tone's amplitude in the differential residue over the 128 periods of the
 leakage bench's pattern, in percent of 0.5 V, with the pins at -1 dBFS and at the phase that the
-stage's input network gives them at the corner, exactly as the leakage bench measures it. It is
-taken without random offsets, since the transistor run has none.
+stage's input network gives them at the corner, as the leakage bench measures it. It is taken
+without random offsets, since the transistor run has none. Because one pair of samples that
+falls the other way at a threshold moves the figure by about 1.7 % of full scale, the flash's
+timing is fitted on a transient whose pins have the stage's own phase.
 
 Calibration
 -----------
@@ -65,41 +67,80 @@ those filters, and the two shared filters are then fitted again with the weights
 Parameters
 ----------
 
-=================================  ===========================================================  ================
-Parameter                          Run                                                          Status
-=================================  ===========================================================  ================
-Trim code                          The leakage bench's trim search, imported                    simulated
-Delay line response, per volt      AC of the residue path at the code, 10 kHz to 80 times the   simulated
+Two path transients are used. The trim search's own (path.txt) runs at 1.8 V and 27 °C with the
+pins driven through 50 Ω and no delay line, which puts them 2.15° ahead of the stage's pins at
+tt in fast mode. The bench's own (model_path.txt) is the same deck at the corner's supply and
+temperature, with the source set so that the pins have the stage's amplitude and phase. The
+stage at the corner takes its DAC and flash timing from the second, and the calibration stage
+from the first (from the second as well at tt, where both are one circuit).
+
+=================================  ==============================================================  =========
+Parameter                          Run                                                             Status
+=================================  ==============================================================  =========
+Trim code                          The leakage bench's trim search, imported                       simulated
+Delay line response, per volt      AC of the residue path at the code, 10 kHz to 80 times the      simulated
 at the pins                        clock, and at the tone
-Transimpedance from the summing    The same AC deck with current injected at sp and sn           simulated
+Transimpedance from the summing    The same AC deck with current injected at sp and sn             simulated
 nodes
-Unit currents                      The trim search's path transient (path.txt): the DAC          simulated
-                                   current's five levels read just before each edge
-DAC delay                          The same transient: the median time from the edge to each     simulated
-                                   step's midpoint, then set with the gain so that the model's
-                                   tone gain over the transient's own pattern equals the
-                                   transient's
-Comparator sampling instants       The same transient: for each comparator, the middle of the    simulated
-                                   range of instants that gives its bits from the fitted pin
-                                   sine and its static threshold
-Static thresholds                  Operating point of the flash with its strings and bias        simulated
+Unit currents                      A path transient: the DAC current's five levels read just       simulated
+                                   before each edge
+DAC delay and gain                 The same transient: the median time from the edge to each       simulated
+                                   step's midpoint, then delay and gain set so that the model's
+                                   tone gain over the transient's pattern equals the transient's
+Comparator sampling instants       The same transient: for each comparator, the middle of the      simulated
+                                   range of instants that gives its bits from the fitted pin sine
+                                   and its static threshold
+Static thresholds                  Operating point of the flash with its strings and bias          simulated
                                    generator, pins at the common mode, taps read
-DAC current over temperature       The DAC reference current at each point's operating point     simulated
-and supply
-Output noise density               .noise of the residue path, DAC held, without KLU              estimate
-Pin phase in the stage             AC of the whole stage's input network at the corner and code   simulated
-Comparator offset sigma            Not simulated here. The specification's 8 mV stands in         estimate
-                                   (the offset bench reads 4.51 mV at tt)
-Delay, instants and unit currents  Taken at 1.8 V and 27 °C, where the path transient runs, and   estimate away
-at other supplies and                                                                           from tt
-temperatures                       scaled by the DAC reference current
-DAC clock jitter                   5 ps rms Gaussian, fixed seed                                 given
-=================================  ===========================================================  ================
+Pin phase in the stage             AC of the whole stage's input network at the corner and code    simulated
+Output noise density               .noise of the residue path at the corner, DAC held at its       estimate
+                                   middle code, without KLU
+Comparator offset sigma            Not simulated here. The specification's 8 mV stands in (the     estimate
+                                   offset bench reads 4.51 mV at tt)
+Comparator noise, dynamic          Not modelled beyond what the instants carry                     omitted
+threshold error of each sample
+DAC clock jitter                   5 ps rms Gaussian, fixed seed                                   given
+=================================  ==============================================================  =========
+
+The bench also prints ``decision_errors``, the number of bits of its own transient that no
+instant reproduces (2 at tt in fast mode, 0 in slow mode), and ``gain_correction``, the
+magnitude of the correction that the DAC's gain took from that transient (0.986 fast, 1.005
+slow). The correction also takes up the bits that no instant reproduces.
 
 Figures at typical
 ------------------
 
-FIGURES
+The model's figures come from ``signoff sim signoff/cestra.toml model --corner tt --at fast=1``
+and ``--at fast=0``, with the blocks as schematics and the amplifier extracted from its layout.
+The transistor leakage in fast mode comes from ``signoff sim signoff/cestra.toml leakage
+--corner tt --at fast=1`` on the same netlists, and in slow mode from the leakage bench at tt in
+the CI run of 6a22dcb, whose netlists are the same. Neither transistor figure was run in slow
+mode here.
+
+=====================================  =================  =================
+Figure                                 Fast mode          Slow mode
+=====================================  =================  =================
+sndr_db (limit 54 dB)                  55.49              56.30
+SNDR without jitter                    55.20              56.40
+SNDR without thermal noise             58.58              59.47
+leakage_pct, model                     1.785 % at 120.8°  3.878 % at 85.4°
+leakage_pct, transistors               2.313 % at 104.0°  6.172 % at 76.2°
+Model over transistors (0.8414 to      0.772 (-2.25 dB)   0.628 (-4.04 dB)
+1.1885)
+Path delay, sample to DAC pulse middle 16.76 ns           31.63 ns
+Trim code                              3                  3
+Run time on one core                   5 min 15 s         7 min 2 s
+=====================================  =================  =================
+
+Both SNDR rows are met at tt, and the rows at the other corners were not run here. Both
+agreement goals are missed. The three attempts on them and their causes are in
+doc/notes/model-leakage-agreement.rst. Jitter costs less than the plan's 68.2 dB (fast) because
+the amplifier's pole spreads each edge's error over the following samples, and the model's
+jitter-only SNDR with ideal blocks is 73.1 dB in fast mode. Thermal noise costs more than the
+plan's 66.9 dB. The residue path's output noise from .noise is 85 nV/√Hz from 1 to 2.5 MHz and
+rises to 157 nV/√Hz near 10 MHz, and the noise alone limits SNDR to about 58.4 dB in fast mode.
+A run takes 5 to 7 minutes, against the aim of about 2, because the trim search's path transient
+and the bench's own are each 136 clock periods long.
 
 Sweeps
 ------

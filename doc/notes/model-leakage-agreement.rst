@@ -1,0 +1,63 @@
+Model leakage against the transistors at typical
+================================================
+
+The goals model_agreement_fast and model_agreement_slow hold the model's leakage within 1.5 dB of
+the leakage bench's at tt (a ratio of 0.8414 to 1.1885). The transistor figures are 2.313 % in
+fast mode (``signoff sim signoff/cestra.toml leakage --corner tt --at fast=1``, amplifier
+extracted, phase 104.0° against the pins) and 6.172 % in slow mode (the same bench at tt in the
+CI run of 6a22dcb, phase 76.2°, on the same netlists).
+
+Every attempt below is a ``signoff sim signoff/cestra.toml model --corner tt`` run in fast mode.
+
+Attempt 1: instants from the trim search's transient
+----------------------------------------------------
+
+Each comparator's sampling instant was fitted on the decisions of the trim search's path
+transient, whose pins have no delay line on them and sit 2.15° (306 ps) ahead of the stage's
+pins. The model then decided the stage's pattern from those instants and the static
+thresholds. Result: 3.722 % at 119.1°, a ratio of 1.609.
+
+Cause. The pattern's 128 samples step through the tone's phase 2π/128 apart (400 ps at the
+fast band-edge tone), and every period repeats the same few crossings, so the decisions of one
+pattern fix an instant only to a range of up to 400 ps. Over that range the model's leakage runs
+from 3.22 to 5.67 %. A search of flips among the twelve samples nearest a threshold shows that
+the transistor figure needs flips of samples 6 to 11 mV from a threshold (about 200 ps at the
+outer thresholds), so the instants were off by more than the pattern resolves.
+
+Attempt 2: a transient at the stage's own pin phase
+---------------------------------------------------
+
+The bench ran its own path transient with the source set so that the pins have the stage's
+amplitude and phase (from an AC run of the stage's input network at the code, which matched the
+stage transient's pins within 4 ps), and fitted the instants there. Result: 3.915 %, a ratio of
+1.693, with two decisions that no instant reproduces and a DAC gain correction of 0.985 at -1.3°.
+
+Cause. The tone fits of this transient were taken on ngspice's uneven time points, which
+crowd at the DAC's edges and bias the fit of an NRZ current. The trim search resamples to a
+uniform grid first. The bench now does the same.
+
+Attempt 3: the same, with uniform fits
+--------------------------------------
+
+Result: 1.785 % at 120.8°, a ratio of 0.772 (-2.25 dB), with the same two decisions
+unreproduced and a gain correction of 0.986, which makes the model's tone gain equal to that transient's. The
+trim search's own formula, |lattice + transimpedance × path gain| at the stage's pin phase, gives
+1.786 % from the same runs, so the model now carries exactly what the block runs give.
+
+Cause. The residual is between the block runs and the whole stage, not in the model: a path
+transient into held summing nodes, with the pins at the stage's phase, and AC runs of the residue
+path predict 1.79 % where the whole stage gives 2.31 %. The two residues differ by 4.0 mV as vectors.
+Flipping three samples that lie 3 to 9 mV from a threshold would bring the model within 1.0 mV
+of the stage, so the stage's comparators likely decide a few samples differently from the path
+transient's. The flash's kickback into pins that carry the delay line and the summing nodes' own
+swing are in the stage and not in the block runs, but neither was traced. The same stage
+transient also moves by such steps with ngspice's truncation-error tolerance alone (2.56 % against
+4.27 % at trtol 7 and 1, in the note on leakage near a flash threshold), so an agreement within
+1.5 dB at a figure near 2 % rests on how a few samples resolve.
+
+The same bench in slow mode (``--at fast=0``) gives 3.878 % at 85.4° against 6.172 % at 76.2°, a
+ratio of 0.628 (-4.04 dB), with no unreproduced decision and a gain correction of 1.005. There,
+flips of three samples 3 to 10 mV from a threshold would bring the model within 1.9 mV of the
+stage.
+
+Both goals stay pending with these best figures: 0.772 in fast mode and 0.628 in slow mode.
