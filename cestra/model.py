@@ -2,7 +2,7 @@
 
 import cmath
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 import scipy.linalg
@@ -20,8 +20,8 @@ JITTER_RMS = 5e-12
 OFFSET_SIGMA = 8e-3
 SEED = 1
 
-# harmonics of the DAC current kept, in clock periods; the amplifier's pole leaves a few
-# microvolts beyond
+# harmonics of the DAC current kept, in clock periods. An edge's jitter error is an impulse, and
+# with 16 the jitter-only SNDR read 0.5 dB low
 HARMONICS_PER_CLOCK = 64
 # terms of the jitter's series, enough for 6 sigma of 5 ps at the top harmonic
 JITTER_TERMS = 8
@@ -63,9 +63,6 @@ class Response:
         position = np.log(np.clip(frequency, self.frequencies[0], self.frequencies[-1]))
         grid = np.log(self.frequencies)
         return np.interp(position, grid, self.values.real) + 1j * np.interp(position, grid, self.values.imag)
-
-    def magnitude_at(self, frequency):
-        return float(np.abs(self(frequency)))
 
 
 @dataclass
@@ -395,13 +392,3 @@ def sndr_db(stage, recombination, amplitude=None, bins=None, cycles=SNDR_CYCLES,
     if spectrum:
         return value, np.arange(power.size) * stage.clock / cycles, power / signal
     return value
-
-
-def sndr_parts(stage, recombination, **settings):
-    """SNDR with all error sources, and with each of jitter, noise and offsets left out."""
-    return {
-        "all": sndr_db(stage, recombination, **settings),
-        "without_jitter": sndr_db(stage, recombination, jitter=False, **settings),
-        "without_noise": sndr_db(stage, recombination, noise=False, **settings),
-        "without_offsets": sndr_db(stage, recombination, offset=False, **settings),
-    }

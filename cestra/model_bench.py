@@ -12,7 +12,6 @@ import math
 import subprocess
 import sys
 import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -28,9 +27,9 @@ AC_START = 1e4
 NOISE_POINTS_PER_DECADE = 20
 # the edge of the source clock, where the model's clock edges stand
 CLOCK_EDGE_OFFSET = 50e-12
-# the offset sigma is not simulated here; the specification's bound stands in for it
+# the offset sigma is not simulated here, so the specification's bound stands in for it
 OFFSET_SIGMA = model.OFFSET_SIGMA
-SEARCH_STEP = 1e-12
+INSTANT_STEP = 1e-12
 
 
 class ModelBenchError(Exception):
@@ -235,7 +234,7 @@ def path_figures(path, mode, thresholds):
     # code n is held from edge n+1, so the code read before edge m+1 came from edge m-1
     sampled = edges[:-2] - first
     codes = counts[2:]
-    candidates = np.arange(-0.3 * mode.period, 0.5 * mode.period, SEARCH_STEP)
+    candidates = np.arange(-0.3 * mode.period, 0.5 * mode.period, INSTANT_STEP)
     instants = []
     for k in range(4):
         bits = codes > k

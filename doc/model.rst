@@ -142,6 +142,27 @@ rises to 157 nV/√Hz near 10 MHz, and the noise alone limits SNDR to about 58.4
 A run takes 5 to 7 minutes, against the aim of about 2, because the trim search's path transient
 and the bench's own are each 136 clock periods long.
 
+Planted fault
+-------------
+
+The planted circuit fault tests/faults/dac_unit_half_width.patch enters the third DAC unit
+source at half its width. signoff's fault run aims it at the row dac_common_current_n, whose
+bench takes a few seconds. Applied by hand to a scratch copy at tt:
+
+=======================================================  ============  ==================
+Run                                                      Clean         With the fault
+=======================================================  ============  ==================
+``signoff sim signoff/cestra.toml dac_headroom --corner  0.146 to      -15.46 µA (fails,
+tt``, common_sn_ua at 0.85 and 0.95 V                    0.158 µA      limit ±2 µA)
+``signoff sim signoff/cestra.toml model --corner tt      30.97 µA      15.54 µA
+--at fast=1``, third unit current
+The same run, leakage_pct                                1.785 %       17.22 %
+The same run, sndr_db                                    55.49 dB      55.29 dB
+=======================================================  ============  ==================
+
+The recombination's element weights absorb most of the fault, so SNDR moves little, while the
+leakage moves tenfold.
+
 Sweeps
 ------
 
@@ -164,5 +185,8 @@ tests/test_model.py checks the model against closed forms with ideal blocks: an 
 leaves the leakage of the quantizer's describing-function gain (1.0715 at -1 dBFS) times the
 sinc (0.9384 at the band-edge tone), stage 2 alone gives 57.68 dB with the amplifier's pole, jitter
 alone gives the SNR of impulses spread over the following samples by that pole, and white output
-noise gives its own SNR. A parameter file that is missing, cut short or short of a comparator or
-a response makes the bench exit non-zero. No test runs ngspice.
+noise gives its own SNR. The recombination's weights follow unequal unit currents, and a
+calibration held from another pole costs SNDR. A synthetic path transient gives back its unit
+currents, DAC delay and decisions. A parameter file that is missing, cut short or short of a
+comparator or a response, a path transient without its current and a bench run without a corner
+all fail. No test runs ngspice.
