@@ -6,8 +6,8 @@ no simulator. Its parameters come from block simulations at the corner and mode 
 by the model bench (cestra/model_bench.py, the command bench ``model``), which writes them to
 ``model_parameters.json`` in the run's folder and then runs the model on that file. The bench
 prints ``sndr_db`` for the rows sndr_fast and sndr_slow and ``leakage_pct`` for the agreement
-goals model_agreement_fast and model_agreement_slow. Every figure of this page comes from the
-model, fed by schematic runs of the blocks with the amplifier extracted from its layout.
+goals model_agreement_fast and model_agreement_slow. The model's figures on this page are fed by
+schematic runs of the blocks with the amplifier extracted from its layout.
 
 Equations
 ---------
@@ -74,33 +74,49 @@ temperature, with the source set so that the pins have the stage's amplitude and
 stage at the corner takes its DAC and flash timing from the second, and the calibration stage
 from the first (from the second as well at tt, where both are one circuit).
 
-=================================  ==============================================================  =========
-Parameter                          Run                                                             Status
-=================================  ==============================================================  =========
-Trim code                          The leakage bench's trim search, imported                       simulated
-Delay line response, per volt      AC of the residue path at the code, 10 kHz to 80 times the      simulated
-at the pins                        clock, and at the tone
-Transimpedance from the summing    The same AC deck with current injected at sp and sn             simulated
-nodes
-Unit currents                      A path transient: the DAC current's five levels read just       simulated
-                                   before each edge
-DAC delay and gain                 The same transient: the median time from the edge to each       simulated
-                                   step's midpoint, then delay and gain set so that the model's
-                                   tone gain over the transient's pattern equals the transient's
-Comparator sampling instants       The same transient: for each comparator, the middle of the      simulated
-                                   range of instants that gives its bits from the fitted pin sine
-                                   and its static threshold
-Static thresholds                  Operating point of the flash with its strings and bias          simulated
-                                   generator, pins at the common mode, taps read
-Pin phase in the stage             AC of the whole stage's input network at the corner and code    simulated
-Output noise density               .noise of the residue path at the corner, DAC held at its       estimate
-                                   middle code, without KLU
-Comparator offset sigma            Not simulated here. The specification's 8 mV stands in (the     estimate
-                                   offset bench reads 4.51 mV at tt)
-Comparator noise, dynamic          Not modelled beyond what the instants carry                     omitted
-threshold error of each sample
-DAC clock jitter                   5 ps rms Gaussian, fixed seed                                   given
-=================================  ==============================================================  =========
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Parameter
+     - Run
+     - Status
+   * - Trim code
+     - The leakage bench's trim search, imported
+     - simulated
+   * - Delay line response per volt at the pins
+     - AC of the residue path at the code, 10 kHz to 80 times the clock, and at the tone
+     - simulated
+   * - Transimpedance from the summing nodes
+     - The same AC deck with current injected at sp and sn
+     - simulated
+   * - Unit currents
+     - A path transient: the DAC current's five levels read just before each edge
+     - simulated
+   * - DAC delay and gain
+     - The same transient: the median time from the edge to each step's midpoint, then delay and gain set so that the model's tone gain over the transient's pattern equals the transient's
+     - simulated
+   * - Comparator sampling instants
+     - The same transient: for each comparator, the middle of the range of instants that gives its bits from the fitted pin sine and its static threshold
+     - simulated
+   * - Static thresholds
+     - Operating point of the flash with its strings and bias generator, pins at the common mode, taps read
+     - simulated
+   * - Pin phase in the stage
+     - AC of the whole stage's input network at the corner and code
+     - simulated
+   * - Output noise density
+     - .noise of the residue path at the corner, DAC held at its middle code, without KLU
+     - estimate
+   * - Comparator offset sigma
+     - Not simulated here. The specification's 8 mV stands in (the offset bench reads 4.51 mV at tt)
+     - estimate
+   * - Comparator noise, dynamic threshold error of each sample
+     - Not modelled beyond what the instants carry
+     - omitted
+   * - DAC clock jitter
+     - 5 ps rms Gaussian, fixed seed
+     - given
 
 The bench also prints ``decision_errors``, the number of bits of its own transient that no
 instant reproduces (2 at tt in fast mode, 0 in slow mode), and ``gain_correction``, the
@@ -114,23 +130,22 @@ The model's figures come from ``signoff sim signoff/cestra.toml model --corner t
 and ``--at fast=0``, with the blocks as schematics and the amplifier extracted from its layout.
 The transistor leakage in fast mode comes from ``signoff sim signoff/cestra.toml leakage
 --corner tt --at fast=1`` on the same netlists, and in slow mode from the leakage bench at tt in
-the CI run of 6a22dcb, whose netlists are the same. Neither transistor figure was run in slow
-mode here.
+the CI run of 6a22dcb, whose netlists are the same. The slow-mode transistor figure was not
+rerun here.
 
-=====================================  =================  =================
-Figure                                 Fast mode          Slow mode
-=====================================  =================  =================
-sndr_db (limit 54 dB)                  55.49              56.30
-SNDR without jitter                    55.20              56.40
-SNDR without thermal noise             58.58              59.47
-leakage_pct, model                     1.785 % at 120.8°  3.878 % at 85.4°
-leakage_pct, transistors               2.313 % at 104.0°  6.172 % at 76.2°
-Model over transistors (0.8414 to      0.772 (-2.25 dB)   0.628 (-4.04 dB)
-1.1885)
-Path delay, sample to DAC pulse middle 16.76 ns           31.63 ns
-Trim code                              3                  3
-Run time on one core                   5 min 15 s         7 min 2 s
-=====================================  =================  =================
+===============================================  =================  =================
+Figure                                           Fast mode          Slow mode
+===============================================  =================  =================
+sndr_db (limit 54 dB)                            55.49              56.30
+SNDR without jitter                              55.20              56.40
+SNDR without thermal noise                       58.58              59.47
+leakage_pct, model                               1.785 % at 120.8°  3.878 % at 85.4°
+leakage_pct, transistors                         2.313 % at 104.0°  6.172 % at 76.2°
+Model over transistors (goal 0.8414 to 1.1885)   0.772 (-2.25 dB)   0.628 (-4.04 dB)
+Path delay, from sample to DAC pulse middle      16.76 ns           31.63 ns
+Trim code                                        3                  3
+Run time on one core                             5 min 15 s         7 min 2 s
+===============================================  =================  =================
 
 Both SNDR rows are met at tt, and the rows at the other corners were not run here. Both
 agreement goals are missed. The three attempts on them and their causes are in
@@ -149,16 +164,25 @@ The planted circuit fault tests/faults/dac_unit_half_width.patch enters the thir
 source at half its width. signoff's fault run aims it at the row dac_common_current_n, whose
 bench takes a few seconds. Applied by hand to a scratch copy at tt:
 
-=======================================================  ============  ==================
-Run                                                      Clean         With the fault
-=======================================================  ============  ==================
-``signoff sim signoff/cestra.toml dac_headroom --corner  0.146 to      -15.46 µA (fails,
-tt``, common_sn_ua at 0.85 and 0.95 V                    0.158 µA      limit ±2 µA)
-``signoff sim signoff/cestra.toml model --corner tt      30.97 µA      15.54 µA
---at fast=1``, third unit current
-The same run, leakage_pct                                1.785 %       17.22 %
-The same run, sndr_db                                    55.49 dB      55.29 dB
-=======================================================  ============  ==================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Run
+     - Clean
+     - With the fault
+   * - ``signoff sim signoff/cestra.toml dac_headroom --corner tt``, common_sn_ua at 0.85 and 0.95 V
+     - 0.146 to 0.158 µA
+     - -15.46 µA (fails, limit ±2 µA)
+   * - ``signoff sim signoff/cestra.toml model --corner tt --at fast=1``, third unit current
+     - 30.97 µA
+     - 15.54 µA
+   * - The same run, leakage_pct
+     - 1.785 %
+     - 17.22 %
+   * - The same run, sndr_db
+     - 55.49 dB
+     - 55.29 dB
 
 The recombination's element weights absorb most of the fault, so SNDR moves little, while the
 leakage moves tenfold.
