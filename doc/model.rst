@@ -147,15 +147,26 @@ Trim code                                        3                  3
 Run time on one core                             5 min 15 s         7 min 2 s
 ===============================================  =================  =================
 
-Both SNDR rows are met at tt, and the rows at the other corners were not run here. Both
-agreement goals are missed. The three attempts on them and their causes are in
+Both SNDR rows are met at tt. Both agreement goals are missed. The three attempts on them and their causes are in
 doc/notes/model-leakage-agreement.rst. Jitter costs less than the plan's 68.2 dB (fast) because
 the amplifier's pole spreads each edge's error over the following samples, and the model's
 jitter-only SNDR with ideal blocks is 73.1 dB in fast mode. Thermal noise costs more than the
 plan's 66.9 dB. The residue path's output noise from .noise is 85 nV/√Hz from 1 to 2.5 MHz and
 rises to 157 nV/√Hz near 10 MHz, and the noise alone limits SNDR to about 58.4 dB in fast mode.
-A run takes 5 to 7 minutes, against the aim of about 2, because the trim search's path transient
+A run takes 5 to 7.5 minutes, against the aim of about 2, because the trim search's path transient
 and the bench's own are each 136 clock periods long.
+
+Held calibration at ss_cold
+---------------------------
+
+``signoff sim signoff/cestra.toml model --corner ss_cold --at fast=1`` fits the recombination on
+the ss blocks at 1.8 V and 27 °C and judges them at 1.71 V and -40 °C. sndr_db is 37.21 dB
+against 55.29 dB when refitted at the corner (trim code 1, leakage_pct 7.20 %), so sndr_fast is
+missed at ss_cold. The residue path's transimpedance moves between the two points by -2.8 % at
+100 kHz (the feedback resistor's drift), -4.3 % and +5.5° at 10 MHz, and +7.7 % and +8.2° at the
+band edge, and the DAC delay moves from 1.48 to 1.69 ns. Given the calibration point's
+transimpedance alone, the model at the corner reads 51.4 dB, so the amplifier's closed-loop
+response over temperature is most of the loss. The other corners were not run here.
 
 Planted fault
 -------------
