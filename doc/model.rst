@@ -153,7 +153,7 @@ the amplifier's pole spreads each edge's error over the following samples, and t
 jitter-only SNDR with ideal blocks is 73.1 dB in fast mode. Thermal noise costs more than the
 plan's 66.9 dB. The residue path's output noise from .noise is 85 nV/√Hz from 1 to 2.5 MHz and
 rises to 157 nV/√Hz near 10 MHz, and the noise alone limits SNDR to about 58.4 dB in fast mode.
-A run takes 5 to 7.5 minutes, against the aim of about 2, because the trim search's path transient
+A run takes 5 to 8 minutes, against the aim of about 2, because the trim search's path transient
 and the bench's own are each 136 clock periods long.
 
 Held calibration at ss_cold
@@ -166,7 +166,9 @@ missed at ss_cold. The residue path's transimpedance moves between the two point
 100 kHz (the feedback resistor's drift), -4.3 % and +5.5° at 10 MHz, and +7.7 % and +8.2° at the
 band edge, and the DAC delay moves from 1.48 to 1.69 ns. Given the calibration point's
 transimpedance alone, the model at the corner reads 51.4 dB, so the amplifier's closed-loop
-response over temperature is most of the loss. The other corners were not run here.
+response over temperature is most of the loss. In slow mode (``--at fast=0``) the same run gives
+36.56 dB held against 55.45 dB refitted (trim code 1, leakage_pct 7.27 %), so sndr_slow is
+missed at ss_cold too. ss_hot and ff_cold were not run here.
 
 Planted fault
 -------------
