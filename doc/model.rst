@@ -204,8 +204,13 @@ Sweeps
 ------
 
 ``make model-sweeps`` runs the model bench at tt in both modes if its parameter files are not in
-build/model/, then records SNDR against input level and tone frequency and a spectrum of 16384
-clock periods below. The limit of 54 dB applies at -1 dBFS.
+build/model/, then records SNDR against input level and tone frequency, leakage against tone
+frequency (each odd tone of the 128-period pattern up to the band edge, at -1 dBFS), and a
+spectrum of 16384 clock periods below. The limit of 54 dB applies at -1 dBFS. Below the band
+edge the leakage rises to about 19 %, because the delay line is matched to the DAC path, sinc
+included, at the band-edge tone, and the quantizer's gain of 1.07 at -1 dBFS is left
+uncorrected where the sinc is near 1. The specification holds leakage at the band-edge tone
+only. The records below were taken on the parameter files of the tt runs named above.
 
 .. include:: model_sweeps.rst
 
@@ -214,6 +219,8 @@ clock periods below. The limit of 54 dB applies at -1 dBFS.
 .. image:: model_sndr_frequency.png
 
 .. image:: model_spectrum.png
+
+.. image:: model_leakage_tone.png
 
 Tests
 -----
