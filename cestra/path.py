@@ -55,6 +55,7 @@ class PathParameters:
     clock_edge: float
     pin_delay: float
     sampling_windows: tuple = (0.0, 0.0)
+    update_centroids: tuple = ()
 
     @property
     def update_delay(self):
@@ -353,6 +354,7 @@ def path_parameters(table, mode, pin_gain, tap_gains, thresholds):
     zero = [first]
     steps = {(k, rising): [] for k in range(4) for rising in (True, False)}
     delays = {(k, rising): [] for k in range(4) for rising in (True, False)}
+    centroids = {(k, rising): [] for k in range(4) for rising in (True, False)}
     bounds = {True: [-math.inf, math.inf], False: [-math.inf, math.inf]}
 
     for probe in plan:
@@ -391,6 +393,9 @@ def path_parameters(table, mode, pin_gain, tap_gains, thresholds):
         fraction = (middle - table["idac"][index - 1]) / (table["idac"][index] - table["idac"][index - 1])
         instant = time[index - 1] + fraction * (time[index] - time[index - 1])
         delays[k, probe.rising].append(instant - edges[update_edge])
+        settled = (table["idac"][keep] - before) / (current - before)
+        centroids[k, probe.rising].append(
+            time[keep][-1] - np.trapezoid(settled, time[keep]) - edges[update_edge])
 
     apertures, windows = {}, {}
     for rising, (low, high) in bounds.items():
@@ -415,6 +420,8 @@ def path_parameters(table, mode, pin_gain, tap_gains, thresholds):
         clock_edge=float(np.mean(edges - numbers * period)),
         pin_delay=-cmath.phase(pin_gain) / omega,
         sampling_windows=(windows[True], windows[False]),
+        update_centroids=tuple((float(np.mean(centroids[k, True])), float(np.mean(centroids[k, False])))
+                               for k in range(4)),
     )
 
 

@@ -1,9 +1,17 @@
 """Compares the path's tone gain predicted from the short transient with the one that the leakage
-bench's path transient measures, and the trim codes that each gives. A command bench: it reads the
-corner from signoff's environment like cestra.leakage_bench."""
+bench's path transient measures, and the trim codes that each gives.
 
+As a command bench it reads the corner from signoff's environment like cestra.leakage_bench and
+runs both transients. With --folder it takes a leakage run's folder instead (its header, netlist,
+path transient and search logs) and runs only the short transient, in a subfolder.
+"""
+
+import argparse
+import cmath
+import dataclasses
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -11,42 +19,49 @@ from cestra import leakage_bench as bench
 from cestra import measure, path
 
 
-class Recorder(bench.Simulator):
-    """Writes the retimed code and the clock of the path transient as well."""
+def measured_gain(directory, mode):
+    """The path transient's tone gain from its table, as cestra.leakage_bench fits it."""
+    table = measure.resample(measure.read_table(directory / "path.txt"), mode.period / 64)
+    pins = measure.fit_tone(table["time"], table["vpins"], mode.tone)
+    current = measure.fit_tone(table["time"], table["idac"], mode.tone)
+    return cmath.rect(current.amplitude / pins.amplitude, current.phase - pins.phase), table
 
-    def run(self, name, body, control):
-        if name == "path":
-            control += "\nlet clock = v(clkpin)\nwrdata path_code.txt clock v(d0) v(d1) v(d2) v(d3)\n"
-        return super().run(name, body, control)
+
+def logged_search(directory):
+    """The residue search's figures, from the logs of a leakage run."""
+    reference = bench.printed((directory / "residue_seed.log").read_text(), "reference")
+    text = "".join((directory / f"residue_search{index}.log").read_text()
+                   for index in range(len(bench.SEARCH_TEMPS)))
+    lattice = [complex(a, b) for a, b in zip(bench.printed(text, "real(lattice)"), bench.printed(text, "imag(lattice)"))]
+    transimpedance = [complex(a, b) for a, b in zip(bench.printed(text, "real(transimpedance)"),
+                                                     bench.printed(text, "imag(transimpedance)"))]
+    keys = [(temp, code) for temp in bench.SEARCH_TEMPS for code in bench.CODES]
+    if len(lattice) != len(keys) or len(transimpedance) != len(keys):
+        raise bench.BenchError(f"the search logs in {directory} are incomplete")
+    return dict(zip(keys, zip(lattice, transimpedance))), dict(zip(bench.SEARCH_TEMPS, reference))
 
 
-def differing_decisions(directory, mode, parameters, thresholds):
-    """How many of each comparator's decisions in the measured window differ from the prediction."""
-    table = measure.read_table(directory / "path_code.txt")
-    edges = path.rising_crossings(table["time"], table["clock"], path.VDD / 2)
-    numbers = np.round((edges - mode.period / 2) / mode.period).astype(int)
+def differing_codes(table, mode, parameters, thresholds):
+    """Periods whose DAC code in the path transient differs from the predicted one, with the pin
+    voltage of the predicted sample."""
+    unit = abs(np.mean(parameters.unit_currents))
     predicted = path.decisions(parameters, mode, thresholds)
-    differing = np.zeros(4, dtype=int)
-    for number, following in zip(numbers[:-1], edges[1:]):
-        for k in range(4):
-            decided = np.interp(following + 0.25 * mode.period, table["time"], table[f"v(d{k})"]) > path.VDD / 2
-            differing[k] += decided != predicted[k, number % bench.MEASURED_CYCLES]
+    first = int(np.ceil((table["time"][0] - parameters.clock_edge) / mode.period))
+    last = int((table["time"][-1] - parameters.clock_edge) / mode.period) - 1
+    differing = []
+    for number in range(first, last):
+        instant = parameters.clock_edge + (number + 0.7) * mode.period
+        code = round((parameters.zero_code_current - np.interp(instant, table["time"], table["idac"])) / unit)
+        decided = predicted[:, (number - 1) % path.PATTERN_CYCLES]
+        if code != int(decided.sum()):
+            omega = 2 * cmath.pi * mode.tone
+            sample = parameters.clock_edge + (number - 1) * mode.period + parameters.sampling_instant
+            pins = path.pin_peak() * np.sin(omega * (sample - parameters.pin_delay))
+            differing.append((number - 1, code, int(decided.sum()), pins))
     return differing
 
 
-def main():
-    directory, header, netlist, mode, _ = bench.corner()
-    simulator = Recorder(directory, header, netlist)
-
-    began = time.monotonic()
-    parameters = path.short_transient(simulator, mode)
-    short_seconds = time.monotonic() - began
-    began = time.monotonic()
-    measured = bench.path_transient(simulator, mode, bench.pin_peak())
-    long_seconds = time.monotonic() - began
-
-    print(f"short_seconds = {short_seconds:.1f}")
-    print(f"path_seconds = {long_seconds:.1f}")
+def report(mode, parameters, measured, table, search=None, reference=None):
     print(f"unit_currents_ua = {' '.join(f'{value * 1e6:.4f}' for value in parameters.unit_currents)}")
     print(f"zero_code_current_ua = {parameters.zero_code_current * 1e6:.4f}")
     print(f"update_delays_ns = {' '.join(f'{on * 1e9:.4f}/{off * 1e9:.4f}' for on, off in parameters.update_delays)}")
@@ -57,25 +72,61 @@ def main():
     print(f"thresholds_mv = {' '.join(f'{value * 1e3:.3f}' for value in parameters.thresholds)}")
     print(f"clock_edge_ns = {parameters.clock_edge * 1e9:.4f}")
     print(f"pin_delay_ps = {parameters.pin_delay * 1e12:.3f}")
-
     print(f"measured_delay_ns = {path.path_delay(measured, mode) * 1e9:.4f}")
     print(f"measured_gain_us = {abs(measured) * 1e6:.5g}")
-    for label, thresholds in (("ideal", None), ("static", parameters.thresholds)):
-        predicted = path.tone_gain(parameters, mode, thresholds)
+    print(f"update_centroids_ns = "
+          f"{' '.join(f'{on * 1e9:.4f}/{off * 1e9:.4f}' for on, off in parameters.update_centroids)}")
+    centroids = dataclasses.replace(parameters, update_delays=parameters.update_centroids)
+    for label, thresholds, used in (("ideal", None, parameters), ("static", parameters.thresholds, parameters),
+                                    ("centroid", parameters.thresholds, centroids)):
+        predicted = path.tone_gain(used, mode, thresholds)
         delay_error = (path.path_delay(predicted, mode) - path.path_delay(measured, mode)) * 1e12
-        gain_error = 100 * (abs(predicted) / abs(measured) - 1)
-        flips = differing_decisions(simulator.directory, mode, parameters, thresholds)
         print(f"{label}_delay_ns = {path.path_delay(predicted, mode) * 1e9:.4f}")
         print(f"{label}_gain_us = {abs(predicted) * 1e6:.5g}")
         print(f"{label}_delay_error_ps = {delay_error:.2f}")
-        print(f"{label}_gain_error_pct = {gain_error:.3f}")
-        print(f"{label}_decisions_differing = {' '.join(str(value) for value in flips)}")
+        print(f"{label}_gain_error_pct = {100 * (abs(predicted) / abs(measured) - 1):.3f}")
+        for number, code, expected, pins in differing_codes(table, mode, used, thresholds):
+            print(f"{label}_differing_edge = {number} code {code} predicted {expected} pins {pins * 1e3:.2f} mV")
+        if search is not None:
+            print(f"trim_code_{label} = {bench.choose_code(search, reference, predicted)[0]}")
+    if search is not None:
+        print(f"trim_code_measured = {bench.choose_code(search, reference, measured)[0]}")
 
+
+def from_folder(folder, fast):
+    """Runs the short transient on a leakage run's header and netlist, beside its path transient."""
+    mode = bench.Mode(fast)
+    scratch = folder / "short"
+    scratch.mkdir(exist_ok=True)
+    simulator = bench.Simulator(scratch, (folder / "header.spice").resolve(), (folder / "cells.spice").resolve())
+    began = time.monotonic()
+    parameters = path.short_transient(simulator, mode)
+    print(f"short_seconds = {time.monotonic() - began:.1f}")
+    measured, table = measured_gain(folder, mode)
+    search, reference = logged_search(folder)
+    report(mode, parameters, measured, table, search, reference)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", type=Path, help="a leakage run's folder")
+    parser.add_argument("--fast", type=int, choices=(0, 1), help="the folder's mode")
+    args = parser.parse_args()
+    if args.folder:
+        from_folder(args.folder, args.fast)
+        return 0
+
+    directory, header, netlist, mode, _ = bench.corner()
+    simulator = bench.Simulator(directory, header, netlist)
+    began = time.monotonic()
+    parameters = path.short_transient(simulator, mode)
+    print(f"short_seconds = {time.monotonic() - began:.1f}")
+    began = time.monotonic()
+    bench.path_transient(simulator, mode, bench.pin_peak())
+    print(f"path_seconds = {time.monotonic() - began:.1f}")
+    measured, table = measured_gain(simulator.directory, mode)
     search, reference = bench.residue_search(simulator, mode)
-    print(f"trim_code_measured = {bench.choose_code(search, reference, measured)[0]}")
-    for label, thresholds in (("ideal", None), ("static", parameters.thresholds)):
-        predicted = path.tone_gain(parameters, mode, thresholds)
-        print(f"trim_code_{label} = {bench.choose_code(search, reference, predicted)[0]}")
+    report(mode, parameters, measured, table, search, reference)
     return 0
 
 
