@@ -41,21 +41,24 @@ class PathParameters:
     """The path at one corner, at 1.8 V and 27 C.
 
     Times are from the clock pin's rising edge. The unit currents are signed, as the change of
-    (i(vsp) - i(vsn))/2 when an element turns on; element k follows the comparator whose threshold
-    is the k-th from the lowest. Each sampling instant pair is for a rising and a falling input,
-    and already holds that comparator's tap delay at the tone. A sampling window is the width of
-    the interval that the probes leave for the instant, negative where they contradict each other.
+    (i(vsp) - i(vsn))/2 when an element turns on, and element k follows the comparator whose
+    threshold is the k-th from the lowest. Each update pair is for the element turning on and off:
+    the delays are where the current makes half of its step, the centroids where an ideal step of
+    the same area would be. Each sampling instant pair is for a rising and a falling input, and
+    already holds that comparator's tap delay at the tone. A sampling window is the width of the
+    interval that the probes leave for the instant, negative where they contradict each other.
+    The thresholds are the static ones at the comparators' taps, referred to the pins.
     """
     unit_currents: tuple
     zero_code_current: float
     update_delays: tuple
+    update_centroids: tuple
     sampling_instants: tuple
     tap_gains: tuple
     thresholds: tuple
     clock_edge: float
     pin_delay: float
     sampling_windows: tuple = (0.0, 0.0)
-    update_centroids: tuple = ()
 
     @property
     def update_delay(self):
@@ -444,8 +447,9 @@ def decisions(parameters, mode, thresholds=None):
 def tone_gain(parameters, mode, thresholds=None):
     """DAC current into the summing nodes per volt at the pins, complex, for the bench's tone.
 
-    Each element's current steps at the update instant one period after its decision and holds,
-    so the tone's coefficient over the coherent 128 periods is a sum over the steps.
+    Each element's current steps one period after its decision, at its update centroid, and
+    holds, so the tone's coefficient over the coherent 128 periods is a sum over the steps. The
+    half-step instants read 30 to 40 ps early at tt, because the steps settle with a slower tail.
     """
     omega = 2 * math.pi * mode.tone
     period = mode.period
@@ -453,7 +457,7 @@ def tone_gain(parameters, mode, thresholds=None):
     coefficient = 0j
     for k, decided in enumerate(decisions(parameters, mode, thresholds)):
         changed = decided != np.roll(decided, 1)
-        on, off = parameters.update_delays[k]
+        on, off = parameters.update_centroids[k]
         instants = edges[changed] + period + np.where(decided[changed], on, off)
         signs = np.where(decided[changed], 1.0, -1.0)
         coefficient += parameters.unit_currents[k] * np.sum(signs * np.exp(-1j * omega * instants))

@@ -22,6 +22,7 @@ def ideal(unit_currents=(UNIT,) * 4, update=UPDATE, sample=SAMPLE):
         unit_currents=tuple(unit_currents),
         zero_code_current=-2 * UNIT,
         update_delays=((update, update),) * 4,
+        update_centroids=((update, update),) * 4,
         sampling_instants=((sample, sample),) * 4,
         tap_gains=(1.0,) * 4,
         thresholds=path.IDEAL_THRESHOLDS,
@@ -230,6 +231,7 @@ def test_parameters_of_a_behavioural_path(mode):
     assert parameters.unit_currents == pytest.approx(currents, rel=1e-3)
     assert parameters.zero_code_current == pytest.approx(-2 * currents[0], rel=1e-6)
     assert np.array(parameters.update_delays) == pytest.approx(update, abs=2e-12)
+    assert np.array(parameters.update_centroids) == pytest.approx(update, abs=3e-12)
     assert np.array(parameters.sampling_instants) == pytest.approx(aperture - tap_delay, abs=4e-12)
     assert parameters.clock_edge == pytest.approx(0.5 * mode.period + 0.12e-9, abs=1e-12)
     assert parameters.tap_gains == pytest.approx((1.0,) * 4)

@@ -76,9 +76,9 @@ def report(mode, parameters, measured, table, search=None, reference=None):
     print(f"measured_gain_us = {abs(measured) * 1e6:.5g}")
     print(f"update_centroids_ns = "
           f"{' '.join(f'{on * 1e9:.4f}/{off * 1e9:.4f}' for on, off in parameters.update_centroids)}")
-    centroids = dataclasses.replace(parameters, update_delays=parameters.update_centroids)
+    halves = dataclasses.replace(parameters, update_centroids=parameters.update_delays)
     for label, thresholds, used in (("ideal", None, parameters), ("static", parameters.thresholds, parameters),
-                                    ("centroid", parameters.thresholds, centroids)):
+                                    ("half_step", parameters.thresholds, halves)):
         predicted = path.tone_gain(used, mode, thresholds)
         delay_error = (path.path_delay(predicted, mode) - path.path_delay(measured, mode)) * 1e12
         print(f"{label}_delay_ns = {path.path_delay(predicted, mode) * 1e9:.4f}")
