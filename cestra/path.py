@@ -154,6 +154,8 @@ def update_gates(mode):
 def estimate_sources(mode):
     """Each direction's estimate moves later when its comparator saw the crossing already passed."""
     width = (UPDATE_WINDOW[1] - UPDATE_WINDOW[0] - 0.05) * mode.period
+    # reading the flip-flops' outputs here costs about 23 Newton iterations a time point against
+    # four without, and a buffer or a filter of up to 1 ns did not help
     lines = []
     for direction, sign in (("rise", 1), ("fall", -1)):
         terms = " + ".join(f"v(gate{direction}{k})*(2*v(d{k})/{VDD}-1)" for k in range(4))
