@@ -60,13 +60,15 @@ which is not in the path. Delay and magnitude errors are of the prediction again
 Corner     Mode  Measured (ns)    Measured (uS)     Delay error     Gain error       Codes
 =========  ====  ===============  ================  ==============  ===============  ===========
 tt         fast  16.706           125.64            -46.9 ps        -0.67 %          3 and 3
+tt         slow  31.381           126.73            +238.4 ps       -0.36 %          3 and 3
 ss_cold    fast  16.923           110.94            -37.6 ps        -0.13 %          1 and 1
 ff_cold    fast  16.440           146.84            +2.2 ps         -0.73 %          6 and 6
 =========  ====  ===============  ================  ==============  ===============  ===========
 
 Codes are those that the search picks with the measured and with the predicted gain, from the
 same runs' residue searches. The short transient took 329 s at tt, 315 s at ss_cold and 527 s
-at ff_cold, two runs at a time beside other simulations.
+at ff_cold in fast mode, and 1247 s at tt in slow mode, two runs at a time beside other
+simulations.
 
 Attempts
 --------
@@ -97,9 +99,17 @@ the taps' gain at the tone (0.982 to 0.990 by AC, with the clock held) and the s
 to a tenth of a millivolt, and the leakage bench's own transient flips such a sample with a
 tighter truncation-error tolerance (doc/notes/leakage-near-threshold.rst).
 
+In slow mode at tt every decision of the 128 matches the path transient's, and the prediction
+is still 238 ps late. The path transient's excess delay beyond 1.5 periods is 1.38 ns in slow
+mode against 1.71 ns in fast mode, while the short transient's update centroids and sampling
+instants are within 50 ps of each other in the two modes, so the prediction gives about 1.6 ns in
+both. Since the sampling instant only chooses the decisions, the difference lies in the DAC
+current between the steps, which the model holds flat. Its cause was not traced.
+
 The sampling instant is not consistent between comparators. The probes leave a window of
-+14 ps for rising and -8 ps for falling inputs at tt, and +28 and -40 ps at ss_cold, where a
-negative window means that two comparators contradict each other. The instants for rising
++14 ps for rising and -8 ps for falling inputs at tt, +28 and -40 ps at ss_cold in fast mode,
+and -111 and +19 ps at tt in slow mode, where a negative window means that two comparators
+contradict each other. The instants for rising
 inputs are about 75 ps earlier than for falling ones at both corners, which is an offset of
 about 2 mV between the static and the dynamic thresholds. Per-comparator instants need more
 probes than the 16 of this run, and the extrapolation of the taps over the 0.45 to 0.7 ns from
