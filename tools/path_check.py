@@ -20,11 +20,16 @@ from cestra import measure, path
 
 
 def measured_gain(directory, mode):
-    """The path transient's tone gain from its table, as cestra.leakage_bench fits it."""
-    table = measure.resample(measure.read_table(directory / "path.txt"), mode.period / 64)
+    """The path transient's tone gain from its table, as cestra.leakage_bench fits it, and as the
+    trapezoidal rule integrates it over the simulator's own points."""
+    raw = measure.read_table(directory / "path.txt")
+    table = measure.resample(raw, mode.period / 64)
     pins = measure.fit_tone(table["time"], table["vpins"], mode.tone)
     current = measure.fit_tone(table["time"], table["idac"], mode.tone)
-    return cmath.rect(current.amplitude / pins.amplitude, current.phase - pins.phase), table
+    omega = 2 * np.pi * mode.tone
+    rotation = np.exp(-1j * omega * raw["time"])
+    points = np.trapezoid(raw["idac"] * rotation, raw["time"]) / np.trapezoid(raw["vpins"] * rotation, raw["time"])
+    return cmath.rect(current.amplitude / pins.amplitude, current.phase - pins.phase), complex(points), table
 
 
 def logged_search(directory):
@@ -61,7 +66,7 @@ def differing_codes(table, mode, parameters, thresholds):
     return differing
 
 
-def report(mode, parameters, measured, table, search=None, reference=None):
+def report(mode, parameters, measured, points, table, search=None, reference=None):
     print(f"unit_currents_ua = {' '.join(f'{value * 1e6:.4f}' for value in parameters.unit_currents)}")
     print(f"zero_code_current_ua = {parameters.zero_code_current * 1e6:.4f}")
     print(f"update_delays_ns = {' '.join(f'{on * 1e9:.4f}/{off * 1e9:.4f}' for on, off in parameters.update_delays)}")
@@ -74,6 +79,8 @@ def report(mode, parameters, measured, table, search=None, reference=None):
     print(f"pin_delay_ps = {parameters.pin_delay * 1e12:.3f}")
     print(f"measured_delay_ns = {path.path_delay(measured, mode) * 1e9:.4f}")
     print(f"measured_gain_us = {abs(measured) * 1e6:.5g}")
+    print(f"points_delay_ns = {path.path_delay(points, mode) * 1e9:.4f}")
+    print(f"points_gain_us = {abs(points) * 1e6:.5g}")
     print(f"update_centroids_ns = "
           f"{' '.join(f'{on * 1e9:.4f}/{off * 1e9:.4f}' for on, off in parameters.update_centroids)}")
     halves = dataclasses.replace(parameters, update_centroids=parameters.update_delays)
@@ -85,6 +92,9 @@ def report(mode, parameters, measured, table, search=None, reference=None):
         print(f"{label}_gain_us = {abs(predicted) * 1e6:.5g}")
         print(f"{label}_delay_error_ps = {delay_error:.2f}")
         print(f"{label}_gain_error_pct = {100 * (abs(predicted) / abs(measured) - 1):.3f}")
+        print(f"{label}_points_delay_error_ps = "
+              f"{(path.path_delay(predicted, mode) - path.path_delay(points, mode)) * 1e12:.2f}")
+        print(f"{label}_points_gain_error_pct = {100 * (abs(predicted) / abs(points) - 1):.3f}")
         for number, code, expected, pins in differing_codes(table, mode, used, thresholds):
             print(f"{label}_differing_edge = {number} code {code} predicted {expected} pins {pins * 1e3:.2f} mV")
         if search is not None:
@@ -102,9 +112,9 @@ def from_folder(folder, fast):
     began = time.monotonic()
     parameters = path.short_transient(simulator, mode)
     print(f"short_seconds = {time.monotonic() - began:.1f}")
-    measured, table = measured_gain(folder, mode)
+    measured, points, table = measured_gain(folder, mode)
     search, reference = logged_search(folder)
-    report(mode, parameters, measured, table, search, reference)
+    report(mode, parameters, measured, points, table, search, reference)
 
 
 def main():
@@ -124,9 +134,9 @@ def main():
     began = time.monotonic()
     bench.path_transient(simulator, mode, bench.pin_peak())
     print(f"path_seconds = {time.monotonic() - began:.1f}")
-    measured, table = measured_gain(simulator.directory, mode)
+    measured, points, table = measured_gain(simulator.directory, mode)
     search, reference = bench.residue_search(simulator, mode)
-    report(mode, parameters, measured, table, search, reference)
+    report(mode, parameters, measured, points, table, search, reference)
     return 0
 
 

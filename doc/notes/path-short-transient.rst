@@ -3,10 +3,10 @@ Short path transient for the trim search
 
 The trim search takes the tone gain of the flash, flip-flop and DAC path from ``path_transient``
 in cestra/leakage_bench.py, 136 clock periods of the path into held summing nodes at 1.8 V and
-27 C, which took 2 min 33 s of a leakage run at tt in fast mode. cestra/path.py was written to
-take the same gain from a run of 37 periods and a prediction. It is not used by the search yet,
-because the prediction does not agree with ``path_transient`` within the model's 15 ps and
-0.25 %, and because the short run turned out slower than the long one. The search is unchanged.
+27 C, which took 2 min 33 s of a leakage run at tt in fast mode. cestra/path.py takes the same
+gain from a run of 37 periods and a prediction. The search does not use it yet: one sample of
+the fast-mode pattern is decided wrongly at tt and at ff_cold, and the short run is slower than
+the long one. The search is unchanged.
 
 Short transient
 ---------------
@@ -47,81 +47,100 @@ centroid, and sums the steps' coefficients at the tone over the coherent 128 per
 tests in tests/test_path.py hold it to the closed form of an ideal quantizer and check the
 parameters against a behavioural path.
 
+The path transient's own fit
+----------------------------
+
+The current through the held summing nodes (i(vsp), i(vsn)) rings from one time point to the
+next after every DAC step, as the trapezoidal integrator does on a capacitance driven by an
+ideal source, until the clock's falling edge restarts the integration. In slow mode the ringing
+is about 17 uA peak for the half period after each step. ``path_transient`` interpolates its
+table onto a uniform grid of 64 points a period before fitting the tone, which samples the
+ringing unevenly. The same tables integrated by the trapezoidal rule over the simulator's own
+points give a different tone gain:
+
+==============  ====  ==========================  ==========================
+Corner          Mode  Bench's fit (ns, uS)        Own points (ns, uS)
+==============  ====  ==========================  ==========================
+tt              fast  16.706, 125.64              16.695, 125.69
+tt              slow  31.381, 126.73              31.625, 126.26
+ss_cold         fast  16.923, 110.94              16.896, 110.85
+ss_cold         slow  31.884, 112.59              32.164, 112.41
+ff_cold         fast  16.440, 146.84              16.481, 146.78
+ff_cold         slow  31.610, 145.40              31.469, 145.45
+ss_cold, 0.85   fast  16.876, 110.73              16.871, 110.88
+ss_cold, 0.85   slow  31.893, 112.84              32.170, 112.44
+==============  ====  ==========================  ==========================
+
+These are the path transients of the CI run on 6a22dcb, refitted here. The search picks the same
+code from either at every corner above, and its ideal codes move by up to 0.09. The excess delay
+of 1.39 ns in slow mode to which the delay line was fitted is 1.63 ns on the simulator's points.
+The bench's fit is unchanged.
+
 Agreement
 ---------
 
 The short transient was run by hand (``python3 -m tools.path_check --folder DIR --fast N``) on
-the header and netlist of the leakage runs of the CI run on 6a22dcb, and compared with the
-path transient of the same folders. The netlists are schematics except the extracted amplifier,
-which is not in the path. Delay and magnitude errors are of the prediction against
-``path_transient`` with the static thresholds and the update centroids.
+the header and netlist of the same leakage runs, and compared with their path transients. The
+netlists are schematics except the extracted amplifier, which is not in the path. The errors are
+those of the prediction, with the static thresholds and the update centroids, against the
+path transient integrated over its own points.
 
-=========  ====  ===============  ================  ==============  ===============  ===========
-Corner     Mode  Measured (ns)    Measured (uS)     Delay error     Gain error       Codes
-=========  ====  ===============  ================  ==============  ===============  ===========
-tt         fast  16.706           125.64            -46.9 ps        -0.67 %          3 and 3
-tt         slow  31.381           126.73            +238.4 ps       -0.36 %          3 and 3
-ss_cold    fast  16.923           110.94            -37.6 ps        -0.13 %          1 and 1
-ff_cold    fast  16.440           146.84            +2.2 ps         -0.73 %          6 and 6
-=========  ====  ===============  ================  ==============  ===============  ===========
+=========  ====  ===========  ==========  ==================  =======
+Corner     Mode  Delay error  Gain error  Decisions differing  Codes
+=========  ====  ===========  ==========  ==================  =======
+tt         fast  -36.1 ps     -0.70 %     1 (edge 96)          3 and 3
+tt         slow  -5.5 ps      +0.01 %     0                    3 and 3
+ss_cold    fast  -11.1 ps     -0.05 %     0                    1 and 1
+ff_cold    fast  -38.5 ps     -0.69 %     1 (edge 96)          6 and 6
+=========  ====  ===========  ==========  ==================  =======
 
-Codes are those that the search picks with the measured and with the predicted gain, from the
-same runs' residue searches. The short transient took 329 s at tt, 315 s at ss_cold and 527 s
-at ff_cold in fast mode, and 1247 s at tt in slow mode, two runs at a time beside other
-simulations.
+Codes are those that the search picks with the path transient's gain and with the predicted one,
+from the same runs' residue searches. With edge 96 set as the transistors decided it, the
+prediction reads -0.4 ps and -0.002 % at tt and -2.8 ps and -0.006 % at ff_cold in fast mode.
+The short transient took 329 s at tt, 315 s at ss_cold and 527 s at ff_cold in fast mode, and
+1247 s at tt in slow mode, two runs at a time beside other simulations.
 
 Attempts
 --------
 
-1. Half-step update instants and ideal thresholds. At tt in fast mode the delay was 112 ps
-   short and the magnitude 1.35 % low. Two of the 128 samples (edges 32 and 96, pins at +378 and
-   -378 mV) lie within a few millivolts of the outer thresholds, and both were predicted on the
-   wrong side.
-2. The static thresholds from the operating point (-375.5, -125.2, 123.7 and 371.1 mV at tt)
-   put edge 32 right, with 0.02 mV to spare, but edge 96 stayed wrong by 0.57 mV. The delay was
-   77 ps short, the magnitude 0.66 % low.
+The three attempts below were made at tt in fast mode and are compared with the bench's fit.
+
+1. Half-step update instants and ideal thresholds. The delay was 112 ps short and the magnitude
+   1.35 % low. Two of the 128 samples (edges 32 and 96, pins at +378 and -378 mV) lie within a
+   few millivolts of the outer thresholds, and both were predicted on the wrong side.
+2. The static thresholds from the operating point (-375.5, -125.2, 123.7 and 371.1 mV) put edge
+   32 right, with 0.02 mV to spare, but edge 96 stayed wrong by 0.57 mV. The delay was 77 ps
+   short and the magnitude 0.66 % low.
 3. The update centroids instead of the half-step instants. The DAC current makes half of its
-   step about 1.09 ns (on) and 1.03 ns (off) after the clock pin's edge at tt, but settles with
-   a tail, and the centroids are 1.11 and 1.07 ns. The delay was then 47 ps short. With edge 96
-   also set as measured, the prediction reads 11 ps short and 0.03 % high, within the model's
-   figures.
+   step about 1.09 ns (on) and 1.03 ns (off) after the clock pin's edge, but settles with a tail,
+   and the centroids are 1.11 and 1.07 ns. The delay was then 47 ps short (36 ps against the
+   simulator's points).
 
 Causes
 ------
 
 A sample within a millivolt of a threshold decides the magnitude to about 0.7 % and the delay to
-about 35 ps, and the pattern in fast mode holds two at tt and at ff_cold. Edge 96 (comparator 0,
+about 35 ps, and the fast-mode pattern holds two at tt and at ff_cold. Edge 96 (comparator 0,
 rising input) is predicted 0.57 mV above its threshold at tt and 0.59 mV at ff_cold, and both
-times the transistors decide below. Set as measured, the prediction reads 11 ps short and 0.03 %
-high at tt, and 38 ps long and 0.04 % low at ff_cold, where the flipped sample had hidden the
-delay error. Deciding them as the transistors do needs
-the taps' gain at the tone (0.982 to 0.990 by AC, with the clock held) and the static threshold
-to a tenth of a millivolt, and the leakage bench's own transient flips such a sample with a
-tighter truncation-error tolerance (doc/notes/leakage-near-threshold.rst).
+times the transistors decide below. That is about 20 ps of comparator 0's sampling instant, or
+0.15 % of its tap's gain at the tone (0.987 by AC with the clock held low).
 
-In slow mode at tt every decision of the 128 matches the path transient's, and the prediction
-is still 238 ps late. The path transient's excess delay beyond 1.5 periods is 1.38 ns in slow
-mode against 1.71 ns in fast mode, while the short transient's update centroids and sampling
-instants are within 50 ps of each other in the two modes, so the prediction gives about 1.6 ns in
-both. Since the sampling instant only chooses the decisions, the difference lies in the DAC
-current between the steps, which the model holds flat. Its cause was not traced.
-
-The sampling instant is not consistent between comparators. The probes leave a window of
-+14 ps for rising and -8 ps for falling inputs at tt, +28 and -40 ps at ss_cold in fast mode,
-and -111 and +19 ps at tt in slow mode, where a negative window means that two comparators
-contradict each other. The instants for rising
-inputs are about 75 ps earlier than for falling ones at both corners, which is an offset of
-about 2 mV between the static and the dynamic thresholds. Per-comparator instants need more
-probes than the 16 of this run, and the extrapolation of the taps over the 0.45 to 0.7 ns from
-the clock pin's edge to the instant adds its own error. The delay error at ss_cold, where no
-decision differs, is of this kind.
+The sampling instant is shared by the four comparators in the short transient, and they do not
+quite agree. The probes leave a window of +14 ps for rising and -8 ps for falling inputs at tt in
+fast mode, +28 and -40 ps at ss_cold, and -111 and +19 ps at tt in slow mode, where a negative
+window means that two comparators contradict each other. The instants for rising inputs are
+about 75 ps earlier than for falling ones, an offset of about 2 mV between the static and the
+dynamic thresholds. Instants for each comparator need more probes than the 16 of this run.
+Note that the leakage bench's own transient flips such a sample with a tighter
+truncation-error tolerance (doc/notes/leakage-near-threshold.rst), so a sample this close is not
+settled in the transistor run either.
 
 Run time
 --------
 
-The short transient took 5.5 min against 2.5 min for ``path_transient``. It needs 7741 time
-points, about half of the long run's, but 23 Newton iterations for each against about four. The
-cause is the behavioural integrator that reads the flip-flops' outputs: without it an
-eight-period run took 12 s and 3.8 iterations a point, with it 75 s and 22. Reading the outputs
-through a unity buffer, or through a 100 ps or a 1 ns filter, was as slow. A 10 ns filter was
-fast but too slow to read a decision within the period. No time is saved yet.
+The short transient took 5.5 min against 2.5 min for ``path_transient`` at tt in fast mode. It
+needs 7741 time points, about half of the long run's, but 23 Newton iterations for each against
+about four. The cause is the behavioural integrator that reads the flip-flops' outputs: without
+it an eight-period run took 12 s and 3.8 iterations a point, with it 75 s and 22. Reading the
+outputs through a unity buffer, or through a 100 ps or a 1 ns filter, was as slow. A 10 ns filter
+was fast but too slow to read a decision within the period. No time is saved yet.
