@@ -91,14 +91,16 @@ Corner     Mode  Delay error  Gain error  Decisions differing  Codes
 tt         fast  -36.1 ps     -0.70 %     1 (edge 96)          3 and 3
 tt         slow  -5.5 ps      +0.01 %     0                    3 and 3
 ss_cold    fast  -11.1 ps     -0.05 %     0                    1 and 1
+ss_cold    slow  -68.4 ps     -0.42 %     2 (edges 49, 74)     1 and 1
 ff_cold    fast  -38.5 ps     -0.69 %     1 (edge 96)          6 and 6
 =========  ====  ===========  ==========  ==================  =======
 
 Codes are those that the search picks with the path transient's gain and with the predicted one,
-from the same runs' residue searches. With edge 96 set as the transistors decided it, the
-prediction reads -0.4 ps and -0.002 % at tt and -2.8 ps and -0.006 % at ff_cold in fast mode.
-The short transient took 329 s at tt, 315 s at ss_cold and 527 s at ff_cold in fast mode, and
-1247 s at tt in slow mode, two runs at a time beside other simulations.
+from the same runs' residue searches. With the differing samples set as the transistors decided
+them, the prediction reads -0.4 ps and -0.002 % at tt and -2.8 ps and -0.006 % at ff_cold in fast
+mode, and -10.1 ps and +0.06 % at ss_cold in slow mode. The short transient took 329 s at tt,
+315 s at ss_cold and 527 s at ff_cold in fast mode, and 1247 s at tt and 1162 s at ss_cold in slow
+mode, two runs at a time beside other simulations.
 
 Attempts
 --------
@@ -122,7 +124,9 @@ Causes
 A sample within a millivolt of a threshold decides the magnitude to about 0.7 % and the delay to
 about 35 ps, and the fast-mode pattern holds two at tt and at ff_cold. Edge 96 (comparator 0,
 rising input) is predicted 0.57 mV above its threshold at tt and 0.59 mV at ff_cold, and both
-times the transistors decide below. That is about 20 ps of comparator 0's sampling instant, or
+times the transistors decide below. At ss_cold in slow mode edge 49 (comparator 0, falling) is
+predicted 0.33 mV above and edge 74 (comparator 1, falling) 0.66 mV below, and both come out the
+other way. That is about 20 ps of comparator 0's sampling instant, or
 0.15 % of its tap's gain at the tone (0.987 by AC with the clock held low).
 
 The sampling instant is shared by the four comparators in the short transient, and they do not
