@@ -4,9 +4,9 @@ Short path transient for the trim search
 The trim search takes the tone gain of the flash, flip-flop and DAC path from ``path_transient``
 in cestra/leakage_bench.py, 136 clock periods of the path into held summing nodes at 1.8 V and
 27 C, which took 2 min 33 s of a leakage run at tt in fast mode. cestra/path.py takes the same
-gain from a run of 37 periods and a prediction. The search does not use it yet: one sample of
-the fast-mode pattern is decided wrongly at tt and at ff_cold, and the short run is slower than
-the long one. The search is unchanged.
+gain from a run of 37 periods and a prediction. The search does not use it yet: samples that lie
+within a millivolt of a threshold are decided wrongly at three of the corners and modes run, and
+the short run is slower than the long one. The search is unchanged.
 
 Short transient
 ---------------
