@@ -5,7 +5,7 @@ The trim search takes the tone gain of the flash, flip-flop and DAC path from ``
 in cestra/leakage_bench.py, 136 clock periods of the path into held summing nodes at 1.8 V and
 27 C, which took 2 min 33 s of a leakage run at tt in fast mode. cestra/path.py takes the same
 gain from a run of 37 periods and a prediction. The search does not use it yet: samples that lie
-within a millivolt of a threshold are decided wrongly at three of the corners and modes run, and
+within a millivolt of a threshold are decided wrongly at three of the six corners and modes run, and
 the short run is slower than the long one. The search is unchanged.
 
 Short transient
@@ -93,14 +93,16 @@ tt         slow  -5.5 ps      +0.01 %     0                    3 and 3
 ss_cold    fast  -11.1 ps     -0.05 %     0                    1 and 1
 ss_cold    slow  -68.4 ps     -0.42 %     2 (edges 49, 74)     1 and 1
 ff_cold    fast  -38.5 ps     -0.69 %     1 (edge 96)          6 and 6
+ff_cold    slow  -3.1 ps      -0.04 %     0                    6 and 6
 =========  ====  ===========  ==========  ==================  =======
 
 Codes are those that the search picks with the path transient's gain and with the predicted one,
 from the same runs' residue searches. With the differing samples set as the transistors decided
 them, the prediction reads -0.4 ps and -0.002 % at tt and -2.8 ps and -0.006 % at ff_cold in fast
 mode, and -10.1 ps and +0.06 % at ss_cold in slow mode. The short transient took 329 s at tt,
-315 s at ss_cold and 527 s at ff_cold in fast mode, and 1247 s at tt and 1162 s at ss_cold in slow
-mode, two runs at a time beside other simulations.
+315 s at ss_cold and 527 s at ff_cold in fast mode, and 1247 s at tt, 1162 s at ss_cold and
+1328 s at ff_cold in slow mode, two runs at a time beside other simulations. The search picks the
+same code with the prediction as with the path transient at all six.
 
 Attempts
 --------
