@@ -85,16 +85,16 @@ netlists are schematics except the extracted amplifier, which is not in the path
 those of the prediction, with the static thresholds and the update centroids, against the
 path transient integrated over its own points.
 
-=========  ====  ===========  ==========  ==================  =======
+=========  ====  ===========  ==========  ===================  =======
 Corner     Mode  Delay error  Gain error  Decisions differing  Codes
-=========  ====  ===========  ==========  ==================  =======
+=========  ====  ===========  ==========  ===================  =======
 tt         fast  -36.1 ps     -0.70 %     1 (edge 96)          3 and 3
 tt         slow  -5.5 ps      +0.01 %     0                    3 and 3
 ss_cold    fast  -11.1 ps     -0.05 %     0                    1 and 1
 ss_cold    slow  -68.4 ps     -0.42 %     2 (edges 49, 74)     1 and 1
 ff_cold    fast  -38.5 ps     -0.69 %     1 (edge 96)          6 and 6
 ff_cold    slow  -3.1 ps      -0.04 %     0                    6 and 6
-=========  ====  ===========  ==========  ==================  =======
+=========  ====  ===========  ==========  ===================  =======
 
 Codes are those that the search picks with the path transient's gain and with the predicted one,
 from the same runs' residue searches. With the differing samples set as the transistors decided
@@ -126,10 +126,10 @@ Causes
 A sample within a millivolt of a threshold decides the magnitude to about 0.7 % and the delay to
 about 35 ps, and the fast-mode pattern holds two at tt and at ff_cold. Edge 96 (comparator 0,
 rising input) is predicted 0.57 mV above its threshold at tt and 0.59 mV at ff_cold, and both
-times the transistors decide below. At ss_cold in slow mode edge 49 (comparator 0, falling) is
-predicted 0.33 mV above and edge 74 (comparator 1, falling) 0.66 mV below, and both come out the
-other way. That is about 20 ps of comparator 0's sampling instant, or
-0.15 % of its tap's gain at the tone (0.987 by AC with the clock held low).
+times the transistors decide below. That is about 20 ps of comparator 0's sampling instant, or
+0.15 % of its tap's gain at the tone (0.987 by AC with the clock held low). At ss_cold in slow
+mode edge 49 (comparator 0, falling) is predicted 0.33 mV above and edge 74 (comparator 1,
+falling) 0.66 mV below, and both come out the other way.
 
 The sampling instant is shared by the four comparators in the short transient, and they do not
 quite agree. The probes leave a window of +14 ps for rising and -8 ps for falling inputs at tt in
