@@ -158,25 +158,28 @@ LVS is not run (it fails as installed).
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cestra.toml logic --corner tt`` and
-``signoff sim signoff/cestra.toml flow --corner tt`` (Icarus 13.0, the stock OpenROAD flow). The
-slack is the flow's own timing of the routed block with its extracted parasitics (OpenRCX). The
-flow run took 3 min 1 s of wall time on one core.
+The figures below come from the logic and flow benches in the CI run of d23358d (Icarus 13.0, the
+stock OpenROAD flow), after the element output was added. The slack is the flow's own timing of
+the routed block with its extracted parasitics (OpenRCX). A flow run took 3 min 1 s of wall time
+on one core before the element output was added (``signoff sim signoff/cestra.toml flow --corner
+tt``).
 
 =======================  =======  ====================================================
 Figure                   Value    Note
 =======================  =======  ====================================================
 failures                 0        62,168 checks
 unknowns                 0        105 checks of 12 output bits
-setup_slack_ns           6.061    slow corner, the fast output
-hold_slack_ns            0.107    fast corner, reset_sync[0] to reset_sync[1]
+setup_slack_ns           6.057    slow corner, the fast output
+hold_slack_ns            0.106    fast corner, reset_sync[0] to reset_sync[1]
 violations               0        0 DRC violations after routing, 0 antenna nets
 =======================  =======  ====================================================
 
-The corner of each worst path comes from report_checks with -corner on the final database and
-its parasitics with flow/cestra_ctrl.sdc. At the slow corner the hold slack is 0.35 ns, and at
-the fast corner the setup slack is 7.28 ns. The routed block holds 100 cells (46 tap cells, 14
-flip-flops, 23 buffers from timing repair, 3 clock buffers) in 811 um2, at 24 % of the core.
+Before the element output was added, report_checks with -corner on the final database and its
+parasitics, with flow/cestra_ctrl.sdc, placed each worst path at the corner named. There, at the
+slow corner the hold slack was 0.35 ns and at the fast corner the setup slack 7.28 ns, and the
+routed block held 100 cells (46 tap cells, 14 flip-flops, 23 buffers from timing repair, 3 clock
+buffers) in 811 um2, at 24 % of the core. The element output adds four flip-flops, and these
+figures were not taken again.
 
 Planted fault
 -------------

@@ -95,3 +95,14 @@ longest) with all eight cores busy, and the two at 0.85 V input common mode star
 the locked rows' runs, at 16 minutes, and set the end of the spec check. The plan's 25 minutes is
 still missed after three rounds of changes, and the CI time stays in signoff/pending. The next
 step in view is the trim search's path transient, which the plan asks to be short.
+
+The short path transient (doc/notes/path-short-transient.rst) was meant to replace the trim
+search's 136-period path transient. It took 5 to 22 minutes against 2.5, because its decision
+readout cost about 23 Newton iterations a time point, and its prediction missed the path
+transient by up to 68 ps, so the search keeps the long transient.
+
+With the error model, the logic and its flow, CI on e11afde took 35 min 46 s: 2019 s for the
+stage's rows and 99 s for its three planted faults. The eight model runs took 5.9 to 8.3 minutes
+each, most of it in two 136-period path transients (the trim search's and the model's own at the
+stage's pin phase), and the flow about 3 minutes. The model runs start after the locked leakage
+runs, and the two leakage runs at 0.85 V after the model runs.

@@ -35,17 +35,17 @@ break either loop inside with a Tian probe, also after the amplifier is extracte
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a clean clone of
-commit 6a22dcb on the 8-core machine, with shared/ beside it and no other simulation on the
-machine. Later commits change only documents. That run took 30 min 15 s and ended SIGNOFF OPEN
-on signoff/cestra.toml (44 of 51 rows met, every failure in signoff/pending, the planted fault
-caught) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the residue amplifier
-(leakage, loop, hd3, power-up, residue offset) simulated its netlist extracted by Magic from the
-drawn layout, with parallel fingers merged (doc/ota_layout.rst), and the other blocks as
-schematics. signoff
-labels such rows "met on the schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
-benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V, 27 °C),
-ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
-named.
+commit d23358d on the 8-core machine, with shared/ beside it and no other simulation on the
+machine. Later commits change only documents. The same figures came from the run of e11afde,
+which differed only in two keys of signoff/pending. The run ended SIGNOFF OPEN on
+signoff/cestra.toml (every failure in signoff/pending) and SIGNOFF PASS on signoff/ota.toml.
+Every bench that contains the residue amplifier (leakage, loop, hd3, power-up, residue offset,
+model) simulated its netlist extracted by Magic from the drawn layout, with parallel fingers
+merged (doc/ota_layout.rst), and the other blocks as schematics. signoff labels such rows "met on
+the schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and
+DAC benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V,
+27 °C), ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the
+corner named. doc/datasheet.rst lists every row at every corner, generated from the same run.
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
@@ -79,18 +79,32 @@ named.
 | Bias amplifier loop phase margin, worst corner | ≥ 45° | 62.1° (ss_cold) | | schematic, bias bench |
 | Power-up with the driver rising after the supply, ss_cold (own rows) | recovers | recovers | recovers | extracted amplifier, power-up benches (residue path and whole stage) |
 | Differential-loop phase margin of the drawn amplifier, signoff/ota.toml | ≥ 55° | 69.9° (ss_hot) | 70.5° (ss_hot) | extracted amplifier, loop bench |
-| SNDR with 5 ps rms DAC jitter | ≥ 54 dB | not built | not built | the model is not built yet |
-| Model against transistors on leakage at typical | within 1.5 dB | not built | not built | the model is not built yet |
+| SNDR in band with 5 ps rms DAC jitter, at typical | ≥ 54 dB | 55.49 dB | 56.30 dB | error model, from block runs with the amplifier extracted |
+| The same, worst corner, recombination fitted at 1.8 V and 27 °C and held (pending) | ≥ 54 dB | 32.87 dB (ss_hot) | 32.72 dB (ss_hot) | error model |
+| Model over transistors on leakage at typical (pending) | 0.8414 to 1.1885 | 0.772 (1.785 % against 2.313 %) | 0.628 (3.878 % against 6.172 %) | error model and leakage bench |
+| Logic against its reference model, unknown outputs after reset | 0 and 0 | 0 of 62,168 checks, 0 of 105 checks of 12 bits | | RTL in Icarus, logic bench |
+| Logic routed on sky130hd, slow and fast corners, 5 % derate | slack ≥ 0, no violation | setup 6.06 ns, hold 0.106 ns, 0 violations | | OpenROAD flow, flow bench |
 
 Every locked transistor row and every row of the project's own is met at every corner with the
 amplifier extracted. The loop and hd3 benches run the two end trim codes, which bound the code that
 the search picks (doc/notes/departures.rst). The drawn amplifier passes DRC in the kit's KLayout
 deck and Magic's full rules with no error and matches its schematic in LVS (signoff/ota.toml,
-doc/ota_layout.rst). Both planted faults of this build are caught: the feedback capacitors at a
-quarter of their area by pm_fast, and the swapped centroid gate by LVS. What is not built yet (the
-error model with its SNDR rows and agreement goals, the logic and its flow, and their planted
-faults) stands in signoff/pending with its reason, and so does the DAC full scale's own mismatch,
-which has no row yet.
+doc/ota_layout.rst). The logic cestra_ctrl passes its self-checking testbench and its reset test,
+and its routed block has positive slack and no violation (doc/logic.rst). All four planted faults
+are caught: the feedback capacitors at a quarter of their area by pm_fast (37.6° at ss_hot), a
+DAC unit source at half its width by the DAC's common-mode current row (-18.2 µA at ff_cold, and
+it moves the model's leakage from 1.8 to 17 %), the reset released asynchronously by the logic
+testbench (1166 failures), and the swapped centroid gate by LVS.
+
+The error model (doc/model.rst) meets SNDR at typical in both modes. At the other corners, with
+the recombination fitted once at 1.8 V and 27 °C and held, it reads 32.7 to 37.8 dB, because the
+residue path's closed-loop response moves with temperature. Refitted at the corner it reads above
+55 dB. Its leakage at typical is below the transistors' by 2.3 dB (fast) and 4.0 dB (slow)
+against the 1.5 dB goal, because a few flash decisions near a threshold differ between the block
+runs and the whole stage (doc/notes/model-leakage-agreement.rst, doc/notes/leakage-near-threshold.rst).
+These, the CI time, the DAC full scale's own mismatch, the common-mode loop's negative gain at DC
+(doc/notes/cmfb-conditional-stability.rst) and the trim search's path fit stand in signoff/pending
+with their figures.
 
 ![Layout of cestra_ota](doc/ota_layout.png)
 
