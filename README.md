@@ -112,13 +112,15 @@ Installed MIM, counted from the netlists' cap_mim_m3_1 areas at 2.0 fF/µm² (ed
 out): 72.5 pF in the delay line, 3.9 pF in the feedback capacitors, 1.7 pF in the amplifier and
 1.8 pF in the bias generator, 79.9 pF in all against the budget of 80 pF.
 
-CI time is over the plan's 25 minutes and just over the specification's aim of 30. In the run
-above, signoff/cestra.toml took 1708 s for its rows on eight cores and 81 s for its planted fault,
-and signoff/ota.toml ran beside it on one core (455 s for its rows). The leakage bench's runs
-took 9.6 to 15.8 minutes each (ff_cold the longest), about a quarter of each in the 136-period
-path transient of the trim search, and the two at 0.85 V input common mode start only after the
-locked rows' runs, so they end the spec check. What was shortened, and what was tried and left
-out, is in doc/notes/bench-run-times.rst. The CI time stays in signoff/pending.
+CI time is over the plan's 25 minutes and the specification's aim of 30. In the run above,
+signoff/cestra.toml took 1904 s for its rows on eight cores and 106 s for its three planted
+faults, and signoff/ota.toml ran beside it on one core. CI took 34 min 4 s in all. The leakage
+bench's runs at the locked corners took 8.6 to 13.5 minutes each (ff_cold the longest), about a
+quarter of each in the 136-period path transient of the trim search. The model's runs took 6.4
+to 8.6 minutes, most of it in two such transients. The
+two leakage runs at 0.85 V input common mode start only after the locked rows' runs, so they end
+the spec check. What was shortened, and what was tried and left out, is in
+doc/notes/bench-run-times.rst. The CI time stays in signoff/pending.
 
 Other recorded runs:
 
