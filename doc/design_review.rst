@@ -268,7 +268,7 @@ documents. Each was fixed at its cause.
        period, each checked against the finer run. The benches simulate the amplifier's
        extraction with parallel fingers merged, the residue-path decks use ngspice's KLU solver,
        and the leakage transient settles 8 cycles, checked at ss_cold (doc/notes/bench-run-times.rst).
-       CI took 57 min 26 s, then 30 min 15 s, against 25 min, and 35 min 46 s once the model,
+       CI took 57 min 26 s, then 30 min 15 s, against 25 min, and 35 min 46 s and 34 min 4 s once the model,
        the logic and its flow joined, so the CI time stays pending.
      - CI's own duration, recorded in the README with its run.
    * - 28
