@@ -83,8 +83,10 @@ class Simulator:
         self.netlist = netlist
         (self.directory / ".spiceinit").write_text(SPICEINIT)
 
-    def run(self, name, body, control):
+    def run(self, name, body, control, klu=True):
+        """Writes and runs one deck; klu=False for .noise, which KLU breaks."""
         deck = self.directory / f"{name}.sp"
+        solver = "option klu\n" if klu else ""
         deck.write_text(
             f"cestra leakage bench, {name}\n"
             f".include {self.header}\n"
@@ -92,7 +94,7 @@ class Simulator:
             f".include {KIT_CELLS}\n"
             f".include {ROOT / 'spice/cestra_flash.spice'}\n"
             f".include {ROOT / 'spice/cestra.spice'}\n"
-            f"{body}\n.control\nset num_threads=1\noption klu\n{control}\n.endc\n.end\n")
+            f"{body}\n.control\nset num_threads=1\n{solver}{control}\n.endc\n.end\n")
         log = self.directory / f"{name}.log"
         errors = self.directory / f"{name}.err"
         with open(log, "w") as output, open(errors, "w") as messages:
@@ -236,14 +238,8 @@ cdigital3 d3 0 10f
 """
 
 
-def path_transient(simulator, mode, source_peak):
-    """Tone gain of the flash, flip-flop and DAC path into a held virtual ground, at 1.8 V and 27 C.
-
-    The clock buffer and its wire load copy the top cell's, so that the path keeps its excess delay.
-    """
-    stop = PATH_CYCLES * mode.period
-    body = stimulus(mode, SEARCH_VDD, 0, source_peak) + f"""
-vsp sp 0 {COMMON_MODE}
+# the flash, flip-flop and DAC path into held summing nodes, clocked as in the top cell
+PATH_CIRCUIT = f"""vsp sp 0 {COMMON_MODE}
 vsn sn 0 {COMMON_MODE}
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -252,6 +248,16 @@ cw_clkf clkf 0 30f
 xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
 xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
 """
+
+
+def path_transient(simulator, mode, source_peak):
+    """Tone gain of the flash, flip-flop and DAC path into a held virtual ground, at 1.8 V and 27 C.
+
+    The clock buffer and its wire load copy the top cell's, so that the path keeps its excess delay.
+    """
+    stop = PATH_CYCLES * mode.period
+    body = stimulus(mode, SEARCH_VDD, 0, source_peak) + f"""
+{PATH_CIRCUIT}"""
     start = (PATH_CYCLES - MEASURED_CYCLES) * mode.period
     control = f"""option temp=27
 tran 20p {stop} {start} {mode.max_step}

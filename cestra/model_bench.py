@@ -9,7 +9,6 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import argparse
 import json
 import math
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -53,27 +52,6 @@ def residue_body(mode, vdd, code):
         "iinjectn 0 sn dc 0 ac 0 180",
     ]
     return "\n".join(lines) + "\n" + bench.RESIDUE_PATH
-
-
-def run_without_klu(simulator, name, body, control):
-    """A deck as the leakage bench writes it, without KLU, which breaks .noise."""
-    deck = simulator.directory / f"{name}.sp"
-    deck.write_text(
-        f"cestra model bench, {name}\n"
-        f".include {simulator.header}\n"
-        f".include {simulator.netlist}\n"
-        f".include {bench.KIT_CELLS}\n"
-        f".include {bench.ROOT / 'spice/cestra_flash.spice'}\n"
-        f".include {bench.ROOT / 'spice/cestra.spice'}\n"
-        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
-    log = simulator.directory / f"{name}.log"
-    with open(log, "w") as output, open(simulator.directory / f"{name}.err", "w") as messages:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=simulator.directory,
-                                stdout=output, stderr=messages)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text:
-        raise ModelBenchError(f"ngspice failed on {deck}, see {log}")
-    return text
 
 
 def read_columns(path, count):
@@ -140,7 +118,7 @@ def output_noise(simulator, mode, vdd, temp, code, label):
         f"noise v(voutp,voutn) vp dec {NOISE_POINTS_PER_DECADE} {AC_START} {ac_stop(mode)}",
         "setplot noise1", "let hz = real(frequency)", "let density = real(onoise_spectrum)",
         f"wrdata model_noise_{label}.txt hz density"])
-    run_without_klu(simulator, f"model_noise_{label}", body, control)
+    simulator.run(f"model_noise_{label}", body, control, klu=False)
     data = read_columns(simulator.directory / f"model_noise_{label}.txt", 4)
     return data[:, 0], data[:, 3]
 
@@ -272,15 +250,7 @@ def phased_path(simulator, mode, vdd, temp, source_peak, phase):
     lines = [line.replace(" 0 0 0)", f" 0 0 {degrees:.6f})") if line.startswith(("vp ", "vn ")) else line
              for line in lines]
     body = "\n".join(lines) + f"""
-vsp sp 0 {bench.COMMON_MODE}
-vsn sn 0 {bench.COMMON_MODE}
-xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
-xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
-cw_clkf clkf 0 30f
-xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
-"""
+{bench.PATH_CIRCUIT}"""
     control = f"""option temp={temp}
 tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from cestra import measure
+from cestra.leakage_bench import PATH_CIRCUIT
 
 VDD = 1.8
 TEMP = 27
@@ -191,15 +192,7 @@ rn srcn vinn {SOURCE_OHMS}
 {update_gates(mode)}
 {estimate_sources(mode)}
 {threshold_sources()}
-vsp sp 0 {COMMON_MODE}
-vsn sn 0 {COMMON_MODE}
-xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
-xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
-cw_clkf clkf 0 30f
-xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
-"""
+{PATH_CIRCUIT}"""
 
 
 def tap_difference(k):
