@@ -30,15 +30,55 @@ def worst_slack(metrics, check):
         raise BenchError(f"the final report's {name} is not a number") from None
 
 
-def violations(metrics):
-    """Routing DRC violations left by the detailed router plus nets that break the antenna rule."""
-    total = 0
-    for name in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):
-        value = metrics.get(name)
-        if not isinstance(value, int) or value < 0:
-            raise BenchError(f"the routing report has no count {name}")
-        total += value
-    return total
+ROUTING_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+ELECTRICAL_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
+                     "finish__timing__drv__max_fanout")
+CORNERS = ("slow", "fast")
+
+
+def count(metrics, name):
+    value = metrics.get(name)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise BenchError(f"the flow's report has no count {name}")
+    return value
+
+
+def violations(routing, final):
+    """Routing DRC violations and antenna nets after detailed routing, plus the final max-slew,
+    max-capacitance and max-fanout violations."""
+    return (sum(count(routing, name) for name in ROUTING_COUNTS)
+            + sum(count(final, name) for name in ELECTRICAL_COUNTS))
+
+
+def corners_read(log_text, libraries):
+    """Each corner's Liberty must have been read by the final report, or its slack is not there."""
+    read = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[:2] == ["read_liberty", "-corner"]:
+            read.setdefault(words[2], []).append(words[3])
+    for corner in CORNERS:
+        if corner not in read:
+            raise BenchError(f"the final report read no Liberty for the {corner} corner")
+        if sorted(read[corner]) != sorted(libraries[corner]):
+            raise BenchError(f"the final report read {read[corner]} for the {corner} corner, "
+                             f"not {libraries[corner]}")
+
+
+def configured_libraries():
+    """The Liberty files of each corner, as the flow's configuration names them."""
+    libraries = {}
+    for line in CONFIG.read_text().splitlines():
+        words = line.split(None, 3)
+        if len(words) == 4 and words[0] == "export" and words[2] == "=":
+            for corner in CORNERS:
+                if words[1] == f"{corner.upper()}_LIB_FILES":
+                    libraries[corner] = [path.replace("$(PDK_ROOT)", os.environ["PDK_ROOT"])
+                                         for path in words[3].split()]
+    for corner in CORNERS:
+        if not libraries.get(corner):
+            raise BenchError(f"{CONFIG} names no Liberty for the {corner} corner")
+    return libraries
 
 
 def read_metrics(path):
@@ -80,14 +120,15 @@ def main():
         # the slack must be the derated one
         if "set_timing_derate" not in (results / "6_final.sdc").read_text():
             raise BenchError("the final constraints lost the derate")
-        setup, hold, count = worst_slack(final, "setup"), worst_slack(final, "hold"), violations(routing)
+        corners_read((logs / "6_report.log").read_text(), configured_libraries())
+        setup, hold, total = worst_slack(final, "setup"), worst_slack(final, "hold"), violations(routing, final)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {count}")
+    print(f"violations = {total}")
     return 0
 
 
