@@ -13,7 +13,7 @@ def main():
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(kit)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

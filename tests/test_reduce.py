@@ -8,7 +8,7 @@ import pytest
 from layout import reduce
 
 CASES = Path(__file__).parent / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def devices(text):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bank_switch.sp"
 NETLIST = ROOT / "spice" / "cestra_lattice.spice"
 REPORT = ROOT / "doc" / "bank_switch.rst"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined"
 CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from cestra import lattice_fit  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined"
 KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BLOCKS = ("cestra_lattice", "cestra_ota", "cestra_bias", "cestra_dac", "cestra")
