@@ -13,7 +13,7 @@ import numpy as np
 from cestra import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 COMMON_MODE = 0.9
 # the rows at the ends of the input common-mode range set it
@@ -76,11 +76,22 @@ def control_levels(code, fast, vdd):
     return levels
 
 
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / KIT_CELLS
+    if not path.is_file():
+        raise BenchError(f"no kit cells at {path}")
+    return path
+
+
 class Simulator:
     def __init__(self, directory, header, netlist):
         self.directory = Path(directory)
         self.header = header
         self.netlist = netlist
+        self.kit_cells = kit_cells()
         (self.directory / ".spiceinit").write_text(SPICEINIT)
 
     def run(self, name, body, control, klu=True):
@@ -91,7 +102,7 @@ class Simulator:
             f"cestra leakage bench, {name}\n"
             f".include {self.header}\n"
             f".include {self.netlist}\n"
-            f".include {KIT_CELLS}\n"
+            f".include {self.kit_cells}\n"
             f".include {ROOT / 'spice/cestra_flash.spice'}\n"
             f".include {ROOT / 'spice/cestra.spice'}\n"
             f"{body}\n.control\nset num_threads=1\n{solver}{control}\n.endc\n.end\n")
@@ -268,10 +279,20 @@ let vpins = v(vinp) - v(vinn)
 wrdata path.txt vpins idac
 """
     simulator.run("path", body, control)
-    table = measure.read_table(simulator.directory / "path.txt")
-    table = measure.resample(table, mode.period / 64)
-    pins = measure.fit_tone(table["time"], table["vpins"], mode.tone)
-    current = measure.fit_tone(table["time"], table["idac"], mode.tone)
+    return path_gain(measure.read_table(simulator.directory / "path.txt"), mode)
+
+
+def path_gain(table, mode):
+    """DAC current over pin voltage at the tone, fitted over the simulator's own points.
+
+    A fit on a uniform grid interpolated from those points weighs the current's ringing after each
+    step wrongly and moved the slow-mode delay by -244 ps at tt.
+    """
+    try:
+        pins = measure.fit_tone_points(table["time"], table["vpins"], mode.tone)
+        current = measure.fit_tone_points(table["time"], table["idac"], mode.tone)
+    except KeyError as missing:
+        raise BenchError(f"the path transient has no column {missing}") from None
     return cmath.rect(current.amplitude / pins.amplitude, current.phase - pins.phase)
 
 
@@ -324,15 +345,17 @@ def input_gain(simulator, mode, code, vdd):
     return values[0]
 
 
-def stage_transient(simulator, mode, vdd, code, source_peak):
+def stage_transient(simulator, mode, vdd, code, source_peak, nodes=()):
+    """The whole stage's transient; nodes adds the voltages of more nets as columns of those names."""
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * mode.period
     start = SETTLE_CYCLES * mode.period
     body = stimulus(mode, vdd, code, source_peak) + STAGE
+    extra = "".join(f" v({node})" for node in nodes)
     control = f"""tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale
 set wr_vecnames
 let supply = -i(vsupply)
-wrdata stage.txt v(vinp) v(vinn) v(voutp) v(voutn) supply
+wrdata stage.txt v(vinp) v(vinn) v(voutp) v(voutn) supply{extra}
 rusage totaltime
 """
     simulator.run("stage", body, control)
@@ -372,7 +395,7 @@ def search_only():
     try:
         directory, header, netlist, mode, _ = corner()
         code, scores, path, ideal = search_code(Simulator(directory, header, netlist), mode)
-    except BenchError as error:
+    except (BenchError, measure.MeasurementError) as error:
         print(f"trim search: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {code}")

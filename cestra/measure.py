@@ -53,8 +53,24 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def fit_tone(time, signal, frequency):
-    """Fit a cosine, a sine and a DC term at the known frequency; phase is that of a sine."""
+def trapezoid_weights(time):
+    """Each point's share of the integral over the window, for fits on uneven time points."""
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time)
+    if time.size < 2 or np.any(steps < 0) or time[-1] <= time[0]:
+        raise MeasurementError("time points must rise")
+    weights = np.zeros(time.size)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
+def fit_tone(time, signal, frequency, weights=None):
+    """Fit a cosine, a sine and a DC term at the known frequency; phase is that of a sine.
+
+    Without weights every point counts the same, which suits a uniform grid. On the simulator's
+    own points, pass trapezoid_weights(time) so that the fit minimizes the error's integral.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size != signal.size or time.size < 4:
@@ -66,8 +82,18 @@ def fit_tone(time, signal, frequency):
 
     omega = 2 * math.pi * frequency
     basis = np.column_stack([np.sin(omega * time), np.cos(omega * time), np.ones_like(time)])
+    if weights is not None:
+        root = np.sqrt(np.asarray(weights, dtype=float))
+        if root.size != time.size or not np.all(np.isfinite(root)):
+            raise MeasurementError("one finite weight is needed for each point")
+        basis, signal = basis * root[:, None], signal * root
     (in_phase, quadrature, offset), *_ = np.linalg.lstsq(basis, signal, rcond=None)
     return Tone(math.hypot(in_phase, quadrature), math.atan2(quadrature, in_phase), offset)
+
+
+def fit_tone_points(time, signal, frequency):
+    """fit_tone over the simulator's own points, each weighted by its trapezoid share."""
+    return fit_tone(time, signal, frequency, trapezoid_weights(time))
 
 
 def window(table, start):
@@ -100,17 +126,20 @@ def leakage(table, frequency, start, step=None):
             raise MeasurementError(f"column {name} is missing")
 
     table = window(table, start)
+    weights = None
     if step:
         table = resample(table, step)
+    else:
+        weights = trapezoid_weights(table["time"])
     time = table["time"]
-    pins = fit_tone(time, table["vinp"] - table["vinn"], frequency)
+    pins = fit_tone(time, table["vinp"] - table["vinn"], frequency, weights)
     error = pin_error_db(pins.amplitude)
     if abs(error) > PIN_TOLERANCE_DB:
         raise MeasurementError(
             f"pin level {pins.amplitude:.4f} V peak is {error:+.3f} dB from {PIN_LEVEL_DBFS} dBFS")
 
     residue_signal = table["voutp"] - table["voutn"]
-    residue = fit_tone(time, residue_signal, frequency)
+    residue = fit_tone(time, residue_signal, frequency, weights)
     return {
         "leakage_pct": 100 * residue.amplitude / FULL_SCALE_PEAK,
         "leakage_phase_deg": math.degrees(wrapped(residue.phase - pins.phase)),
@@ -133,7 +162,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file with time, vinp, vinn, voutp and voutn")
     parser.add_argument("--frequency", type=float, required=True)
     parser.add_argument("--start", type=float, default=0.0, help="start of the window in s")
-    parser.add_argument("--step", type=float, help="uniform resampling step in s")
+    parser.add_argument("--step", type=float, help="uniform resampling step in s; without it the fit weighs the file's own points")
     args = parser.parse_args(argv)
     try:
         figures = leakage(read_table(args.table), args.frequency, args.start, args.step)

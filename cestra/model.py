@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 import scipy.linalg
 
+from cestra import dither as dither_sequence
+
 FULL_SCALE_PEAK = 0.5
 LEVEL_DBFS = -1.0
 PATTERN_CYCLES = 128
@@ -28,8 +30,17 @@ JITTER_TERMS = 8
 RECOMBINATION_TAPS = 33
 OUT_OF_BAND_WEIGHT = 1e-3
 CALIBRATION_TONES = 13
-CALIBRATION_CYCLES = 2048
+# the foreground calibration sees stage 2's quantization and the noise, so its record is long
+CALIBRATION_CYCLES = 16384
 SNDR_CYCLES = 1024
+DITHER_FRACTION = 1 / 8
+# the background estimator's record, 0.67 s in fast mode and 1.34 s in slow mode. With 2^24 the
+# simulated error is 0.8 % rms in band, about twice the closed form, and costs 1.5 dB
+ESTIMATOR_SAMPLES = 2 ** 26
+ESTIMATOR_LAGS = 33
+# a record short enough to simulate, whose estimate's error is scaled to ESTIMATOR_SAMPLES
+ESTIMATOR_SIMULATED = 2 ** 16
+ESTIMATOR_SEED = 7
 
 
 class ModelError(Exception):
@@ -70,19 +81,29 @@ class Stage:
     """The stage's parameters. Times count from the clock edge that samples the flash.
 
     Comparator k compares the pins at edge n plus its own sampling instant (the common delay and
-    its dynamic error together), its flip-flop retimes at edge n+1,
-    and the DAC switches dac_delay after that edge and holds for one period. unit_currents are the
-    currents each element steers from one summing node to the other, and the DAC pulls the pins'
-    sign out of the summing node sp.
+    its dynamic error together), its flip-flop retimes at edge n+1, and the DAC switches after that
+    edge and holds for one period. An element whose bit rises switches dac_delay_rise after the
+    edge, one whose bit falls dac_delay_fall. unit_currents are the currents each element steers
+    from one summing node to the other, and the DAC pulls the pins' sign out of the summing node sp.
+
+    dac_delay and tone_correction serve the leakage alone: the correction is the ratio of a path
+    transient's tone gain to the model's, and the leakage takes the DAC's tone with both edges at
+    dac_delay times that ratio. noise is the output density with the DAC at its middle code, and
+    noise_code the density added at either end code, which scales with the net code.
     """
     clock: float
     thresholds: np.ndarray = field(default_factory=lambda: THRESHOLDS.copy())
     unit_currents: np.ndarray = field(default_factory=lambda: np.full(4, UNIT_CURRENT))
     sampling_instants: np.ndarray = field(default_factory=lambda: np.zeros(4))
     dac_delay: float = 0.0
+    dac_delay_rise: float = None
+    dac_delay_fall: float = None
+    tone_correction: complex = 1.0
     lattice: Response = None
     transimpedance: Response = None
     noise: Response = None
+    noise_code: Response = None
+    dither_current: float = None
     dynamic_errors: np.ndarray = field(default_factory=lambda: np.zeros(4))
     offset_sigma: float = 0.0
     jitter_rms: float = 0.0
@@ -105,6 +126,17 @@ class Stage:
         """Delay from the flash's sample to the middle of the DAC's pulse."""
         return 1.5 * self.period + self.dac_delay - float(np.mean(self.sampling_instants))
 
+    def edge_delays(self):
+        rise = self.dac_delay if self.dac_delay_rise is None else self.dac_delay_rise
+        fall = self.dac_delay if self.dac_delay_fall is None else self.dac_delay_fall
+        return rise, fall
+
+    def element_currents(self, dither=False):
+        if not dither:
+            return np.asarray(self.unit_currents, dtype=float)
+        extra = DITHER_FRACTION * np.mean(self.unit_currents) if self.dither_current is None else self.dither_current
+        return np.append(self.unit_currents, extra)
+
 
 def pin_peak():
     return FULL_SCALE_PEAK * 10 ** (LEVEL_DBFS / 20)
@@ -113,6 +145,7 @@ def pin_peak():
 # flash
 
 def offsets(stage, seed=SEED):
+    """The comparators' offsets of one part, the same in every record of it."""
     return np.random.default_rng(seed).normal(0.0, stage.offset_sigma, 4)
 
 
@@ -152,38 +185,69 @@ def tone_samples(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS)
     return amplitude * np.sin(2 * math.pi * frequency * flash_times(stage, cycles) + phase), frequency
 
 
-def dac_tone(stage, bits, frequency):
+def element_steps(stage, bits, dither=False):
+    """Each element's current steps into sp at each edge, split into rising and falling bits.
+
+    Column k of bits is element k; with dither a last column is the dither cell. Edge n carries
+    the step into code n. The record is periodic.
+    """
+    bits = np.asarray(bits, dtype=float)
+    levels = -(bits - 0.5) * stage.element_currents(dither)[None, :]
+    steps = levels - np.roll(levels, 1, axis=0)
+    rising = bits > np.roll(bits, 1, axis=0)
+    return np.sum(np.where(rising, steps, 0.0), axis=1), np.sum(np.where(rising, 0.0, steps), axis=1)
+
+
+def dac_tone(stage, bits, frequency, corrected=True):
     """Phasor of the DAC's NRZ current at the frequency, over a whole number of its periods.
 
-    Code n is held from edge n+1 plus the DAC delay for one period, so each code adds its level
-    rotated to the middle of its pulse, times the sinc of the hold.
+    Code n is held from edge n+1 plus the DAC delay for one period. Every step at time t adds
+    step exp(-j w t) / (j w) to the period's integral. The leakage takes both edges at dac_delay
+    and the transient's tone correction.
     """
-    levels = dac_levels(stage, bits)
-    cycles = len(levels)
+    cycles = len(bits)
     omega = 2 * math.pi * frequency
-    middles = (np.arange(cycles) + 1.5) * stage.period + stage.dac_delay
-    return 2 / cycles * np.sum(levels * np.exp(-1j * omega * middles)) * nrz_sinc(frequency, stage.period)
+    edges = (np.arange(cycles) + 1) * stage.period + stage.dac_delay
+    total = 0j
+    for steps in element_steps(stage, bits, np.shape(bits)[1] == 5):
+        total += np.sum(steps * np.exp(-1j * omega * edges))
+    phasor = 2 / (cycles * stage.period) * total / (1j * omega)
+    return phasor * (stage.tone_correction if corrected else 1.0)
 
 
-def tone_gain(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS):
+def tone_gain(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS, corrected=True):
     """DAC current over pin voltage at the tone, both as phasors, over the pattern."""
     samples, frequency = tone_samples(stage, amplitude, phase, cycles, bins)
-    current = dac_tone(stage, decide(stage, samples), frequency)
+    current = dac_tone(stage, decide(stage, samples), frequency, corrected)
     return current / (amplitude * cmath.exp(1j * (phase - math.pi / 2)))
 
 
-def residue_tone(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS):
-    """Phasor of the tone in the differential residue: delay line plus DAC through the amplifier."""
-    samples, frequency = tone_samples(stage, amplitude, phase, cycles, bins)
+def pattern_bits(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS):
+    """The model's own flash decisions over the pattern, one row an edge."""
+    samples, _ = tone_samples(stage, amplitude, phase, cycles, bins)
+    return decide(stage, samples)
+
+
+def residue_tone(stage, amplitude, phase, cycles=PATTERN_CYCLES, bins=TONE_BINS, bits=None):
+    """Phasor of the tone in the differential residue: delay line plus DAC through the amplifier.
+
+    bits, when given, are the flash's decisions at edges 0 to cycles-1 and stand in for the
+    model's own flash; a fifth column is the dither bit.
+    """
+    frequency = stage.clock * bins / cycles
+    if bits is None:
+        bits = pattern_bits(stage, amplitude, phase, cycles, bins)
+    elif np.shape(bits) not in ((cycles, 4), (cycles, 5)):
+        raise ModelError(f"the decisions must be {cycles} rows of 4 bits, or 5 with the dither")
     pins = amplitude * cmath.exp(1j * (phase - math.pi / 2))
-    current = dac_tone(stage, decide(stage, samples), frequency)
+    current = dac_tone(stage, bits, frequency)
     return complex(stage.lattice(frequency) * pins + stage.transimpedance(frequency) * current)
 
 
-def leakage_pct(stage, phase, amplitude=None, cycles=PATTERN_CYCLES, bins=TONE_BINS):
+def leakage_pct(stage, phase, amplitude=None, cycles=PATTERN_CYCLES, bins=TONE_BINS, bits=None):
     """Tone amplitude in the residue in percent of stage-2 full scale, as the leakage bench reads it."""
     amplitude = pin_peak() if amplitude is None else amplitude
-    return 100 * abs(residue_tone(stage, amplitude, phase, cycles, bins)) / FULL_SCALE_PEAK
+    return 100 * abs(residue_tone(stage, amplitude, phase, cycles, bins, bits)) / FULL_SCALE_PEAK
 
 
 # time-domain record for SNDR
@@ -207,29 +271,30 @@ class Tones:
                       * np.sin(2 * math.pi * self.frequencies * times + self.phases + np.angle(gain)), axis=1)
 
 
-def dac_samples(stage, levels, jitter, sample_times_offset):
+def dac_samples(stage, bits, jitter, sample_times_offset, dither=False):
     """The amplifier's output from the DAC's current, at each clock edge plus the offset.
 
-    The record is one period of a periodic waveform. The current steps by levels[n] - levels[n-1]
-    at edge n+1 plus the DAC delay and the edge's jitter. Its Fourier coefficients are taken
-    exactly for the steps and as a power series in the jitter, each term an FFT.
+    The record is one period of a periodic waveform. Element steps at edge n+1 plus the rising or
+    falling DAC delay and the edge's jitter. The Fourier coefficients are taken exactly for the
+    steps of each direction and as a power series in the jitter, each term an FFT.
     """
-    cycles = len(levels)
+    cycles = len(bits)
     period = stage.period
     harmonics = np.arange(1, HARMONICS_PER_CLOCK * cycles + 1)
     omega = 2 * math.pi * harmonics / (cycles * period)
-    steps = levels - np.roll(levels, 1)
-    # edge n carries the step into code n, at (n+1) T + dac delay
-    series = np.zeros(harmonics.size, dtype=complex)
-    for order in range(JITTER_TERMS if np.any(jitter) else 1):
-        spectrum = np.fft.fft(steps * jitter ** order)
-        spectrum = spectrum * np.exp(-2j * math.pi * np.arange(cycles) / cycles)
-        series += (-1j * omega) ** order / math.factorial(order) * spectrum[harmonics % cycles]
-    coefficients = series * np.exp(-1j * omega * stage.dac_delay) / (1j * omega * cycles * period)
-    edges = (np.arange(cycles) + 1) * period + stage.dac_delay + jitter
-    widths = np.roll(edges, -1) - edges
-    widths[-1] += cycles * period
-    mean = np.sum(levels * widths) / (cycles * period)
+    next_edge = np.exp(-2j * math.pi * np.arange(cycles) / cycles)
+    levels = -(np.asarray(bits, dtype=float) - 0.5) @ stage.element_currents(dither)
+    mean = np.mean(levels)
+    coefficients = np.zeros(harmonics.size, dtype=complex)
+    for steps, delay in zip(element_steps(stage, bits, dither), stage.edge_delays()):
+        series = np.zeros(harmonics.size, dtype=complex)
+        for order in range(JITTER_TERMS if np.any(jitter) else 1):
+            spectrum = np.fft.fft(steps * jitter ** order) * next_edge
+            series += (-1j * omega) ** order / math.factorial(order) * spectrum[harmonics % cycles]
+        coefficients += series * np.exp(-1j * omega * delay)
+        # a step that comes later leaves the level before it on for longer
+        mean -= np.sum(steps * (delay + jitter)) / (cycles * period)
+    coefficients /= 1j * omega * cycles * period
 
     weighted = stage.transimpedance(harmonics / (cycles * period)) * coefficients
     weighted *= np.exp(1j * omega * sample_times_offset)
@@ -238,19 +303,20 @@ def dac_samples(stage, levels, jitter, sample_times_offset):
     return np.real(stage.transimpedance(0.0)) * mean + 2 * np.real(np.fft.ifft(folded) * cycles)
 
 
-def noise_samples(stage, cycles, rng):
-    """Output noise of the residue path at the stage-2 samples, folded from the .noise density."""
-    if stage.noise is None:
+def noise_samples(stage, cycles, rng, density=None):
+    """Output noise at the stage-2 samples, folded from a .noise density (stage.noise by default)."""
+    density = stage.noise if density is None else density
+    if density is None:
         return np.zeros(cycles)
     rate = stage.clock
     bins = np.arange(1, cycles // 2)
     step = rate / cycles
-    top = stage.noise.frequencies[-1]
+    top = density.frequencies[-1]
     folded = np.zeros(bins.size)
     for alias in range(int(math.ceil(top / rate)) + 1):
         for frequency in (alias * rate + bins * step, (alias + 1) * rate - bins * step):
-            inside = (frequency >= stage.noise.frequencies[0]) & (frequency <= top)
-            folded += np.where(inside, np.abs(stage.noise(frequency)) ** 2, 0.0)
+            inside = (frequency >= density.frequencies[0]) & (frequency <= top)
+            folded += np.where(inside, np.abs(density(frequency)) ** 2, 0.0)
     spectrum = np.zeros(cycles // 2 + 1, dtype=complex)
     scale = np.sqrt(folded * step / 2) * cycles
     spectrum[bins] = scale * (rng.normal(size=bins.size) + 1j * rng.normal(size=bins.size)) / math.sqrt(2)
@@ -269,22 +335,36 @@ class Record:
     stage2: np.ndarray
     residue: np.ndarray
     reference: np.ndarray
+    dither: np.ndarray = None
+
+    def elements(self):
+        """The bits the back end weighs: the flash's, then the dither's when it runs."""
+        return self.bits if self.dither is None else np.column_stack([self.bits, self.dither])
 
 
-def run(stage, tones, cycles, seed=SEED, jitter=True, noise=True, offset=True, ideal_stage2=False):
-    """One periodic record: flash bits, stage-2 codes and the input at the flash's sampling instants."""
+def run(stage, tones, cycles, seed=SEED, jitter=True, noise=True, offset=True, ideal_stage2=False, dither=True,
+        dither_start=0):
+    """One periodic record: flash bits, dither bits, stage-2 codes and the input at the flash's
+    sampling instants. The offsets belong to the part and are the same in every record."""
     rng = np.random.default_rng(seed)
     instants = flash_times(stage, cycles)
-    bits = decide(stage, tones.at(instants), offsets(stage, seed) if offset else None)
-    levels = dac_levels(stage, bits)
+    bits = decide(stage, tones.at(instants), offsets(stage) if offset else None)
+    dither_bits = (dither_sequence.sequence(dither_start + cycles)[dither_start:].astype(float)
+                   if dither else None)
+    elements = bits if dither_bits is None else np.column_stack([bits, dither_bits])
     edge_jitter = rng.normal(0.0, stage.jitter_rms, cycles) if jitter and stage.jitter_rms else np.zeros(cycles)
 
     sample_times = np.arange(cycles) * stage.period + stage.stage2_sample
-    residue = tones.through(stage.lattice, sample_times) + dac_samples(stage, levels, edge_jitter, stage.stage2_sample)
+    residue = (tones.through(stage.lattice, sample_times)
+               + dac_samples(stage, elements, edge_jitter, stage.stage2_sample, dither))
     if noise:
         residue = residue + noise_samples(stage, cycles, rng)
+        if stage.noise_code is not None:
+            # the DAC reference's noise is common to every unit, so it scales with the net code
+            net = np.sum(bits - 0.5, axis=1)
+            residue = residue + net / 2 * noise_samples(stage, cycles, rng, stage.noise_code)
     stage2 = residue if ideal_stage2 else quantize_stage2(stage, residue)
-    return Record(bits, stage2, residue, tones.at(np.mean(instants, axis=1)))
+    return Record(bits, stage2, residue, tones.at(np.mean(instants, axis=1)), dither_bits)
 
 
 # recombination
@@ -292,16 +372,24 @@ def run(stage, tones, cycles, seed=SEED, jitter=True, noise=True, offset=True, i
 @dataclass
 class Recombination:
     """Two FIR filters: one on the thermometer code, shared by the elements through their weights,
-    and one on the stage-2 code. Taps are centred, since only latency is lost."""
+    and one on the stage-2 code. The dither, when it runs, is one more element with its own
+    weight, so it is subtracted with the code. Taps are centred, since only latency is lost."""
     code_taps: np.ndarray
     weights: np.ndarray
     stage2_taps: np.ndarray
     offset: float = 0.0
 
     def apply(self, record):
-        code = (record.bits - 0.5) @ self.weights
+        elements = record.elements()
+        if elements.shape[1] != len(self.weights):
+            raise ModelError(f"the recombination weighs {len(self.weights)} elements, the record holds "
+                             f"{elements.shape[1]}")
+        code = (elements - 0.5) @ self.weights
         return (circular_filter(code, self.code_taps) + circular_filter(record.stage2, self.stage2_taps)
                 + self.offset)
+
+    def with_stage2_taps(self, taps):
+        return Recombination(self.code_taps, self.weights, np.asarray(taps, dtype=float), self.offset)
 
 
 def circular_filter(sequence, taps):
@@ -314,6 +402,10 @@ def shifted(sequence, taps):
     return np.column_stack([np.roll(sequence, shift) for shift in range(-half, half + 1)])
 
 
+def band_weights(count, cycles):
+    return np.where(np.arange(count) <= int(BAND_FRACTION * cycles), 1.0, OUT_OF_BAND_WEIGHT)
+
+
 def in_band_rows(matrix, cycles, clock):
     """The regressors' DFT bins as real rows, those beyond the band weighted down.
 
@@ -321,8 +413,7 @@ def in_band_rows(matrix, cycles, clock):
     beyond it and grows taps of 1e6 that turn stage 2's quantization into in-band error.
     """
     spectrum = np.fft.rfft(matrix, axis=0)
-    weight = np.where(np.arange(spectrum.shape[0]) <= int(BAND_FRACTION * cycles), 1.0, OUT_OF_BAND_WEIGHT)
-    kept = spectrum * weight[:, None]
+    kept = spectrum * band_weights(spectrum.shape[0], cycles)[:, None]
     return np.vstack([kept.real, kept.imag[1:]])
 
 
@@ -333,19 +424,25 @@ def fit_recombination(record, cycles, clock, taps=RECOMBINATION_TAPS):
     those filters, and both shared filters are then fitted again with the weights held, since
     alternating between weights and taps converges too slowly on thermometer codes.
     """
-    elements = record.bits.shape[1]
+    elements = record.elements()
+    count = elements.shape[1]
     stage2 = shifted(record.stage2, taps)
     target = in_band_rows(record.reference[:, None], cycles, clock)[:, 0]
     constant = in_band_rows(np.ones((cycles, 1)), cycles, clock)
-    own = np.hstack([shifted(record.bits[:, k] - 0.5, taps) for k in range(elements)])
+    own = np.hstack([shifted(elements[:, k] - 0.5, taps) for k in range(count)])
     matrix = in_band_rows(np.hstack([own, stage2]), cycles, clock)
     solution, *_ = scipy.linalg.lstsq(np.hstack([matrix, constant]), target)
-    filters = solution[:elements * taps].reshape(elements, taps)
-    left, values, right = np.linalg.svd(filters)
-    weights = left[:, 0] * values[0]
-    weights = weights / np.mean(weights)
+    filters = solution[:count * taps].reshape(count, taps)
+    # beyond the band the filters are barely held, so the weights come from their in-band responses
+    half = taps // 2
+    responses = np.column_stack([response_spectrum(row, -half, cycles) for row in filters])
+    responses = responses[:int(BAND_FRACTION * cycles) + 1]
+    left = np.linalg.svd(responses.T, full_matrices=False)[0][:, 0]
+    flash = record.bits.shape[1]
+    weights = np.real(left * np.exp(-1j * np.angle(np.sum(left[:flash]))))
+    weights = weights / np.mean(weights[:flash])
 
-    code = shifted((record.bits - 0.5) @ weights, taps)
+    code = shifted((elements - 0.5) @ weights, taps)
     matrix = in_band_rows(np.hstack([code, stage2]), cycles, clock)
     solution, *_ = scipy.linalg.lstsq(np.hstack([matrix, constant]), target)
     return Recombination(solution[:taps], weights, solution[taps:2 * taps], float(solution[-1]))
@@ -360,35 +457,179 @@ def calibration_tones(stage, cycles=CALIBRATION_CYCLES, seed=SEED):
     return Tones(bins * stage.clock / cycles, amplitudes, rng.uniform(0, 2 * math.pi, bins.size))
 
 
-def calibrate(stage, cycles=CALIBRATION_CYCLES, seed=SEED, ideal_stage2=True):
-    """Fit the recombination on a quiet record of the calibration stage.
-
-    Jitter, noise and stage 2's quantization are left out, as a long calibration averages them.
-    Fitted on 2048 quantized samples, the 166 unknowns take up stage 2's error and miss the
-    elements' weights by up to 1 %.
-    """
-    record = run(stage, calibration_tones(stage, cycles, seed), cycles, seed,
-                 jitter=False, noise=False, ideal_stage2=ideal_stage2)
+def calibrate(stage, cycles=CALIBRATION_CYCLES, seed=SEED, ideal_stage2=False, jitter=True, noise=True,
+              dither=True):
+    """The foreground calibration: the recombination fitted on what the chip gives out (element
+    bits, dither bits and stage-2 codes) while known tones drive the input. Jitter, noise and
+    stage 2's quantization are in the record, which is long enough that the 199 unknowns take up
+    little of them."""
+    record = run(stage, calibration_tones(stage, cycles, seed), cycles, seed, jitter=jitter, noise=noise,
+                 ideal_stage2=ideal_stage2, dither=dither)
     return fit_recombination(record, cycles, stage.clock)
+
+
+# background estimator
+
+def correlate_dither(record, lags=ESTIMATOR_LAGS):
+    """The stage-2 codes' response to the dither, tap k at k periods after the dither's period.
+
+    This is what the back end accumulates: each code times the dither bit of k periods before,
+    as +1/2 or -1/2, over the record.
+    """
+    if record.dither is None:
+        raise ModelError("the record holds no dither")
+    sign = record.dither - np.mean(record.dither)
+    codes = record.stage2 - np.mean(record.stage2)
+    return np.array([np.mean(codes * np.roll(sign, lag)) for lag in range(lags)]) / np.mean(sign ** 2)
+
+
+def exact_dither_response(stage, cycles=4096, lags=ESTIMATOR_LAGS):
+    """The response that the estimator converges to, from a record with nothing but the dither."""
+    quiet = Tones(np.array([stage.clock / cycles]), np.array([0.0]), np.array([0.0]))
+    record = run(stage, quiet, cycles, jitter=False, noise=False, offset=False, ideal_stage2=True)
+    sign = record.dither - 0.5
+    matrix = np.column_stack([np.roll(sign, lag) for lag in range(lags)] + [np.ones(cycles)])
+    solution, *_ = scipy.linalg.lstsq(matrix, record.stage2)
+    return solution[:lags]
+
+
+def response_spectrum(taps, first_lag, cycles):
+    """The taps' DFT at the bins 0 to cycles/2, tap i at lag first_lag + i."""
+    lags = first_lag + np.arange(len(taps))
+    bins = np.arange(cycles // 2 + 1)
+    return np.exp(-2j * math.pi * np.outer(bins, lags) / cycles) @ np.asarray(taps)
+
+
+def in_band_error(estimate, exact, cycles=1024):
+    """The estimate's in-band error over the exact response's in-band magnitude, both rms."""
+    band = slice(0, int(BAND_FRACTION * cycles) + 1)
+    error = response_spectrum(np.asarray(estimate) - exact, 0, cycles)[band]
+    scale = response_spectrum(exact, 0, cycles)[band]
+    return math.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(scale) ** 2))
+
+
+def closed_form_error(samples, fraction=DITHER_FRACTION):
+    return 2.3 / (fraction * math.sqrt(samples))
+
+
+@dataclass
+class Estimate:
+    response: np.ndarray
+    exact: np.ndarray
+    simulated_error: float
+    stated_error: float
+
+
+def estimate_response(stage, samples=ESTIMATOR_SAMPLES, simulated=ESTIMATOR_SIMULATED, seed=ESTIMATOR_SEED):
+    """The estimator's converged response after a record of the stated length.
+
+    A record of simulated samples, with a -1 dBFS band-edge tone, noise, jitter and stage 2's
+    quantization, is correlated as the back end does. Its error against the exact response is
+    scaled by the square root of the record lengths, since the error comes from the rest of the
+    stage-2 code, which the dither does not correlate with. Each seed takes its own tone phase and
+    its own part of the dither sequence, as records taken at different times would.
+    """
+    exact = exact_dither_response(stage)
+    rng = np.random.default_rng(seed)
+    bins = TONE_BINS * simulated // PATTERN_CYCLES
+    tone = Tones(np.array([bins * stage.clock / simulated]), np.array([pin_peak()]), rng.uniform(0, 2 * math.pi, 1))
+    start = int(rng.integers(0, 2 ** dither_sequence.DEGREE - 1))
+    record = run(stage, tone, simulated, seed, dither_start=start)
+    measured = correlate_dither(record)
+    scale = math.sqrt(simulated / samples)
+    response = exact + (measured - exact) * scale
+    return Estimate(response, exact, in_band_error(measured, exact), in_band_error(response, exact))
+
+
+def solve_stage2_taps(recombination, calibrated, tracked, cycles=1024):
+    """Stage-2 taps whose product with the tracked response equals the calibrated set's product
+    with the response at calibration, in band, with the bins beyond it weighted down."""
+    taps = len(recombination.stage2_taps)
+    half = taps // 2
+    target = response_spectrum(recombination.stage2_taps, -half, cycles) * response_spectrum(calibrated, 0, cycles)
+    now = response_spectrum(tracked, 0, cycles)
+    bins = np.arange(cycles // 2 + 1)
+    basis = np.exp(-2j * math.pi * np.outer(bins, np.arange(-half, half + 1)) / cycles) * now[:, None]
+    weight = band_weights(bins.size, cycles)
+    rows = basis * weight[:, None]
+    goal = target * weight
+    solution, *_ = scipy.linalg.lstsq(np.vstack([rows.real, rows.imag]), np.concatenate([goal.real, goal.imag]))
+    # circular_filter's shift s delays by s, so tap i sits at lag i - half
+    return solution
+
+
+def product_residual(recombination, tracked, calibrated_recombination, calibrated_exact, corner_exact,
+                     cycles=1024):
+    """The in-band rms error of the tracked set's stage-2 product against the calibrated one, both
+    taken on the exact responses, over the calibrated product's rms."""
+    half = len(recombination.stage2_taps) // 2
+    band = slice(0, int(BAND_FRACTION * cycles) + 1)
+    wanted = (response_spectrum(calibrated_recombination.stage2_taps, -half, cycles)
+              * response_spectrum(calibrated_exact, 0, cycles))[band]
+    got = (response_spectrum(tracked.stage2_taps, -half, cycles) * response_spectrum(corner_exact, 0, cycles))[band]
+    return math.sqrt(np.mean(np.abs(got - wanted) ** 2) / np.mean(np.abs(wanted) ** 2))
+
+
+@dataclass
+class Tracking:
+    recombination: Recombination
+    calibration: Estimate
+    corner: Estimate
+    residual: float
+
+
+def track(calibration_stage, corner_stage, recombination, samples=ESTIMATOR_SAMPLES):
+    """The background estimator converged at the corner, from the set fitted at calibration."""
+    at_calibration = estimate_response(calibration_stage, samples, seed=ESTIMATOR_SEED)
+    at_corner = estimate_response(corner_stage, samples, seed=ESTIMATOR_SEED + 1)
+    tracked = recombination.with_stage2_taps(
+        solve_stage2_taps(recombination, at_calibration.response, at_corner.response))
+    residual = product_residual(tracked, tracked, recombination, at_calibration.exact, at_corner.exact)
+    return Tracking(tracked, at_calibration, at_corner, residual)
 
 
 # SNDR
 
-def sndr_db(stage, recombination, amplitude=None, bins=None, cycles=SNDR_CYCLES, seed=SEED,
-            jitter=True, noise=True, offset=True, ideal_stage2=False, spectrum=False):
-    """In-band SNDR of the recombined output for one coherent tone."""
-    amplitude = pin_peak() if amplitude is None else amplitude
+def sndr_tone(stage, amplitude, bins, cycles):
     bins = TONE_BINS * cycles // PATTERN_CYCLES if bins is None else bins
-    tone = Tones(np.array([bins * stage.clock / cycles]), np.array([amplitude]), np.array([0.3]))
-    record = run(stage, tone, cycles, seed, jitter=jitter, noise=noise, offset=offset, ideal_stage2=ideal_stage2)
-    output = recombination.apply(record)
+    return Tones(np.array([bins * stage.clock / cycles]), np.array([amplitude]), np.array([0.3]))
+
+
+def in_band_sndr(output, bins, cycles):
     power = np.abs(np.fft.rfft(output)) ** 2
     top = int(BAND_FRACTION * cycles)
     signal = power[bins]
     error = np.sum(power[1:top + 1]) - signal
     if not (signal > 0 and error > 0):
         raise ModelError("the recombined output holds no tone or no error in band")
-    value = 10 * math.log10(signal / error)
+    return 10 * math.log10(signal / error), power / signal
+
+
+def sndr_db(stage, recombination, amplitude=None, bins=None, cycles=SNDR_CYCLES, seed=SEED,
+            jitter=True, noise=True, offset=True, ideal_stage2=False, spectrum=False, dither=True):
+    """In-band SNDR of the recombined output for one coherent tone."""
+    amplitude = pin_peak() if amplitude is None else amplitude
+    bins = TONE_BINS * cycles // PATTERN_CYCLES if bins is None else bins
+    tone = sndr_tone(stage, amplitude, bins, cycles)
+    record = run(stage, tone, cycles, seed, jitter=jitter, noise=noise, offset=offset, ideal_stage2=ideal_stage2,
+                 dither=dither)
+    value, power = in_band_sndr(recombination.apply(record), bins, cycles)
     if spectrum:
-        return value, np.arange(power.size) * stage.clock / cycles, power / signal
+        return value, np.arange(power.size) * stage.clock / cycles, power
     return value
+
+
+def noise_only_sndr_db(stage, recombination, cycles=SNDR_CYCLES, seed=SEED):
+    """SNDR with the thermal noise as the only error: the recombined output with the noise less the
+    same record without it, stage 2 unquantized."""
+    bins = TONE_BINS * cycles // PATTERN_CYCLES
+    tone = sndr_tone(stage, pin_peak(), bins, cycles)
+    noisy = recombination.apply(run(stage, tone, cycles, seed, ideal_stage2=True))
+    quiet = recombination.apply(run(stage, tone, cycles, seed, noise=False, ideal_stage2=True))
+    power = np.abs(np.fft.rfft(noisy)) ** 2
+    error = np.abs(np.fft.rfft(noisy - quiet)) ** 2
+    top = int(BAND_FRACTION * cycles)
+    noise_power = np.sum(error[1:top + 1]) - error[bins]
+    if not noise_power > 0:
+        raise ModelError("the record holds no thermal noise in band")
+    return 10 * math.log10(power[bins] / noise_power)

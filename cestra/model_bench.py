@@ -9,6 +9,7 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import argparse
 import json
 import math
+import resource
 import sys
 import time
 from pathlib import Path
@@ -29,6 +30,7 @@ CLOCK_EDGE_OFFSET = 50e-12
 # the offset sigma is not simulated here, so the specification's bound stands in for it
 OFFSET_SIGMA = model.OFFSET_SIGMA
 INSTANT_STEP = 1e-12
+NOISE_REPORT_HZ = 1e6
 
 
 class ModelBenchError(Exception):
@@ -39,7 +41,23 @@ def ac_stop(mode):
     return model.HARMONICS_PER_CLOCK * mode.clock * 1.25
 
 
-def residue_body(mode, vdd, code):
+# the residue path's DAC pins as RESIDUE_PATH holds them (dp0 to dp3, then dn0 to dn3), middle code
+MIDDLE_DAC_PINS = "vdd vdd 0 0 0 0 vdd vdd"
+NOISE_CODES = (0, 2, 4)
+
+
+def dac_pins(dac_code):
+    bits = ["vdd" if element < dac_code else "0" for element in range(4)]
+    return " ".join(bits + ["0" if bit == "vdd" else "vdd" for bit in bits])
+
+
+def residue_path(dac_code):
+    if bench.RESIDUE_PATH.count(MIDDLE_DAC_PINS) != 1:
+        raise ModelBenchError("the residue path's DAC pins are not where the bench holds them")
+    return bench.RESIDUE_PATH.replace(MIDDLE_DAC_PINS, dac_pins(dac_code))
+
+
+def residue_body(mode, vdd, code, dac_code=2):
     lines = [f"vsupply vdd 0 {vdd}"]
     for pin, level in bench.control_levels(code, mode.fast, vdd).items():
         lines.append(f"v{pin} {pin} 0 {level}")
@@ -51,7 +69,7 @@ def residue_body(mode, vdd, code):
         "iinjectp 0 sp dc 0 ac 0",
         "iinjectn 0 sn dc 0 ac 0 180",
     ]
-    return "\n".join(lines) + "\n" + bench.RESIDUE_PATH
+    return "\n".join(lines) + "\n" + residue_path(dac_code)
 
 
 def read_columns(path, count):
@@ -109,18 +127,33 @@ def residue_responses(simulator, mode, vdd, temp, code, label):
     return responses, reference
 
 
-def output_noise(simulator, mode, vdd, temp, code, label):
-    """Output noise density of the residue path with the DAC held, from .noise."""
-    body = residue_body(mode, vdd, code) + bench.node_voltages(
+def output_noise(simulator, mode, vdd, temp, code, label, dac_code):
+    """Output noise density of the residue path with the DAC held at a code, from .noise."""
+    name = f"model_noise_{label}_{dac_code}"
+    body = residue_body(mode, vdd, code, dac_code) + bench.node_voltages(
         simulator.directory / f"model_nodes_{label}.txt")
     control = "\n".join([
         f"option temp={temp}",
         f"noise v(voutp,voutn) vp dec {NOISE_POINTS_PER_DECADE} {AC_START} {ac_stop(mode)}",
         "setplot noise1", "let hz = real(frequency)", "let density = real(onoise_spectrum)",
-        f"wrdata model_noise_{label}.txt hz density"])
-    simulator.run(f"model_noise_{label}", body, control, klu=False)
-    data = read_columns(simulator.directory / f"model_noise_{label}.txt", 4)
+        f"wrdata {name}.txt hz density"])
+    simulator.run(name, body, control, klu=False)
+    data = read_columns(simulator.directory / f"{name}.txt", 4)
     return data[:, 0], data[:, 3]
+
+
+def noise_parts(simulator, mode, vdd, temp, code, label):
+    """The output noise split into the part at the middle code and the part that the end codes add.
+
+    The DAC's reference noise is common to every unit, so its output density scales with the net
+    code, which is 0 at code 2 and 2 at codes 0 and 4.
+    """
+    densities = {}
+    for dac_code in NOISE_CODES:
+        frequencies, densities[dac_code] = output_noise(simulator, mode, vdd, temp, code, label, dac_code)
+    ends = (densities[0] ** 2 + densities[4] ** 2) / 2
+    added = np.sqrt(np.maximum(ends - densities[2] ** 2, 0.0))
+    return frequencies, densities, added
 
 
 def flash_thresholds(simulator, points):
@@ -161,21 +194,19 @@ def clock_edge(mode):
 
 
 def path_figures(path, mode, thresholds):
-    """The DAC path's unit currents, its delay and each comparator's sampling instant, from a
+    """The DAC path's unit currents, its delays and each comparator's sampling instant, from a
     transient of the flash, flip-flop and DAC path (the trim search's path.txt or the bench's own).
 
-    The codes are read from the DAC current just before each edge. Each comparator's instant is
-    the middle of the range that gives its bits from the fitted pin sine. The DAC's gain and
-    delay are then set so that the model's tone gain over the transient's own pattern equals the
-    measured one.
+    The codes are read from the DAC current just before each edge. The delays are the median times
+    from the edge to each step's midpoint, apart for steps up and down the code. Each comparator's
+    instant is the middle of the range that gives its bits from the fitted pin sine. The tone
+    correction is the transient's tone gain over the model's, both over the transient's own pattern.
     """
     try:
         table = measure.read_table(path)
         time_points, pins, current = table["time"], table["vpins"], table["idac"]
-        # fits on the simulator's uneven points weigh the edges, so they take a uniform grid
-        uniform = measure.resample(table, mode.period / 64)
-        pin_tone = measure.fit_tone(uniform["time"], uniform["vpins"], mode.tone)
-        current_tone = measure.fit_tone(uniform["time"], uniform["idac"], mode.tone)
+        pin_tone = measure.fit_tone_points(time_points, pins, mode.tone)
+        current_tone = measure.fit_tone_points(time_points, current, mode.tone)
     except (measure.MeasurementError, KeyError) as error:
         raise ModelBenchError(f"{path}: {error}") from None
     path_gain = (current_tone.amplitude / pin_tone.amplitude) * np.exp(1j * (current_tone.phase - pin_tone.phase))
@@ -193,7 +224,7 @@ def path_figures(path, mode, thresholds):
     means = np.array([np.mean(settled[counts == count]) for count in range(5)])
     units = means[:-1] - means[1:]
 
-    delays = []
+    delays = {"rise": [], "fall": []}
     for index in range(1, len(edges)):
         if counts[index] == counts[index - 1]:
             continue
@@ -203,11 +234,12 @@ def path_figures(path, mode, thresholds):
         crossing = np.nonzero(np.sign(values[1:]) != np.sign(values[:-1]))[0]
         if crossing.size:
             i = crossing[0]
-            delays.append(times[i] - values[i] * (times[i + 1] - times[i]) / (values[i + 1] - values[i])
-                          - edges[index - 1])
-    if not delays:
-        raise ModelBenchError("no DAC transition found in the path transient")
-    dac_delay = float(np.median(delays))
+            delay = times[i] - values[i] * (times[i + 1] - times[i]) / (values[i + 1] - values[i]) - edges[index - 1]
+            delays["rise" if counts[index] > counts[index - 1] else "fall"].append(delay)
+    if not delays["rise"] or not delays["fall"]:
+        raise ModelBenchError("the path transient lacks a DAC step up or down the code")
+    rise, fall = float(np.median(delays["rise"])), float(np.median(delays["fall"]))
+    dac_delay = float(np.median(delays["rise"] + delays["fall"]))
 
     # code n is held from edge n+1, so the code read before edge m+1 came from edge m-1
     sampled = edges[:-2] - first
@@ -227,11 +259,13 @@ def path_figures(path, mode, thresholds):
                         sampling_instants=np.array(instants), dac_delay=dac_delay)
     samples = pin_tone.amplitude * np.sin(omega * (sampled[:, None] + stage.sampling_instants[None, :]) + phase)
     mismatches = model.decide(stage, samples + pin_tone.offset) != (codes[:, None] > np.arange(4)[None, :])
-    correction = path_gain / model.tone_gain(stage, pin_tone.amplitude, phase)
+    correction = path_gain / model.tone_gain(stage, pin_tone.amplitude, phase, corrected=False)
     return {
-        "unit_currents": (units * abs(correction)).tolist(),
-        "dac_delay": dac_delay - math.atan2(correction.imag, correction.real) / omega,
-        "dac_delay_from_edges": dac_delay,
+        "unit_currents": units.tolist(),
+        "dac_delay": dac_delay,
+        "dac_delay_rise": rise,
+        "dac_delay_fall": fall,
+        "tone_correction": [correction.real, correction.imag],
         "sampling_instants": instants,
         "decision_errors": int(np.sum(mismatches)),
         "gain_correction": [abs(correction), math.degrees(math.atan2(correction.imag, correction.real))],
@@ -263,45 +297,100 @@ wrdata model_path.txt vpins idac
     return simulator.directory / "model_path.txt"
 
 
-def simulate(directory, header, netlist, mode, vdd, temp):
-    """Every block run the model needs; returns the parameter file's contents."""
+def stage_nodes():
+    """The retimed flash outputs, and the dither bit once the top cell brings it out."""
+    nodes = ["d0", "d1", "d2", "d3"]
+    if "dither" in bench.STAGE.split():
+        nodes.append("dither")
+    return nodes
+
+
+def stage_decisions(simulator, mode, vdd, code):
+    """The flash's decisions in a whole-stage transient run as the leakage bench runs it.
+
+    Decision n is sampled on source edge n and retimed on edge n+1, so it is read from d0 to d3
+    half a period after edge n+1. Rows run from the first edge whose decision the window holds.
+    """
+    source_peak = bench.pin_peak() / bench.input_gain(simulator, mode, code, vdd)
+    table = bench.stage_transient(simulator, mode, vdd, code, source_peak, stage_nodes())
+    start = bench.SETTLE_CYCLES * mode.period
+    transistors = measure.leakage(table, mode.tone, start)
+    window = measure.window(table, start)
+    time_points = window["time"]
+    pins = measure.fit_tone_points(time_points, window["vinp"] - window["vinn"], mode.tone)
+
+    first_edge = clock_edge(mode)
+    first = math.ceil((time_points[0] - first_edge) / mode.period - 1.5)
+    indices = first + np.arange(model.PATTERN_CYCLES)
+    reads = first_edge + (indices + 1.5) * mode.period
+    if reads[-1] > time_points[-1]:
+        raise ModelBenchError("the stage transient is too short for a whole pattern of decisions")
+    levels = np.column_stack([np.interp(reads, time_points, window[node]) for node in stage_nodes()])
+    if np.any(np.abs(levels - vdd / 2) < 0.4 * vdd):
+        raise ModelBenchError("a retimed flash output is between levels half a period after its edge")
+    return {
+        "first_edge": int(first),
+        "bits": (levels > vdd / 2).astype(int).tolist(),
+        "pin_peak": pins.amplitude,
+        "pin_phase": pins.phase + 2 * math.pi * mode.tone * (first_edge + first * mode.period),
+        "transistor_leakage_pct": transistors["leakage_pct"],
+    }
+
+
+def simulate(directory, header, netlist, mode, vdd, temp, decisions=None):
+    """Every block run the model needs; returns the parameter file's contents.
+
+    With decisions = "stage" the bench runs the whole stage's transient for its flash decisions and
+    leaves out what only SNDR needs: the noise runs and the calibration point's blocks.
+    """
     simulator = bench.Simulator(directory, header, netlist)
     started = time.time()
     code, _, path_gain, _ = bench.search_code(simulator, mode)
     points = {"calibration": (CALIBRATION_VDD, CALIBRATION_TEMP), "corner": (vdd, temp)}
+    same_point = points["corner"] == points["calibration"]
     thresholds = flash_thresholds(simulator, points)
     calibration_path = path_figures(simulator.directory / "path.txt", mode, thresholds["calibration"])
 
-    # the corner's own transient drives the pins at the stage's amplitude and phase, because the
-    # flash's decisions near a threshold move with the pins' phase against the clock
     pins = pin_phasor(simulator, mode, vdd, temp, code)
-    search_peak = bench.pin_peak()
-    source_peak = search_peak * search_peak / calibration_path["pin_peak"]
-    source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
-    corner_path = path_figures(phased_path(simulator, mode, vdd, temp, source_peak, source_phase), mode,
-                               thresholds["corner"])
+    if same_point:
+        # at 1.8 V and 27 C the trim search's transient is the corner's own
+        corner_path = calibration_path
+    else:
+        # the corner's own transient drives the pins at the stage's amplitude and phase
+        search_peak = bench.pin_peak()
+        source_peak = search_peak * search_peak / calibration_path["pin_peak"]
+        source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
+        corner_path = path_figures(phased_path(simulator, mode, vdd, temp, source_peak, source_phase), mode,
+                                   thresholds["corner"])
 
     parameters = {"mode": {"fast": mode.fast, "clock": mode.clock, "tone": mode.tone},
                   "trim_code": code, "search_path_gain": [path_gain.real, path_gain.imag],
                   "offset_sigma": OFFSET_SIGMA, "jitter_rms": model.JITTER_RMS}
-    for label, (point_vdd, point_temp) in points.items():
-        if label == "corner" and (point_vdd, point_temp) == points["calibration"]:
+    labels = ["corner"] if decisions == "stage" else ["calibration", "corner"]
+    for label in labels:
+        point_vdd, point_temp = points[label]
+        if label == "corner" and "calibration" in parameters and same_point:
             parameters["corner"] = dict(parameters["calibration"])
             break
         responses, reference = residue_responses(simulator, mode, point_vdd, point_temp, code, label)
-        frequencies, density = output_noise(simulator, mode, point_vdd, point_temp, code, label)
         parameters[label] = {
             "vdd": point_vdd, "temp": point_temp, "dac_reference": reference,
             "thresholds": thresholds[label].tolist(),
             "lattice": pack(*responses["lattice"]),
             "transimpedance": pack(*responses["transimpedance"]),
-            "noise": pack(frequencies, density),
         }
-    # at 1.8 V and 27 C both stages are one circuit, so they share the transient at the stage's phase
-    same_point = points["corner"] == points["calibration"]
-    parameters["calibration"]["path"] = corner_path if same_point else calibration_path
+        if decisions != "stage":
+            frequencies, densities, added = noise_parts(simulator, mode, point_vdd, point_temp, code, label)
+            parameters[label]["noise"] = pack(frequencies, densities[2])
+            parameters[label]["noise_code"] = pack(frequencies, added)
+            parameters[label]["noise_codes"] = {str(dac_code): list(map(float, densities[dac_code]))
+                                                for dac_code in NOISE_CODES}
+    if "calibration" in parameters:
+        parameters["calibration"]["path"] = calibration_path
     parameters["corner"]["path"] = corner_path
     parameters["corner"]["pin_phase"] = math.atan2(pins.imag, pins.real) + 2 * math.pi * mode.tone * clock_edge(mode)
+    if decisions == "stage":
+        parameters["stage_decisions"] = stage_decisions(simulator, mode, vdd, code)
     parameters["simulation_seconds"] = time.time() - started
     return parameters
 
@@ -316,28 +405,44 @@ def unpack(entry):
     return model.Response(np.array(entry["frequencies"]), np.array(entry["real"]) + 1j * np.array(entry["imag"]))
 
 
-def stage_from(parameters, label):
+def density(entry):
+    return model.Response(np.array(entry["frequencies"]), np.abs(np.array(entry["real"])))
+
+
+def stage_from(parameters, label, noise=True):
     """The model's stage at one point of the parameter file."""
     point, mode = parameters[label], parameters["mode"]
     path = point["path"]
+    correction = path["tone_correction"]
     return model.Stage(
         clock=float(mode["clock"]),
         thresholds=np.array(point["thresholds"], dtype=float),
         unit_currents=np.array(path["unit_currents"], dtype=float),
         sampling_instants=np.array(path["sampling_instants"], dtype=float),
         dac_delay=float(path["dac_delay"]),
+        dac_delay_rise=float(path["dac_delay_rise"]),
+        dac_delay_fall=float(path["dac_delay_fall"]),
+        tone_correction=complex(float(correction[0]), float(correction[1])),
         lattice=unpack(point["lattice"]),
         transimpedance=unpack(point["transimpedance"]),
-        noise=model.Response(np.array(point["noise"]["frequencies"]), np.array(point["noise"]["real"])),
+        noise=density(point["noise"]) if noise else None,
+        noise_code=density(point["noise_code"]) if noise else None,
         offset_sigma=float(parameters["offset_sigma"]),
         jitter_rms=float(parameters["jitter_rms"]))
 
 
-def load(path):
+def load(path, decisions=None):
+    """The parameter file's stages, and the corner's pin phase. With decisions = "stage" only the
+    corner is read, without noise, and the stage's decisions must be there."""
+    labels = ("corner",) if decisions == "stage" else ("calibration", "corner")
     try:
         parameters = json.loads(Path(path).read_text())
-        stages = {label: stage_from(parameters, label) for label in ("calibration", "corner")}
+        stages = {label: stage_from(parameters, label, noise=decisions != "stage") for label in labels}
         phase = float(parameters["corner"]["pin_phase"])
+        if decisions == "stage":
+            record = parameters["stage_decisions"]
+            bits = np.array(record["bits"], dtype=float)
+            float(record["pin_peak"]), float(record["pin_phase"]), int(record["first_edge"])
     except OSError as error:
         raise ModelBenchError(f"cannot read {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError, model.ModelError) as error:
@@ -346,50 +451,112 @@ def load(path):
         for values in (stage.thresholds, stage.unit_currents, stage.sampling_instants):
             if values.shape != (4,) or not np.all(np.isfinite(values)):
                 raise ModelBenchError(f"{path} does not hold four finite values for each comparator and element")
+    if decisions == "stage" and (bits.shape not in ((model.PATTERN_CYCLES, 4), (model.PATTERN_CYCLES, 5))
+                                 or not np.all((bits == 0) | (bits == 1))):
+        raise ModelBenchError(f"{path} does not hold {model.PATTERN_CYCLES} rows of flash decisions")
     return parameters, stages, phase
 
 
-def figures(path):
-    """The model's figures from a parameter file."""
-    parameters, stages, phase = load(path)
-    corner, calibration = stages["corner"], stages["calibration"]
+def noise_at(parameters, label, frequency, dac_code):
+    point = parameters[label]
+    return float(np.interp(frequency, point["noise"]["frequencies"], point["noise_codes"][str(dac_code)]))
+
+
+def stage_figures(parameters, corner, phase):
+    """The model's leakage on the stage's own flash decisions, and how many of its own flash's
+    decisions differ from them."""
+    record = parameters["stage_decisions"]
+    bits = np.array(record["bits"], dtype=float)
+    own = model.pattern_bits(corner, model.pin_peak(), phase)
+    rows = (record["first_edge"] + np.arange(model.PATTERN_CYCLES)) % model.PATTERN_CYCLES
+    leakage = model.leakage_pct(corner, float(record["pin_phase"]), float(record["pin_peak"]), bits=bits)
+    return {
+        "leakage_pct": leakage,
+        "decision_differences": int(np.sum(own[rows] != bits[:, :4])),
+        "leakage_own_flash_pct": model.leakage_pct(corner, phase),
+        "stage_leakage_pct": float(record["transistor_leakage_pct"]),
+        "model_over_stage": leakage / float(record["transistor_leakage_pct"]),
+    }
+
+
+def sndr_figures(parameters, calibration, corner, phase):
+    """SNDR with the estimator converged at the corner, and the terms beside it."""
     recombination = model.calibrate(calibration)
-    results = {
-        "sndr_db": model.sndr_db(corner, recombination),
-        "leakage_pct": model.leakage_pct(corner, phase),
-        "sndr_without_jitter_db": model.sndr_db(corner, recombination, jitter=False),
-        "sndr_without_noise_db": model.sndr_db(corner, recombination, noise=False),
+    tracking = model.track(calibration, corner, recombination)
+    converged = tracking.recombination
+    return {
+        "sndr_db": model.sndr_db(corner, converged),
+        "sndr_frozen_db": model.sndr_db(corner, recombination),
+        "sndr_noise_only_db": model.noise_only_sndr_db(corner, converged),
+        "sndr_without_jitter_db": model.sndr_db(corner, converged, jitter=False),
+        "sndr_without_noise_db": model.sndr_db(corner, converged, noise=False),
         "sndr_calibrated_here_db": model.sndr_db(corner, model.calibrate(corner)),
+        "estimator_residual_pct": 100 * tracking.residual,
+        "estimator_error_pct": 100 * tracking.corner.stated_error,
+        "estimator_closed_form_pct": 100 * model.closed_form_error(model.ESTIMATOR_SAMPLES),
+        "estimator_record_samples": model.ESTIMATOR_SAMPLES,
+        "leakage_pct": model.leakage_pct(corner, phase),
+        "noise_code0_nv": 1e9 * noise_at(parameters, "corner", NOISE_REPORT_HZ, 0),
+        "noise_code2_nv": 1e9 * noise_at(parameters, "corner", NOISE_REPORT_HZ, 2),
+        "noise_code4_nv": 1e9 * noise_at(parameters, "corner", NOISE_REPORT_HZ, 4),
+    }
+
+
+def figures(path, decisions=None):
+    """The model's figures from a parameter file."""
+    parameters, stages, phase = load(path, decisions)
+    corner = stages["corner"]
+    if decisions == "stage":
+        results = stage_figures(parameters, corner, phase)
+    else:
+        results = sndr_figures(parameters, stages["calibration"], corner, phase)
+    rise, fall = corner.edge_delays()
+    results.update({
         "trim_code": parameters["trim_code"],
         "dac_delay_ns": corner.dac_delay * 1e9,
+        "dac_delay_rise_ns": rise * 1e9,
+        "dac_delay_fall_ns": fall * 1e9,
         "path_delay_ns": corner.path_delay() * 1e9,
         "gain_correction": parameters["corner"]["path"]["gain_correction"][0],
         "decision_errors": parameters["corner"]["path"]["decision_errors"],
-    }
+    })
     if not all(math.isfinite(float(value)) for value in results.values()):
         raise ModelBenchError("the model gave a figure that is not finite")
     return results
 
 
+def decisions_setting(value):
+    if value in (None, ""):
+        return None
+    if value != "stage":
+        raise ModelBenchError(f"decisions = {value!r} is not known; the bench takes \"stage\"")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the stage's error model at a signoff corner")
     parser.add_argument("--parameters", help="run the model on this parameter file alone")
+    parser.add_argument("--decisions", help="stage: the model's leakage on the stage's own flash decisions")
     args = parser.parse_args(argv)
     try:
         if args.parameters:
+            decisions = decisions_setting(args.decisions)
             path = Path(args.parameters)
         else:
+            decisions = decisions_setting(os.environ.get("SIGNOFF_DECISIONS"))
             directory, header, netlist, mode, vdd = bench.corner()
             temp = float(os.environ["SIGNOFF_TEMP"])
             path = Path(directory) / PARAMETER_FILE
-            path.write_text(json.dumps(simulate(directory, header, netlist, mode, vdd, temp), indent=1))
-        results = figures(path)
+            path.write_text(json.dumps(simulate(directory, header, netlist, mode, vdd, temp, decisions), indent=1))
+        results = figures(path, decisions)
     except (ModelBenchError, bench.BenchError, measure.MeasurementError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     except KeyError as missing:
         print(f"model bench: {missing} is not set", file=sys.stderr)
         return 1
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_seconds"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     for name, value in results.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -107,3 +107,45 @@ def test_worst_in_both_orders():
     assert measure.worst({"cold": 5.0, "hot": 3.0}) == ("cold", 5.0)
     with pytest.raises(measure.MeasurementError):
         measure.worst({})
+
+
+def uneven_grid(periods=25, seed=3):
+    """Time points crowded into the second half of each tone period, as a simulator crowds them
+    after each step."""
+    rng = np.random.default_rng(seed)
+    steps = np.where(np.arange(40000) % 2 == 0, 0.2, 1.8) * rng.uniform(0.5, 1.5, 40000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time / time[-1] * periods / FREQUENCY
+    crowded = np.sin(2 * math.pi * FREQUENCY * time) > 0
+    return np.sort(np.concatenate([time, time[crowded] + 1e-13]))
+
+
+def test_trapezoid_weights_sum_to_the_window():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    weights = measure.trapezoid_weights(time)
+    assert weights == pytest.approx([0.5, 0.75, 1.5, 1.25])
+    assert weights.sum() == pytest.approx(4.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.trapezoid_weights(np.array([0.0, 2.0, 1.0]))
+
+
+def test_fit_over_uneven_points_finds_the_tone_under_a_harmonic():
+    time = uneven_grid()
+    omega = 2 * math.pi * FREQUENCY
+    signal = 0.1 * np.sin(omega * time + 0.7) + 0.05 * np.sign(np.sin(3 * omega * time))
+    weighted = measure.fit_tone_points(time, signal, FREQUENCY)
+    assert weighted.amplitude == pytest.approx(0.1, rel=2e-3)
+    assert weighted.phase == pytest.approx(0.7, abs=2e-3)
+    # the same points counted alike miss it, so the test sees the weights
+    plain = measure.fit_tone(time, signal, FREQUENCY)
+    assert abs(plain.amplitude - 0.1) > 0.002 or abs(plain.phase - 0.7) > 0.02
+
+
+def test_leakage_over_uneven_points():
+    time = uneven_grid()
+    omega = 2 * math.pi * FREQUENCY
+    table = {"time": time,
+             "vinp": 0.9 + PIN_PEAK / 2 * np.sin(omega * time), "vinn": 0.9 - PIN_PEAK / 2 * np.sin(omega * time),
+             "voutp": 0.9 + 0.03 * np.sin(omega * time) + 0.02 * np.sign(np.sin(5 * omega * time)),
+             "voutn": 0.9 - 0.03 * np.sin(omega * time)}
+    assert measure.leakage(table, FREQUENCY, 0)["leakage_pct"] == pytest.approx(12.0, rel=3e-3)
