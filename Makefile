@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/cestra.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid model-sweeps layout layout-picture datasheet clean
+.PHONY: test pytest signoff stage bank-switch input-cm fit budget crossings trim-grid model-sweeps model-calibration layout layout-picture datasheet clean
 
 test: pytest signoff
 
@@ -51,17 +51,25 @@ RUN ?= build/signoff
 datasheet:
 	$(PYTHON) tools/datasheet.py --run $(RUN) --name "$(NAME)"
 
-# the model bench at tt in both modes, kept in build/model since each signoff sim empties its folder
-MODEL_RUNS = build/signoff/cestra.sim.model/spec/model
+# the model bench on its own flash at a corner and mode, its parameter file kept in build/model
+# since each signoff sim empties its folder; a run that fails leaves no file, and the record
+# names it
+MODEL_CORNERS = tt ss_cold ss_hot ff_cold
+MODEL_FILES = $(foreach corner,$(MODEL_CORNERS),$(foreach fast,1 0,build/model/$(corner)_fast_$(fast).json))
 
-build/model/tt_fast_%.json:
+build/model/%.json:
 	$(MAKE) layout
-	signoff sim $(CONFIG) model --corner tt --at fast=$*
 	mkdir -p build/model
-	cp $(MODEL_RUNS)/tt_fast_$*.0/model_parameters.json $@
+	-signoff sim $(CONFIG) model --corner $(firstword $(subst _fast_, ,$*)) --at fast=$(lastword $(subst _fast_, ,$*)) \
+	  --at decisions=model --out build/model/$*
+	cp build/model/$*/spec/model/$(firstword $(subst _fast_, ,$*))_decisions_model_fast_$(lastword $(subst _fast_, ,$*)).0/model_parameters.json $@ \
+	  || echo "no parameter file for $*"
 
 model-sweeps: build/model/tt_fast_1.json build/model/tt_fast_0.json
 	$(PYTHON) tools/model_sweeps.py $^ --record doc/model_sweeps.rst --plots doc
+
+model-calibration: $(MODEL_FILES)
+	$(PYTHON) tools/model_calibration.py $(MODEL_FILES) --record doc/model_calibration.rst
 
 clean:
 	rm -rf build

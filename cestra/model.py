@@ -34,10 +34,12 @@ CALIBRATION_TONES = 13
 CALIBRATION_CYCLES = 16384
 SNDR_CYCLES = 1024
 DITHER_FRACTION = 1 / 8
-# the background estimator's record, 0.67 s in fast mode and 1.34 s in slow mode. With 2^24 the
-# simulated error is 0.8 % rms in band, about twice the closed form, and costs 1.5 dB
+# the background estimator's record, 0.67 s in fast mode and 1.34 s in slow mode, and its taps.
+# The amplifier's response to a DAC pulse is below 1e-3 of its peak after 16 periods, and every
+# tap adds its own error, so 33 taps with 2^26 samples cost 1 dB at tt in slow mode and 16 taps
+# 0.2 dB
 ESTIMATOR_SAMPLES = 2 ** 26
-ESTIMATOR_LAGS = 33
+ESTIMATOR_LAGS = 16
 # a record short enough to simulate, whose estimate's error is scaled to ESTIMATOR_SAMPLES
 ESTIMATOR_SIMULATED = 2 ** 16
 ESTIMATOR_SEED = 7
@@ -470,7 +472,7 @@ def calibrate(stage, cycles=CALIBRATION_CYCLES, seed=SEED, ideal_stage2=False, j
 
 # background estimator
 
-def correlate_dither(record, lags=ESTIMATOR_LAGS):
+def correlate_dither(record, lags=None):
     """The stage-2 codes' response to the dither, tap k at k periods after the dither's period.
 
     This is what the back end accumulates: each code times the dither bit of k periods before,
@@ -478,13 +480,15 @@ def correlate_dither(record, lags=ESTIMATOR_LAGS):
     """
     if record.dither is None:
         raise ModelError("the record holds no dither")
+    lags = ESTIMATOR_LAGS if lags is None else lags
     sign = record.dither - np.mean(record.dither)
     codes = record.stage2 - np.mean(record.stage2)
     return np.array([np.mean(codes * np.roll(sign, lag)) for lag in range(lags)]) / np.mean(sign ** 2)
 
 
-def exact_dither_response(stage, cycles=4096, lags=ESTIMATOR_LAGS):
+def exact_dither_response(stage, cycles=4096, lags=None):
     """The response that the estimator converges to, from a record with nothing but the dither."""
+    lags = ESTIMATOR_LAGS if lags is None else lags
     quiet = Tones(np.array([stage.clock / cycles]), np.array([0.0]), np.array([0.0]))
     record = run(stage, quiet, cycles, jitter=False, noise=False, offset=False, ideal_stage2=True)
     sign = record.dither - 0.5
@@ -508,37 +512,40 @@ def in_band_error(estimate, exact, cycles=1024):
     return math.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(scale) ** 2))
 
 
-def closed_form_error(samples, fraction=DITHER_FRACTION):
-    return 2.3 / (fraction * math.sqrt(samples))
+def closed_form_error(samples, fraction=DITHER_FRACTION, lags=None):
+    """2.3 / (a sqrt(N)) for 33 taps, each tap adding its own share of the error."""
+    lags = ESTIMATOR_LAGS if lags is None else lags
+    return 2.3 * math.sqrt(lags / 33) / (fraction * math.sqrt(samples))
 
 
 @dataclass
 class Estimate:
-    response: np.ndarray
+    """The estimator's view of one stage: the exact response, and a simulated record's estimate."""
     exact: np.ndarray
-    simulated_error: float
-    stated_error: float
+    measured: np.ndarray
+    simulated: int
+
+    def response(self, samples=ESTIMATOR_SAMPLES):
+        """The estimate after a record of the given length. The error comes from the rest of the
+        stage-2 code, which the dither does not correlate with, so it falls as one over the
+        square root of the record."""
+        return self.exact + (self.measured - self.exact) * math.sqrt(self.simulated / samples)
+
+    def error(self, samples=ESTIMATOR_SAMPLES):
+        return in_band_error(self.response(samples), self.exact)
 
 
-def estimate_response(stage, samples=ESTIMATOR_SAMPLES, simulated=ESTIMATOR_SIMULATED, seed=ESTIMATOR_SEED):
-    """The estimator's converged response after a record of the stated length.
-
-    A record of simulated samples, with a -1 dBFS band-edge tone, noise, jitter and stage 2's
-    quantization, is correlated as the back end does. Its error against the exact response is
-    scaled by the square root of the record lengths, since the error comes from the rest of the
-    stage-2 code, which the dither does not correlate with. Each seed takes its own tone phase and
-    its own part of the dither sequence, as records taken at different times would.
-    """
+def estimate_response(stage, simulated=ESTIMATOR_SIMULATED, seed=ESTIMATOR_SEED):
+    """The estimator on a simulated record with a -1 dBFS band-edge tone, noise, jitter and stage
+    2's quantization, correlated as the back end does. Each seed takes its own tone phase and its
+    own part of the dither sequence, as records taken at different times would."""
     exact = exact_dither_response(stage)
     rng = np.random.default_rng(seed)
     bins = TONE_BINS * simulated // PATTERN_CYCLES
     tone = Tones(np.array([bins * stage.clock / simulated]), np.array([pin_peak()]), rng.uniform(0, 2 * math.pi, 1))
     start = int(rng.integers(0, 2 ** dither_sequence.DEGREE - 1))
     record = run(stage, tone, simulated, seed, dither_start=start)
-    measured = correlate_dither(record)
-    scale = math.sqrt(simulated / samples)
-    response = exact + (measured - exact) * scale
-    return Estimate(response, exact, in_band_error(measured, exact), in_band_error(response, exact))
+    return Estimate(exact, correlate_dither(record), simulated)
 
 
 def solve_stage2_taps(recombination, calibrated, tracked, cycles=1024):
@@ -554,18 +561,17 @@ def solve_stage2_taps(recombination, calibrated, tracked, cycles=1024):
     rows = basis * weight[:, None]
     goal = target * weight
     solution, *_ = scipy.linalg.lstsq(np.vstack([rows.real, rows.imag]), np.concatenate([goal.real, goal.imag]))
-    # circular_filter's shift s delays by s, so tap i sits at lag i - half
     return solution
 
 
-def product_residual(recombination, tracked, calibrated_recombination, calibrated_exact, corner_exact,
-                     cycles=1024):
-    """The in-band rms error of the tracked set's stage-2 product against the calibrated one, both
-    taken on the exact responses, over the calibrated product's rms."""
-    half = len(recombination.stage2_taps) // 2
+def product_residual(tracked, calibrated, calibration_exact, corner_exact, cycles=1024):
+    """The in-band rms error of the tracked stage-2 filter's product with the corner's exact
+    response against the calibrated filter's product with the calibration point's, over the
+    latter's rms."""
+    half = len(tracked.stage2_taps) // 2
     band = slice(0, int(BAND_FRACTION * cycles) + 1)
-    wanted = (response_spectrum(calibrated_recombination.stage2_taps, -half, cycles)
-              * response_spectrum(calibrated_exact, 0, cycles))[band]
+    wanted = (response_spectrum(calibrated.stage2_taps, -half, cycles)
+              * response_spectrum(calibration_exact, 0, cycles))[band]
     got = (response_spectrum(tracked.stage2_taps, -half, cycles) * response_spectrum(corner_exact, 0, cycles))[band]
     return math.sqrt(np.mean(np.abs(got - wanted) ** 2) / np.mean(np.abs(wanted) ** 2))
 
@@ -576,16 +582,20 @@ class Tracking:
     calibration: Estimate
     corner: Estimate
     residual: float
+    samples: int
 
 
-def track(calibration_stage, corner_stage, recombination, samples=ESTIMATOR_SAMPLES):
-    """The background estimator converged at the corner, from the set fitted at calibration."""
-    at_calibration = estimate_response(calibration_stage, samples, seed=ESTIMATOR_SEED)
-    at_corner = estimate_response(corner_stage, samples, seed=ESTIMATOR_SEED + 1)
+def track(calibration_stage, corner_stage, recombination, samples=ESTIMATOR_SAMPLES, estimates=None):
+    """The background estimator converged at the corner, from the set fitted at calibration. The
+    response at calibration is the estimator's own, taken there with a record of the same length."""
+    if estimates is None:
+        estimates = (estimate_response(calibration_stage, seed=ESTIMATOR_SEED),
+                     estimate_response(corner_stage, seed=ESTIMATOR_SEED + 1))
+    at_calibration, at_corner = estimates
     tracked = recombination.with_stage2_taps(
-        solve_stage2_taps(recombination, at_calibration.response, at_corner.response))
-    residual = product_residual(tracked, tracked, recombination, at_calibration.exact, at_corner.exact)
-    return Tracking(tracked, at_calibration, at_corner, residual)
+        solve_stage2_taps(recombination, at_calibration.response(samples), at_corner.response(samples)))
+    residual = product_residual(tracked, recombination, at_calibration.exact, at_corner.exact)
+    return Tracking(tracked, at_calibration, at_corner, residual, samples)
 
 
 # SNDR

@@ -492,7 +492,9 @@ def sndr_figures(parameters, calibration, corner, phase):
         "sndr_without_noise_db": model.sndr_db(corner, converged, noise=False),
         "sndr_calibrated_here_db": model.sndr_db(corner, model.calibrate(corner)),
         "estimator_residual_pct": 100 * tracking.residual,
-        "estimator_error_pct": 100 * tracking.corner.stated_error,
+        "estimator_error_pct": 100 * tracking.corner.error(),
+        "estimator_short_error_pct": 100 * tracking.corner.error(tracking.corner.simulated),
+        "estimator_short_closed_form_pct": 100 * model.closed_form_error(tracking.corner.simulated),
         "estimator_closed_form_pct": 100 * model.closed_form_error(model.ESTIMATOR_SAMPLES),
         "estimator_record_samples": model.ESTIMATOR_SAMPLES,
         "leakage_pct": model.leakage_pct(corner, phase),
@@ -526,10 +528,11 @@ def figures(path, decisions=None):
 
 
 def decisions_setting(value):
-    if value in (None, ""):
+    """None for the model's own flash (unset, empty or "model"), "stage" for the stage's decisions."""
+    if value in (None, "", "model"):
         return None
     if value != "stage":
-        raise ModelBenchError(f"decisions = {value!r} is not known; the bench takes \"stage\"")
+        raise ModelBenchError(f"decisions = {value!r} is not known; the bench takes \"stage\" or \"model\"")
     return value
 
 

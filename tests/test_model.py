@@ -198,10 +198,10 @@ def test_estimator_recovers_a_known_response_change():
     recombination = model.calibrate(calibration)
     tracking = model.track(calibration, corner, recombination)
     known = dither_pulse_response(0.85 * POLE)
-    assert model.in_band_error(tracking.corner.response, known) < 0.01
+    assert model.in_band_error(tracking.corner.response(), known) < 0.01
     assert tracking.residual < 0.01
     # the short record's error is what the closed form gives, within a factor of 2.5
-    ratio = tracking.corner.simulated_error / model.closed_form_error(model.ESTIMATOR_SIMULATED)
+    ratio = tracking.corner.error(model.ESTIMATOR_SIMULATED) / model.closed_form_error(model.ESTIMATOR_SIMULATED)
     assert 0.4 < ratio < 2.5
     frozen = model.sndr_db(corner, recombination)
     converged = model.sndr_db(corner, tracking.recombination)
