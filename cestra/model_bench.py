@@ -9,6 +9,7 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import argparse
 import json
 import math
+import re
 import resource
 import sys
 import time
@@ -527,6 +528,18 @@ def figures(path, decisions=None):
     return results
 
 
+def deck_header(directory, header):
+    """The corner's header without its decisions parameter, whose word value ngspice cannot parse."""
+    try:
+        lines = Path(header).read_text().splitlines()
+    except OSError as error:
+        raise ModelBenchError(f"cannot read {header}: {error.strerror}") from None
+    kept = [line for line in lines if not re.match(r"\s*\.param\s+decisions\s*=", line, re.IGNORECASE)]
+    path = Path(directory) / "model_header.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def decisions_setting(value):
     """None for the model's own flash (unset, empty or "model"), "stage" for the stage's decisions."""
     if value in (None, "", "model"):
@@ -549,6 +562,7 @@ def main(argv=None):
             decisions = decisions_setting(os.environ.get("SIGNOFF_DECISIONS"))
             directory, header, netlist, mode, vdd = bench.corner()
             temp = float(os.environ["SIGNOFF_TEMP"])
+            header = deck_header(directory, header)
             path = Path(directory) / PARAMETER_FILE
             path.write_text(json.dumps(simulate(directory, header, netlist, mode, vdd, temp, decisions), indent=1))
         results = figures(path, decisions)

@@ -376,3 +376,13 @@ def test_path_figures_tell_rising_from_falling_steps(tmp_path):
     figures = model_bench.path_figures(tmp_path / "path.txt", mode, stage.thresholds)
     assert figures["dac_delay_rise"] == pytest.approx(0.95e-9, abs=10e-12)
     assert figures["dac_delay_fall"] == pytest.approx(0.8e-9, abs=10e-12)
+
+
+def test_deck_header_drops_the_decisions_parameter(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.param decisions=stage\n.param fast=1.0\n")
+    text = model_bench.deck_header(tmp_path, header).read_text()
+    assert ".param decisions" not in text
+    assert ".param vdd=1.8" in text and ".param fast=1.0" in text
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.deck_header(tmp_path, tmp_path / "none.spice")
