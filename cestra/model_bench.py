@@ -275,27 +275,41 @@ def path_figures(path, mode, thresholds):
     }
 
 
-def phased_path(simulator, mode, vdd, temp, source_peak, phase):
+def output_loads():
+    """The stage bench's loads on the retimed outputs that the trim search's path deck lacks.
+
+    The stage bench loads d0 to d3 with the back end's input. Without that load the flip-flops
+    switch the DAC 108 ps sooner on a rising bit and 51 ps sooner on a falling one at tt in fast
+    mode, and the model's leakage read 0.735 of the stage's.
+    """
+    loads = [line for line in bench.STAGE.splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower().startswith("c") and line.split()[1] in stage_nodes()]
+    return [line for line in loads if line not in bench.PATH_CIRCUIT.splitlines()]
+
+
+def phased_path(simulator, mode, vdd, temp, source_peak, phase, name="model_path"):
     """The trim search's flash, flip-flop and DAC path transient at a supply and temperature, with
-    the source at the given peak and sine phase (radians), written to model_path.txt."""
+    the source at the given peak and sine phase (radians) and the stage's loads on d0 to d3,
+    written to NAME.txt."""
     stop = bench.PATH_CYCLES * mode.period
     start = (bench.PATH_CYCLES - bench.MEASURED_CYCLES) * mode.period
     lines = bench.stimulus(mode, vdd, 0, source_peak).splitlines()
     degrees = math.degrees(phase)
-    lines = [line.replace(" 0 0 0)", f" 0 0 {degrees:.6f})") if line.startswith(("vp ", "vn ")) else line
-             for line in lines]
-    body = "\n".join(lines) + f"""
-{bench.PATH_CIRCUIT}"""
+    phased = [line.replace(" 0 0 0)", f" 0 0 {degrees:.6f})") if line.startswith(("vp ", "vn ")) else line
+              for line in lines]
+    if sum(old != new for old, new in zip(lines, phased)) != 2:
+        raise ModelBenchError("the stimulus's sources are not where the bench sets their phase")
+    body = "\n".join(phased + [bench.PATH_CIRCUIT] + output_loads())
     control = f"""option temp={temp}
 tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale
 set wr_vecnames
 let idac = (i(vsp) - i(vsn)) / 2
 let vpins = v(vinp) - v(vinn)
-wrdata model_path.txt vpins idac
+wrdata {name}.txt vpins idac
 """
-    simulator.run("model_path", body, control)
-    return simulator.directory / "model_path.txt"
+    simulator.run(name, body, control)
+    return simulator.directory / f"{name}.txt"
 
 
 def stage_nodes():
@@ -352,15 +366,19 @@ def simulate(directory, header, netlist, mode, vdd, temp, decisions=None):
     thresholds = flash_thresholds(simulator, points)
     calibration_path = path_figures(simulator.directory / "path.txt", mode, thresholds["calibration"])
 
+    # the corner's own transient drives the pins at the stage's amplitude and phase
     pins = pin_phasor(simulator, mode, vdd, temp, code)
+    search_peak = bench.pin_peak()
+    source_peak = search_peak * search_peak / calibration_path["pin_peak"]
+    source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
+    if output_loads():
+        # the search's transient lacks the stage's output loads, so the calibration point gets its own
+        calibration_path = path_figures(
+            phased_path(simulator, mode, CALIBRATION_VDD, CALIBRATION_TEMP, source_peak, source_phase,
+                        "model_path_calibration"), mode, thresholds["calibration"])
     if same_point:
-        # at 1.8 V and 27 C the trim search's transient is the corner's own
         corner_path = calibration_path
     else:
-        # the corner's own transient drives the pins at the stage's amplitude and phase
-        search_peak = bench.pin_peak()
-        source_peak = search_peak * search_peak / calibration_path["pin_peak"]
-        source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
         corner_path = path_figures(phased_path(simulator, mode, vdd, temp, source_peak, source_phase), mode,
                                    thresholds["corner"])
 

@@ -33,7 +33,7 @@ def label(parameters):
 def sweeps(path):
     parameters, stages, phase = model_bench.load(path)
     corner = stages["corner"]
-    recombination = model.calibrate(stages["calibration"])
+    recombination = model.track(stages["calibration"], corner, model.calibrate(stages["calibration"])).recombination
     band_edge_bin = model.TONE_BINS * SWEEP_CYCLES // model.PATTERN_CYCLES
 
     levels = []
@@ -130,8 +130,9 @@ def record(results, sources, output):
     for name, (parameters, corner, levels, frequencies, (long_sndr, _, _), leakages) in results.items():
         lines += [f"{name.capitalize()} mode", "~" * (len(name) + 5), "",
                   f"Parameters from the model bench at tt in {name} mode (``signoff sim signoff/cestra.toml "
-                  f"model --corner tt --at fast={parameters['mode']['fast']}``, kept as ``{sources[name]}``), "
-                  f"trim code {parameters['trim_code']}.", ""]
+                  f"model --corner tt --at fast={parameters['mode']['fast']} --at decisions=model``, kept as "
+                  f"``{sources[name]}``), trim code {parameters['trim_code']}, with the estimator converged "
+                  f"over {model.ESTIMATOR_SAMPLES} samples.", ""]
         lines += [table(["Level (dBFS)", "SNDR (dB)", "Noise and distortion (dBFS)"],
                         [[f"{level:g}", f"{value:.2f}", f"{level - value:.2f}"] for level, value in levels]), ""]
         lines += [table(["Tone (MHz)", "SNDR (dB)", "Against 54 dB"],

@@ -60,4 +60,25 @@ ratio of 0.628 (-4.04 dB), with no unreproduced decision and a gain correction o
 flips of three samples 3 to 10 mV from a threshold would bring the model within 1.9 mV of the
 stage.
 
-Both goals stay pending with these best figures: 0.772 in fast mode and 0.628 in slow mode.
+Attempt 4: the stage's own decisions
+-------------------------------------
+
+The bench now runs the whole stage's transient as the leakage bench does and computes the model's
+leakage on that transient's flash decisions (decisions = "stage"), with every tone fit over the
+simulator's own points and the DAC's rising and falling delays from the path transient
+(1.183 and 1.122 ns at tt in fast mode). ``signoff sim signoff/cestra.toml model --corner tt --at
+fast=1 --at decisions=stage`` gives 1.701 % against the same transient's 2.313 %, a ratio of
+0.735 (-2.67 dB), and only 2 of the model's own 512 decisions differ from the stage's. The same
+run in slow mode gives SLOW_FIGURES.
+
+Cause. The decisions are no longer the cause. Away from the tone, the residue of the stage
+transient holds only the DAC's current through the amplifier, so its Fourier coefficients at the
+pattern's other bins can be set against the model's on the same decisions. Over the bins that
+carry the DAC's spectrum (0.8 to 29 MHz in fast mode, 0.4 to 14.5 MHz in slow mode) the stage's
+DAC path is 0.6 % weaker and about 100 ps later than the model's in fast mode, and 0.3 % weaker
+and about 70 ps later in slow mode, against the budget of ±0.25 % and ±15 ps. The lattice does
+not enter those bins, so the difference lies between the path transient into held summing nodes
+with the AC transimpedance, and the DAC switching into the running amplifier in the stage. The
+retimed outputs carry 10 fF in the stage and nothing in the path transient, and the amplifier's
+large-signal response to 31 µA steps is not in the AC run. DLOAD_RESULT
+
