@@ -216,8 +216,9 @@ def path_figures(path, mode, thresholds):
     # the model's edges sit on the source clock's edges
     phase = pin_tone.phase + omega * first
 
-    edges = first + mode.period * np.arange(math.ceil((time_points[0] - first) / mode.period) + 1,
-                                            int((time_points[-1] - first) / mode.period))
+    # every edge whose code can be read 0.02 T before it inside the window
+    edges = first + mode.period * np.arange(math.ceil((time_points[0] - first) / mode.period + 0.02),
+                                            math.floor((time_points[-1] - first) / mode.period + 0.02) + 1)
     settled = np.interp(edges - 0.02 * mode.period, time_points, current)
     counts = np.clip(np.rint(2 - settled / model.UNIT_CURRENT), 0, 4).astype(int)
     if set(counts) != set(range(5)):
@@ -260,7 +261,15 @@ def path_figures(path, mode, thresholds):
                         sampling_instants=np.array(instants), dac_delay=dac_delay)
     samples = pin_tone.amplitude * np.sin(omega * (sampled[:, None] + stage.sampling_instants[None, :]) + phase)
     mismatches = model.decide(stage, samples + pin_tone.offset) != (codes[:, None] > np.arange(4)[None, :])
-    correction = path_gain / model.tone_gain(stage, pin_tone.amplitude, phase, corrected=False)
+
+    # the correction compares the DAC's tone with the model's on the transient's own codes, so
+    # that a decision no instant reproduces does not enter it
+    if len(counts) < model.PATTERN_CYCLES:
+        raise ModelBenchError("the path transient holds less than a whole pattern of codes")
+    pattern = (counts[:model.PATTERN_CYCLES, None] > np.arange(4)[None, :]).astype(float)
+    origin = edges[0] - 2 * mode.period
+    pins_phasor = pin_tone.amplitude * np.exp(1j * (pin_tone.phase + omega * origin - math.pi / 2))
+    correction = path_gain / (model.dac_tone(stage, pattern, mode.tone, corrected=False) / pins_phasor)
     return {
         "unit_currents": units.tolist(),
         "dac_delay": dac_delay,
