@@ -71,8 +71,9 @@ def record(results, failures, output):
                      f"{values['residual']:.3f}", f"{values['short_error']:.2f}"])
     lines += [table(["Corner", "Mode", "Trim", "Frozen (dB)", "Converged (dB)", "Against 54 dB", "Refitted (dB)",
                      "Noise only (dB)", "Residual (%)", "Error at 2^16 (%)"], rows), ""]
-    lines += [f"The closed form 2.3/(a sqrt(N)) gives {closed:.2f} % at 2^16 samples, against the simulated "
-              "error in the last column.", ""]
+    lines += [f"The closed form 2.3/(a sqrt(N)) for 33 taps, scaled to {model.ESTIMATOR_LAGS} taps, gives "
+              f"{closed:.2f} % at 2^16 samples, against the simulated error in the last column. Below, SNDR "
+              f"with the estimator converged over records of 2^20 to 2^28 samples (2^26 stated).", ""]
     rows = []
     for (corner, mode), values in results.items():
         rows.append([corner, mode] + [f"{sndr:.2f}" for _, sndr, _ in values["records"]])
