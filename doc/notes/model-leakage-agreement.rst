@@ -65,20 +65,31 @@ Attempt 4: the stage's own decisions
 
 The bench now runs the whole stage's transient as the leakage bench does and computes the model's
 leakage on that transient's flash decisions (decisions = "stage"), with every tone fit over the
-simulator's own points and the DAC's rising and falling delays from the path transient
-(1.183 and 1.122 ns at tt in fast mode). ``signoff sim signoff/cestra.toml model --corner tt --at
-fast=1 --at decisions=stage`` gives 1.701 % against the same transient's 2.313 %, a ratio of
-0.735 (-2.67 dB), and only 2 of the model's own 512 decisions differ from the stage's. The same
-run in slow mode gives SLOW_FIGURES.
+simulator's own points and the DAC's rising and falling delays from the path transient.
+``signoff sim signoff/cestra.toml model --corner tt --at fast=1 --at decisions=stage`` gave 1.701 %
+against the same transient's 2.313 %, a ratio of 0.735 (-2.67 dB), with only 2 of the model's own
+512 decisions differing from the stage's. In slow mode it gave 5.580 % against 6.172 %, a ratio
+of 0.904.
 
-Cause. The decisions are no longer the cause. Away from the tone, the residue of the stage
-transient holds only the DAC's current through the amplifier, so its Fourier coefficients at the
-pattern's other bins can be set against the model's on the same decisions. Over the bins that
-carry the DAC's spectrum (0.8 to 29 MHz in fast mode, 0.4 to 14.5 MHz in slow mode) the stage's
-DAC path is 0.6 % weaker and about 100 ps later than the model's in fast mode, and 0.3 % weaker
-and about 70 ps later in slow mode, against the budget of ±0.25 % and ±15 ps. The lattice does
-not enter those bins, so the difference lies between the path transient into held summing nodes
-with the AC transimpedance, and the DAC switching into the running amplifier in the stage. The
-retimed outputs carry 10 fF in the stage and nothing in the path transient, and the amplifier's
-large-signal response to 31 µA steps is not in the AC run. DLOAD_RESULT
+Cause. The decisions were no longer the cause. Away from the tone, the stage transient's residue
+holds only the DAC's current through the amplifier, so its Fourier coefficients at the pattern's
+other bins can be set against the model's on the same decisions. Over the bins that carry the
+DAC's spectrum (0.8 to 29 MHz in fast mode, 0.4 to 14.5 MHz in slow mode) the stage's DAC path
+was 0.6 % weaker and about 100 ps later than the model's in fast mode, and 0.3 % weaker and about
+70 ps later in slow mode. The stage bench loads the retimed outputs d0 to d3 with 10 fF, and the
+trim search's path deck leaves them unloaded. With those loads added, the path transient at tt
+in fast mode switches the DAC 108 ps later on a rising bit and 51 ps later on a falling one
+(1.291 and 1.173 ns against 1.183 and 1.122 ns).
 
+Attempt 5: the stage's output loads in the path transient
+---------------------------------------------------------
+
+The model bench now runs its own path transients with the stage bench's loads on d0 to d3. The
+first run read 0.691 %, a ratio of 0.299, because two decisions of that transient that no
+instant reproduces entered the tone correction (0.986). The correction now compares the
+transient's tone gain with the model's on the transient's own codes (0.99991 at -0.55°). The
+same run then gives 2.3215 % against 2.3129 %, a ratio of 1.004, in fast mode, and 6.1764 %
+against 6.1722 %, a ratio of 1.001, in slow mode, with 2 and 1 of the model's own 512 decisions
+differing from the stage's.
+A delay error of 15 ps moves the fast-mode figure by at most 0.21 % of full scale (a ratio of
+0.09), so the agreement rests on the path transient carrying the stage's loads.
