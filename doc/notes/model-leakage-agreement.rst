@@ -41,7 +41,7 @@ Attempt 3: the same, with uniform fits
 
 Result: 1.785 % at 120.8°, a ratio of 0.772 (-2.25 dB), with the same two decisions
 unreproduced and a gain correction of 0.986, which makes the model's tone gain equal to that transient's. The
-trim search's own formula, |lattice + transimpedance × path gain| at the stage's pin phase, gives
+trim search's own formula, the magnitude of lattice + transimpedance × path gain at the stage's pin phase, gives
 1.786 % from the same runs, so the model now carries exactly what the block runs give.
 
 Cause. The residual is between the block runs and the whole stage, not in the model: a path
@@ -65,7 +65,9 @@ Attempt 4: the stage's own decisions
 
 The bench now runs the whole stage's transient as the leakage bench does and computes the model's
 leakage on that transient's flash decisions (decisions = "stage"), with every tone fit over the
-simulator's own points and the DAC's rising and falling delays from the path transient.
+simulator's own points weighted by their trapezoid shares (attempt 2 counted them alike, and the
+uniform grid of attempt 3 moved the slow-mode path delay by -244 ps), and with the DAC's rising
+and falling delays from the path transient.
 ``signoff sim signoff/cestra.toml model --corner tt --at fast=1 --at decisions=stage`` gave 1.701 %
 against the same transient's 2.313 %, a ratio of 0.735 (-2.67 dB), with only 2 of the model's own
 512 decisions differing from the stage's. In slow mode it gave 5.580 % against 6.172 %, a ratio
