@@ -380,7 +380,7 @@ def simulate(directory, header, netlist, mode, vdd, temp, decisions=None):
     search_peak = bench.pin_peak()
     source_peak = search_peak * search_peak / calibration_path["pin_peak"]
     source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
-    if output_loads():
+    if output_loads() and (same_point or decisions != "stage"):
         # the search's transient lacks the stage's output loads, so the calibration point gets its own
         calibration_path = path_figures(
             phased_path(simulator, mode, CALIBRATION_VDD, CALIBRATION_TEMP, source_peak, source_phase,
