@@ -9,7 +9,6 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import argparse
 import json
 import math
-import re
 import resource
 import sys
 import time
@@ -555,20 +554,23 @@ def figures(path, decisions=None):
     return results
 
 
-def deck_header(directory, header):
-    """The corner's header without its decisions parameter, whose word value ngspice cannot parse."""
-    try:
-        lines = Path(header).read_text().splitlines()
-    except OSError as error:
-        raise ModelBenchError(f"cannot read {header}: {error.strerror}") from None
-    kept = [line for line in lines if not re.match(r"\s*\.param\s+decisions\s*=", line, re.IGNORECASE)]
-    path = Path(directory) / "model_header.spice"
-    path.write_text("\n".join(kept) + "\n")
-    return path
+def decisions_setting(value, stage=None):
+    """None for the model's own flash (unset, empty or "model"), "stage" for the stage's decisions.
 
-
-def decisions_setting(value):
-    """None for the model's own flash (unset, empty or "model"), "stage" for the stage's decisions."""
+    The project's own rows ask for the stage's decisions by the number stage = 1, because signoff
+    also writes a row's word value into the header as a .param that ngspice cannot read.
+    """
+    if stage not in (None, ""):
+        try:
+            number = float(stage)
+        except ValueError:
+            raise ModelBenchError(f"stage = {stage!r} is not a number") from None
+        if number not in (0, 1):
+            raise ModelBenchError(f"stage = {stage!r} is neither 0 nor 1")
+        if number and value not in (None, "", "stage"):
+            raise ModelBenchError(f"stage = 1 and decisions = {value!r} disagree")
+        if number:
+            return "stage"
     if value in (None, "", "model"):
         return None
     if value != "stage":
@@ -586,10 +588,9 @@ def main(argv=None):
             decisions = decisions_setting(args.decisions)
             path = Path(args.parameters)
         else:
-            decisions = decisions_setting(os.environ.get("SIGNOFF_DECISIONS"))
+            decisions = decisions_setting(os.environ.get("SIGNOFF_DECISIONS"), os.environ.get("SIGNOFF_STAGE"))
             directory, header, netlist, mode, vdd = bench.corner()
             temp = float(os.environ["SIGNOFF_TEMP"])
-            header = deck_header(directory, header)
             path = Path(directory) / PARAMETER_FILE
             path.write_text(json.dumps(simulate(directory, header, netlist, mode, vdd, temp, decisions), indent=1))
         results = figures(path, decisions)

@@ -378,11 +378,14 @@ def test_path_figures_tell_rising_from_falling_steps(tmp_path):
     assert figures["dac_delay_fall"] == pytest.approx(0.8e-9, abs=10e-12)
 
 
-def test_deck_header_drops_the_decisions_parameter(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=1.8\n.param decisions=stage\n.param fast=1.0\n")
-    text = model_bench.deck_header(tmp_path, header).read_text()
-    assert ".param decisions" not in text
-    assert ".param vdd=1.8" in text and ".param fast=1.0" in text
+@pytest.mark.parametrize("value, stage, expected", [(None, None, None), ("model", None, None), ("stage", None, "stage"),
+                                                    (None, "1", "stage"), (None, "1.0", "stage"), (None, "0", None),
+                                                    ("stage", "1", "stage")])
+def test_decisions_setting_reads_the_word_and_the_number(value, stage, expected):
+    assert model_bench.decisions_setting(value, stage) == expected
+
+
+@pytest.mark.parametrize("value, stage", [("flash", None), (None, "2"), (None, "yes"), ("model", "1")])
+def test_unknown_decisions_setting_fails(value, stage):
     with pytest.raises(model_bench.ModelBenchError):
-        model_bench.deck_header(tmp_path, tmp_path / "none.spice")
+        model_bench.decisions_setting(value, stage)

@@ -3,10 +3,18 @@ Row parameter with a word value in the deck header
 
 The agreement rows run the model bench with decisions = "stage". signoff passes every row
 parameter to a command bench as an environment variable and also writes it into the corner's
-header as a .param line, so the header held ``.param decisions=stage``. ngspice reads that value
-as an undefined parameter and stops on the first deck, so every run of those rows would have
-failed before its first simulation.
+header as a .param line, so the header holds ``.param decisions=stage``. ngspice reads the word
+as an undefined parameter ("Undefined parameter [stage]") and stops on the first deck that
+includes the header. A run of ``signoff sim signoff/cestra.toml model --corner tt --at fast=1
+--at decisions=stage`` ended so on its first deck (residue_seed.sp).
 
-Fix. The model bench writes a copy of the header without that line (model_header.spice in the
-run's folder) and includes the copy in its decks. The bench takes decisions = "model" for its own
-flash, so that ``signoff sim ... --at decisions=model`` runs the SNDR run alone.
+The fault is in how the sign-off command writes a word value, so the locked rows
+model_leakage_fast and model_leakage_slow and their two goals stand in signoff/pending with a
+reason that starts with 'tool:'. The bench includes the header as signoff writes it, so those runs
+fail rather than run on an edited copy.
+
+The project's own rows model_leakage_stage_fast and model_leakage_stage_slow, with the goals
+model_agreement_stage_fast and model_agreement_stage_slow, run the same bench with the number
+stage = 1, which ngspice reads. They stand in for the locked rows with the same limits, and
+model_decision_differences runs in the same two runs. The bench also takes decisions = "model"
+for its own flash, so that ``signoff sim ... --at decisions=model`` runs the SNDR run alone.
