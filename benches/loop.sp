@@ -50,10 +50,24 @@ iprobecm 0 cmg dc 0 ac 0
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
+* test current into the summing nodes for the closed-loop transimpedance
+iinjectp 0 sp dc 0 ac 0
+iinjectn 0 sn dc 0 ac 0 180
+
+* a second feedback network, its summing side held at the summing nodes' operating point,
+* gives the response of Rf and Cf with an ideal amplifier at the same corner and mode
+xfastbar fast vss vss vdd vdd fastbar sky130_fd_sc_hd__inv_2
+xfeedbackideal idealp idealn idealsp idealsn fast fastbar vdd vss cestra_feedback
+videalp idealp 0 dc 0.9 ac 0
+videaln idealn 0 dc 0.9 ac 0 180
+videalsp idealsp 0 dc 0.9
+videalsn idealsn 0 dc 0.9
+
 .control
 set num_threads=1
 option klu
-save vdd voutp voutn amplp ampln cm cmg vcm vprobep#branch vproben#branch vprobecm#branch
+save vdd voutp voutn amplp ampln cm cmg vcm sp sn vprobep#branch vproben#branch vprobecm#branch
++ videalp#branch videaln#branch
 
 * The lattice's capacitance on the summing nodes grows with the trim code and the margins move
 * monotonically with it, so the two end codes bound the code that the search picks. A run over
@@ -69,6 +83,8 @@ let pmdiff = vector(2)
 let pmcm = vector(2)
 let cmerror = vector(2)
 let dccm = vector(2)
+let bandedge = vector(2)
+let edge = 1e7*(1+@vfastraw[dc]/@vdd[dc])
 let highlevel = @vdd[dc]
 while const.index < 2
   let const.code = const.codes[const.index]
@@ -83,6 +99,29 @@ while const.index < 2
   alter vtrim2raw dc = $&level2
   op
   let const.cmerror[const.index] = 1000*((v(voutp)+v(voutn))/2-v(vcm))
+  let outdc = v(voutp)
+  let spdc = v(sp)
+  let sndc = v(sn)
+  alter videalp dc = $&outdc
+  alter videaln dc = $&outdc
+  alter videalsp dc = $&spdc
+  alter videalsn dc = $&sndc
+
+  * closed-loop transimpedance against the ideal response at the band edge
+  alter @vprobep[acmag]=0
+  alter @vproben[acmag]=0
+  alter @iinjectp[acmag]=0.5
+  alter @iinjectn[acmag]=0.5
+  alter @videalp[acmag]=0.5
+  alter @videaln[acmag]=0.5
+  ac lin 1 $&const.edge $&const.edge
+  let closed = (v(voutp)-v(voutn))/1
+  let ideal = 1/(videaln#branch-videalp#branch)
+  let const.bandedge[const.index] = mag(closed)/mag(ideal)
+  alter @iinjectp[acmag]=0
+  alter @iinjectn[acmag]=0
+  alter @videalp[acmag]=0
+  alter @videaln[acmag]=0
 
   * differential loop, voltage then current injection
   alter @vprobep[acmag]=1
@@ -142,16 +181,18 @@ while const.index < 2
 end
 
 setplot const
-print pmdiff pmcm
+print pmdiff pmcm bandedge
 let pm_diff_deg = vecmin(pmdiff)
 let pm_cm_deg = vecmin(pmcm)
 let dc_cm_db = vecmin(dccm)
+let band_edge_ratio = vecmin(bandedge)
 let highest = vecmax(cmerror)
 let lowest = vecmin(cmerror)
 let cm_error_mv = (abs(highest) gt abs(lowest))*highest + (abs(highest) le abs(lowest))*lowest
 echo "pm_diff_deg = $&pm_diff_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "dc_cm_db = $&dc_cm_db"
+echo "band_edge_ratio = $&band_edge_ratio"
 echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

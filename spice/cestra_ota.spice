@@ -18,24 +18,24 @@ xnvn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * input pair
 * 150 uA a side in weak inversion for gm. The bodies tie to the tail in their own well,
 * which keeps 0.2 V on the tail at 0.85 V input, ss and -40 C
-xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
+xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
 
 * folding sources, 250 uA, all of it set by the common-mode loop
 * With no fixed pmos part, the current they must supply (sink plus half tail) and the
 * error amplifier's tails are all nmos l=1 mirrors of ibias, so the balance holds over
 * corners. l=0.35 keeps the pc node pole far above the common-mode crossover
-xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.35 ad=18.27 as=18.27 pd=126.58 ps=126.58
-xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.35 ad=18.27 as=18.27 pd=126.58 ps=126.58
+xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=88.2 l=0.35 ad=25.578 as=25.578 pd=177.98 ps=177.98
+xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=88.2 l=0.35 ad=25.578 as=25.578 pd=177.98 ps=177.98
 
 * cascodes
 xpkp gp vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xpkn gn vcp fn vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xnkp gp vcn kp vss sky130_fd_pr__nfet_01v8 w=25 l=0.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnkn gn vcn kn vss sky130_fd_pr__nfet_01v8 w=25 l=0.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnsp kp ibias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xnsn kn ibias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xnsp kp ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnsn kn ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * output stage, 500 uA a side for a second pole near 400 MHz into 1 pF and the feedback
 xn2p outp gp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -46,8 +46,10 @@ xp2n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 ad=72.5 as=72.5 pd=
 * miller compensation, 0.65 pF with about 1/gm2 of nulling resistance
 xrzp gp zp vss sky130_fd_pr__res_high_po_5p73 l=4
 xrzn gn zn vss sky130_fd_pr__res_high_po_5p73 l=4
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcxp zp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcxn zn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-mode sense, 40 kohm per side
 xrsp outp cm vss sky130_fd_pr__res_high_po_0p35 l=36.5
@@ -63,21 +65,21 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * less of it would cost the common-mode margin in slow mode at 105 C.
 * Both bodies sit at its midpoint em, so the pair shares one well. w=60 leaves 0.12 V
 * on the tails at ss and -40 C
-xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=84 l=0.18 ad=24.36 as=24.36 pd=168.58 ps=168.58
+xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=84 l=0.18 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=2.8
 xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=2.8
 * 86.4 centres the output common-mode error between fs at 1.71 V and ff at 1.89 V, both
 * at -40 C, where the tails' vds sits at its two ends
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=118.2 l=1 ad=34.278 as=34.278 pd=236.98 ps=236.98
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=118.2 l=1 ad=34.278 as=34.278 pd=236.98 ps=236.98
 
 * mirror reference, 1:3 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
 * diode's vds. Standard vt here, because lvt leaves the cascode in triode at ss and 105 C
-xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.35 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=39.2 l=0.35 ad=11.368 as=11.368 pd=78.98 ps=78.98
 * xm2's load holds its drain near pc
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.35 ad=8.526 as=8.526 pd=59.38 ps=59.38
 
 .ends cestra_ota
