@@ -1,4 +1,4 @@
-Residue output offset, one mismatch sample, DAC held two cells each way
+Residue output offset and common mode, one mismatch sample, DAC held two cells each way
 
 .include spice/cestra_lattice.spice
 .include spice/cestra_dac.spice
@@ -33,9 +33,10 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 option klu
-save voutp voutn
+save voutp voutn vcm
 op
 let residue_offset_mv = 1000*(v(voutp)-v(voutn))
-print residue_offset_mv
+let cm_error_mv = 1000*((v(voutp)+v(voutn))/2-v(vcm))
+print residue_offset_mv cm_error_mv
 .endc
 .end

@@ -390,7 +390,8 @@ N_LEFT = ["xnvn", "xnvp", "xnpb", "xswb", "xnbx", "xnb"]
 N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd1", "xrd2"]
 P_CENTRE = ["xppb", "xpvp", "xpvn", "xpc", "xpck", "xpd"]
 P_PAIRS = [("xpcp", "xpcn"), ("xpkp", "xpkn"), ("xp2p", "xp2n"),
-           ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"), ("xcsp", "xcsn")]
+           ("xrzp", "xrzn"), ("xccp", "xccn"), ("xcxp", "xcxn"), ("xrsp", "xrsn"),
+           ("xcsp", "xcsn")]
 SPLIT = {"xtail": 2}
 NET_PAIRS = [("inp", "inn"), ("fp", "fn"), ("gp", "gn"), ("kp", "kn"), ("zp", "zn"), ("outp", "outn")]
 

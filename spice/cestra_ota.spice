@@ -18,16 +18,16 @@ xnvn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * input pair
 * 150 uA a side in weak inversion for gm. The bodies tie to the tail in their own well,
 * which keeps 0.2 V on the tail at 0.85 V input, ss and -40 C
-xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.18 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
+xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=213.3 l=0.18 ad=61.857 as=61.857 pd=427.18 ps=427.18
+xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=213.3 l=0.18 ad=61.857 as=61.857 pd=427.18 ps=427.18
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 
 * folding sources, 250 uA, all of it set by the common-mode loop
 * With no fixed pmos part, the current they must supply (sink plus half tail) and the
 * error amplifier's tails are all nmos l=1 mirrors of ibias, so the balance holds over
 * corners. l=0.35 keeps the pc node pole far above the common-mode crossover
-xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=88.2 l=0.35 ad=25.578 as=25.578 pd=177.98 ps=177.98
-xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=88.2 l=0.35 ad=25.578 as=25.578 pd=177.98 ps=177.98
+xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=113.4 l=0.35 ad=32.886 as=32.886 pd=227.38 ps=227.38
+xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=113.4 l=0.35 ad=32.886 as=32.886 pd=227.38 ps=227.38
 
 * cascodes
 xpkp gp vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -46,10 +46,10 @@ xp2n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 ad=72.5 as=72.5 pd=
 * miller compensation, 0.65 pF with about 1/gm2 of nulling resistance
 xrzp gp zp vss sky130_fd_pr__res_high_po_5p73 l=4
 xrzn gn zn vss sky130_fd_pr__res_high_po_5p73 l=4
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcxp zp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcxn zn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+xcxp zp outn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcxn zn outp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * common-mode sense, 40 kohm per side
 xrsp outp cm vss sky130_fd_pr__res_high_po_0p35 l=36.5
@@ -65,21 +65,21 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * less of it would cost the common-mode margin in slow mode at 105 C.
 * Both bodies sit at its midpoint em, so the pair shares one well. w=60 leaves 0.12 V
 * on the tails at ss and -40 C
-xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=84 l=0.18 ad=24.36 as=24.36 pd=168.58 ps=168.58
-xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=84 l=0.18 ad=24.36 as=24.36 pd=168.58 ps=168.58
-xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=2.8
-xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=2.8
+xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
+xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
+xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=1.4
+xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=1.4
 * 86.4 centres the output common-mode error between fs at 1.71 V and ff at 1.89 V, both
 * at -40 C, where the tails' vds sits at its two ends
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=118.2 l=1 ad=34.278 as=34.278 pd=236.98 ps=236.98
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=118.2 l=1 ad=34.278 as=34.278 pd=236.98 ps=236.98
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=151.5 l=1 ad=43.935 as=43.935 pd=303.58 ps=303.58
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=151.5 l=1 ad=43.935 as=43.935 pd=303.58 ps=303.58
 
 * mirror reference, 1:3 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
 * diode's vds. Standard vt here, because lvt leaves the cascode in triode at ss and 105 C
-xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.35 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=39.2 l=0.35 ad=11.368 as=11.368 pd=78.98 ps=78.98
+xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.35 ad=10.962 as=10.962 pd=76.18 ps=76.18
+xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=50.4 l=0.35 ad=14.616 as=14.616 pd=101.38 ps=101.38
 * xm2's load holds its drain near pc
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.35 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.35 ad=10.962 as=10.962 pd=76.18 ps=76.18
 
 .ends cestra_ota
