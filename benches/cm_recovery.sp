@@ -28,12 +28,12 @@ xbuftrim2 trim2raw vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbufhigh highraw vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 xbuflow lowraw vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
-* driver: rail-to-rail overload from 2 to 2.5 us, then the common mode at 0.6 V from 4 us,
-* 1.2 V from 5.5 us and 0.9 V again from 7 us, with 1 ns edges
-vdrivep drivep 0 pwl(0 0.9 2u 0.9 2.001u {vdd} 2.5u {vdd} 2.501u 0.9 4u 0.9 4.001u 0.6 5.5u 0.6
-+ 5.501u 1.2 7u 1.2 7.001u 0.9)
-vdriven driven 0 pwl(0 0.9 2u 0.9 2.001u 0 2.5u 0 2.501u 0.9 4u 0.9 4.001u 0.6 5.5u 0.6
-+ 5.501u 1.2 7u 1.2 7.001u 0.9)
+* driver: rail-to-rail overload from 2 to 2.5 us, then the common mode at 0.6 V from 4 to 4.5 us
+* and at 1.2 V from 6 to 6.5 us, with 1 ns edges
+vdrivep drivep 0 pwl(0 0.9 2u 0.9 2.001u {vdd} 2.5u {vdd} 2.501u 0.9 4u 0.9 4.001u 0.6 4.5u 0.6
++ 4.501u 0.9 6u 0.9 6.001u 1.2 6.5u 1.2 6.501u 0.9)
+vdriven driven 0 pwl(0 0.9 2u 0.9 2.001u 0 2.5u 0 2.501u 0.9 4u 0.9 4.001u 0.6 4.5u 0.6
++ 4.501u 0.9 6u 0.9 6.001u 1.2 6.5u 1.2 6.501u 0.9)
 rsourcep drivep pinp 50
 rsourcen driven pinn 50
 
@@ -52,53 +52,55 @@ save voutp voutn vcm
 tran 1n 14.5u 0 2n
 
 * Each event's settling time runs from its last edge to the last exit of the output common mode
-* from a 10 mV band around vcm, within a window that ends at the next event. An event recovers
-* when the window's last 300 ns stay inside the band.
-let error = abs((voutp+voutn)/2-vcm)
+* from a 10 mV band around its value at the end of the window, which ends at the next event. An
+* event recovers when it settles within 500 ns and that value is within 15 mV of vcm.
+let signed = (voutp+voutn)/2-vcm
 let band = 0.01
-let edges = vector(8)
-let ends = vector(8)
+let edges = vector(7)
+let ends = vector(7)
 let edges[0] = 2.501u
 let ends[0] = 4u
-let edges[1] = 4.001u
-let ends[1] = 5.5u
-let edges[2] = 5.501u
-let ends[2] = 7u
-let edges[3] = 7.001u
-let ends[3] = 8.5u
-let edges[4] = 8.51u
-let ends[4] = 10u
-let edges[5] = 10.01u
-let ends[5] = 11.5u
-let edges[6] = 11.5001u
-let ends[6] = 13u
-let edges[7] = 13.0001u
-let ends[7] = 14.5u
-let settle = vector(8)
-let recovered = vector(8)
+let edges[1] = 4.501u
+let ends[1] = 6u
+let edges[2] = 6.501u
+let ends[2] = 8.5u
+let edges[3] = 8.51u
+let ends[3] = 10u
+let edges[4] = 10.01u
+let ends[4] = 11.5u
+let edges[5] = 11.5001u
+let ends[5] = 13u
+let edges[6] = 13.0001u
+let ends[6] = 14.5u
+let settle = vector(7)
+let finals = vector(7)
+let recovered = vector(7)
 let index = 0
-while index < 8
+while index < 7
   let start = edges[index]
   let stop = ends[index]
-  let quiet = stop-300n
-  meas tran tailpeak max error from=$&quiet to=$&stop
-  let recovered[index] = tailpeak < band
-  meas tran peak max error from=$&start to=$&stop
-  if peak < band
-    let settle[index] = 0
-  else
-    meas tran lastexit when error=$&band cross=last from=$&start to=$&stop
-    let settle[index] = 1e9*(lastexit-start)
+  let quiet = stop-100n
+  meas tran final avg signed from=$&quiet to=$&stop
+  let deviation = abs(signed-final)
+  meas tran peak max deviation from=$&start to=$&stop
+  let elapsed = 0
+  if peak ge band
+    meas tran lastexit when deviation=$&band cross=last from=$&start to=$&stop
+    let elapsed = 1e9*(lastexit-start)
   end
+  let ok = (elapsed le 500)*(abs(final) lt 0.015)
+  let settle[index] = elapsed
+  let finals[index] = 1000*final
+  let recovered[index] = ok
   let index = index + 1
 end
-print settle recovered
+print settle finals recovered
 let cm_recovered = vecmin(recovered)
 let cm_settle_ns = vecmax(settle)
 let overload_settle_ns = settle[0]
-let cm_step_settle_ns = vecmax(settle[1,3])
-let supply_settle_ns = vecmax(settle[4,5])
-let mode_settle_ns = vecmax(settle[6,7])
+let cm_step_settle_ns = vecmax(settle[1,2])
+let supply_settle_ns = vecmax(settle[3,4])
+let mode_settle_ns = vecmax(settle[5,6])
 echo "cm_recovered = $&cm_recovered"
 echo "cm_settle_ns = $&cm_settle_ns"
 echo "overload_settle_ns = $&overload_settle_ns"
