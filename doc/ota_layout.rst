@@ -10,10 +10,10 @@ when the schematic has a device that no table places.
 
 .. image:: ota_layout.png
 
-The layout measures 284 um by 54 um. Two rows face one routing channel. The nfets stand on the
+The layout measures 350 um by 56 um. Two rows face one routing channel. The nfets stand on the
 vss rail at the bottom, and the pfets hang under the vdd rail at the top in one n-well tied to
-vdd. The Miller and sense capacitors (cap_mim_m3_1) and resistors (res_high_po) sit at the two
-ends of the pfet row, outside the n-well, and the error amplifier's degeneration resistors xrd1
+vdd. The Miller capacitors (direct and cross-coupled) and sense capacitors (cap_mim_m3_1) and
+the resistors (res_high_po) sit at the two ends of the pfet row, outside the n-well, and the error amplifier's degeneration resistors xrd1
 and xrd2 end the nfet row.
 
 =========  ===========================  =====================================  ===========================
@@ -24,8 +24,8 @@ nfet       xinp, xinn (ABBA)            xtail halves, xnkp/xnkn, xnsp/xnsn,    b
                                                                                xne2, xrd1, xrd2 on the
                                                                                right
 pfet       xppb, xpvp, xpvn, xpc,       xpcp/xpcn, xpkp/xpkn, xp2p/xp2n,       none
-           xpck, xpd                    xrzp/xrzn, xccp/xccn, xrsp/xrsn,
-                                        xcsp/xcsn
+           xpck, xpd                    xrzp/xrzn, xccp/xccn, xcxp/xcxn,
+                                        xrsp/xrsn, xcsp/xcsn
 =========  ===========================  =====================================  ===========================
 
 Devices
@@ -111,7 +111,7 @@ the tap rails. Every test cell passes DRC and LVS.
 layout/extract.toml cestra_ota`` writes Magic's flat extraction to build/extracted/cestra_ota.spice,
 with every finger as a device of its own and every node's capacitance to substrate.
 layout/reduce.py then merges the fingers that share all four nets, the model and every size into
-one device with ``m`` and ``mult`` (216 transistors to 71) and keeps every other line. ngspice
+one device with ``m`` and ``mult`` (325 transistors to 65) and keeps every other line. ngspice
 solves the merged devices with the same currents and charges, and the kit's mismatch, which
 scales with 1/sqrt(w l mult), draws the spread of the fingers' mean. Both configurations name
 build/layout/cestra_ota.reduced.spice as the cell's extracted netlist, so signoff simulates it in

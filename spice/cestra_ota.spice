@@ -16,20 +16,23 @@ xpvn vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 xnvn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 150 uA a side in weak inversion for gm. The bodies tie to the tail in their own well,
-* which keeps 0.2 V on the tail at 0.85 V input, ss and -40 C
+* 400 uA a side in weak inversion, so that the pair and not the folding devices sets the
+* noise. The bodies tie to the tail in their own well, which keeps 0.2 V on the tail at
+* 0.85 V input, ss and -40 C
 xinp fp inp tail tail sky130_fd_pr__nfet_01v8_lvt w=213.3 l=0.18 ad=61.857 as=61.857 pd=427.18 ps=427.18
 xinn fn inn tail tail sky130_fd_pr__nfet_01v8_lvt w=213.3 l=0.18 ad=61.857 as=61.857 pd=427.18 ps=427.18
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 
-* folding sources, 250 uA, all of it set by the common-mode loop
+* folding sources, 450 uA, all of it set by the common-mode loop
 * With no fixed pmos part, the current they must supply (sink plus half tail) and the
 * error amplifier's tails are all nmos l=1 mirrors of ibias, so the balance holds over
 * corners. l=0.35 keeps the pc node pole far above the common-mode crossover
 xpcp fp pc vdd vdd sky130_fd_pr__pfet_01v8 w=113.4 l=0.35 ad=32.886 as=32.886 pd=227.38 ps=227.38
 xpcn fn pc vdd vdd sky130_fd_pr__pfet_01v8 w=113.4 l=0.35 ad=32.886 as=32.886 pd=227.38 ps=227.38
 
-* cascodes
+* cascodes and sinks
+* The sinks carry 50 uA, just enough for the cascodes, since their noise comes straight
+* to the folding nodes
 xpkp gp vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xpkn gn vcp fn vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xnkp gp vcn kp vss sky130_fd_pr__nfet_01v8 w=25 l=0.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -43,7 +46,10 @@ xn2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 
 xp2p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 ad=72.5 as=72.5 pd=500.58 ps=500.58
 xp2n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
-* miller compensation, 0.65 pF with about 1/gm2 of nulling resistance
+* miller compensation with about 1/gm2 of nulling resistance
+* The cross-coupled pair subtracts from the direct one for differential signals and adds
+* for common mode: 0.30 pF sets the differential crossover above 100 MHz for the band-edge
+* gain, and 1.26 pF keeps the common-mode crossover where the error pair's gain wants it
 xrzp gp zp vss sky130_fd_pr__res_high_po_5p73 l=4
 xrzn gn zn vss sky130_fd_pr__res_high_po_5p73 l=4
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
@@ -60,19 +66,19 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode error amplifier
 * the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
 * can be broken there after extraction
-* 80 uA a side. Degeneration of about 7.5 kohm between split tails costs no headroom.
-* It turns each uA of tail imbalance into about 10 mV of output common-mode error, and
-* less of it would cost the common-mode margin in slow mode at 105 C.
-* Both bodies sit at its midpoint em, so the pair shares one well. w=60 leaves 0.12 V
-* on the tails at ss and -40 C
+* 150 uA a side, a third of the folding sources' current. Degeneration of about 4.7 kohm
+* between split tails costs no headroom. Each uA of tail imbalance still moves the output
+* common mode by about 5.5 mV.
+* Both bodies sit at its midpoint em, so the pair shares one well. w=108 leaves 120 mV
+* of vds margin on the tails at ss and -40 C
 xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=1.4
 xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=1.4
-* 86.4 centres the output common-mode error between fs at 1.71 V and ff at 1.89 V, both
-* at -40 C, where the tails' vds sits at its two ends
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=151.5 l=1 ad=43.935 as=43.935 pd=303.58 ps=303.58
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=151.5 l=1 ad=43.935 as=43.935 pd=303.58 ps=303.58
+* 150.2 centres the extracted output common-mode error between ff and ss at -40 C over the input
+* common-mode range
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=150.2 l=1 ad=43.558 as=43.558 pd=300.98 ps=300.98
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=150.2 l=1 ad=43.558 as=43.558 pd=300.98 ps=300.98
 
 * mirror reference, 1:3 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
