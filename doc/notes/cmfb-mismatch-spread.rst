@@ -36,7 +36,8 @@ Attempts
    capacitance raised by cross-coupled capacitors (xcxp, xcxn) so that the common-mode
    crossover stays put. The sigma fell to 13.2 mV in fast mode and 9.7 mV in slow mode
    (``signoff sim signoff/cestra.toml residue_offset --corner tt --at fast=F --samples 20
-   --schematic``), 3 sigma 42.9 and 31.0 mV. Kept.
+   --schematic``), 3 sigma 42.9 and 31.0 mV, and to 13.1 and 9.4 mV with the amplifier
+   extracted (3 sigma 44.1 and 32.6 mV). Kept.
 2. The input pair's tail at l=2 (w=1600), to raise its output resistance and with it the
    loop's DC gain. No model bin of nfet_01v8 covers that size and ngspice stopped. Not kept.
 
