@@ -1,19 +1,118 @@
 Residue amplifier
 =================
 
-cestra_ota is a fully differential folded cascode with an nfet_01v8_lvt input pair (150 uA a
-side), a class-A second stage (500 uA a side) and Miller compensation of 0.65 pF with a nulling
-resistor. The common-mode loop senses the outputs through 40 kohm and 0.2 pF per side at cm,
-compares cm with vcm in an error pair with split tails and about 7.5 kohm of degeneration
-between them, and sets the whole 250 uA of each folding source through a 1:3 pfet mirror. The
-mirror's reference is cascoded by the folding cascodes' own bias, so its drain sits at the
-folding node voltage and the ratio does not depend on the mirror's length (l=0.35). The
-current that the folding sources must supply and the error pair's tails are all l=1 nmos
-mirrors of ibias, so the balance point moves only with the mirrors' vds. In slow
-mode a second diode finger on ibias halves every current.
+cestra_ota is a fully differential folded cascode with an nfet_01v8_lvt input pair (400 uA a
+side in fast mode), a class-A second stage (500 uA a side) and Miller compensation with a
+nulling resistor. Each side's Miller capacitance is split in two: a direct capacitor from the
+nulling node to its own output (0.78 pF) and a cross-coupled one to the other output (0.48 pF).
+Differential signals see the difference (0.30 pF), which puts the differential crossover at 41
+to 119 MHz in fast mode, and common-mode signals see the sum (1.26 pF), which holds the
+common-mode crossover at 31 to 51 MHz. The common-mode loop senses the outputs through 40 kohm
+and 0.2 pF per side at cm, compares cm with vcm in an error pair with split tails and about 4.7
+kohm of degeneration between them, and sets the whole 450 uA of each folding source through a 1:3 pfet mirror. The mirror's
+reference is cascoded by the folding cascodes' own bias, so its drain sits at the folding node
+voltage. The current that the folding sources must supply (sink plus half tail) and the error
+pair's tails are all l=1 nmos mirrors of ibias. In slow mode a second diode finger on ibias
+halves every current.
 
-Both pairs can be drawn as common-centroid quads in one well each. The input pair's bodies
-tie to its tail, and the error pair's bodies tie to the midpoint em of its degeneration.
+Both pairs are drawn as common-centroid quads in one well each. The input pair's bodies tie to
+its tail, and the error pair's bodies tie to the midpoint em of its degeneration.
+
+Sizes
+-----
+
+Currents are for fast mode at tt. Every mirror runs at about 1 uA per square at l=1.
+
+==============  ============================  ========  ==============================================
+Device          Size (um)                     Current   Reason
+==============  ============================  ========  ==============================================
+xinp, xinn      w=213.3 l=0.18, lvt           400 uA    weak inversion, gm sets the input noise
+xtail           w=800 l=1                     800 uA    mirror of ibias
+xpcp, xpcn      w=113.4 l=0.35                450 uA    short, so the pc pole stays above the
+                                                        common-mode crossover
+xnsp, xnsn      w=50 l=1                      50 uA     least current that keeps the cascodes on,
+                                                        to cut the sinks' noise
+xpkp, xnkp      w=35 l=0.35 lvt, w=25 l=0.25  50 uA     folding cascodes
+xn2p, xp2p      w=30 l=0.25, w=250 l=0.5 lvt  500 uA    second pole above 400 MHz into 1 pF and Rf
+xccp, xccn      MIM 19.7 x 19.7               0.78 pF   direct Miller part
+xcxp, xcxn      MIM 15.5 x 15.5               0.48 pF   cross-coupled Miller part
+xm1, xm2        w=108 l=0.18, lvt             150 uA    120 mV of vds margin on the tails at ss, -40 C
+xne1, xne2      w=150.2 l=1                   150 uA    centres the extracted output common mode
+xrd1, xrd2      res_high_po_0p35 l=1.4        2.4 kohm  degeneration, 4.7 kohm in all against 7.5
+xpc, xpck, xpd  w=37.8, 50.4 lvt, 37.8        150 uA    1:3 reference of the folding sources
+==============  ============================  ========  ==============================================
+
+Noise
+-----
+
+With the delay line's capacitance on the summing nodes the amplifier's noise gain is about 4.6
+at the band edge, so every device that adds current noise at the folding nodes counts as much as
+the input pair. In the first build the input pair (150 uA a side) made 28 % of the residue path's
+in-band output noise, the folding sinks (100 uA each, w=100, close to weak inversion) 30 % and the
+folding sources 14 %. The pair now runs at 400 uA a side with its width scaled to stay in weak
+inversion, so its gm is about 2.5 times higher. The sinks carry only 50 uA, which the cascodes
+need to stay on, so their gm halves. The sources carry 450 uA at the same current per square, so
+their gm rises less than the pair's. The amplifier's share of the output noise power falls by
+4.8 to 6.6 dB over the corners and modes, least at ss_hot.
+
+The figures come from a .noise run of the loop bench's circuit with the loop closed, the DAC at
+its middle code (two cells each way), trim code 3 and 0.90 V input common mode, integrated from
+10 kHz to the band edge (20 MHz fast, 10 MHz slow), with each device's contribution printed
+(``noise v(voutp,voutn) vdrivep dec 20 10k FB 1`` and ``print all`` in the summary plot). The
+first build is the schematic of d0a0fb9's amplifier in the same testbench.
+
+Band edge
+---------
+
+The closed loop's transimpedance at the band edge is held against that of the feedback network
+itself, which the loop bench measures on a second cestra_feedback instance whose summing side is
+held at the summing nodes' operating point. band_edge_ratio is the magnitude of the first over
+the second at 20 MHz (fast) or 10 MHz (slow), the worse of trim codes 0 and 7. It needs the
+differential loop's crossover well above the band edge at the code with the most capacitance on
+the summing nodes. With 0.65 pF of Miller capacitance and the first build's pair, the crossover
+was 19 to 28 MHz at tt and the ratio 0.79. The larger pair and 0.30 pF of differential Miller
+capacitance move it to 41 to 119 MHz in fast mode and 23 to 73 MHz in slow mode, where the ratio
+is 1.00 to 1.09 over the corners. The
+ratio rises above 1 because the feedback factor grows with frequency (Cf against the summing
+node), which leaves a small peak near the band edge.
+
+Cf is not stepped with the trim code. The ratio holds the amplifier's share at every corner, and
+the passive pole's own spread (15 MHz at ss_hot in fast mode) is already in the architecture's
+SNDR stack, where stage-2 quantization with that pole still sums to 55.06 dB when the other lines
+are met. A stepped Cf would add switches on the summing nodes, whose resistance and capacitance
+the delay line's fit would have to carry.
+
+Common-mode loop
+----------------
+
+Both loops share the Miller capacitors, so a smaller differential Miller capacitance would also
+raise the common-mode crossover. The cross-coupled capacitors xcxp and xcxn separate the two:
+they subtract from the direct ones for differential signals and add to them for common mode.
+The common-mode crossover stays at 31 to 51 MHz with 1.26 pF (about 52 MHz at tt in fast mode in
+the first build), which allowed the error pair's degeneration to be shortened to half its length (4.7 kohm between the split tails against 7.5 kohm). The output
+common-mode error per uA of imbalance between the tails fell from about 10 to 5.5 mV.
+
+The input pair's tail still closes a local common-mode loop of the opposite sign through Rf and
+the summing nodes, and the larger tail (800 uA) strengthens it. The common-mode loop gain at
+10 kHz is 25 to 35 dB over the corners and input common modes, a few dB below the first build's,
+and its sign at DC is the subject of the design note Common-mode loop gain negative at DC. The
+large-signal bench (benches/cm_recovery.sp) shows that the loop recovers from the cases that such
+a loop could latch in.
+
+The output common mode under mismatch is not yet within the architecture's 15 mV at 3 sigma.
+The mirror to the folding sources and the error pair's tails set it (design note Output common
+mode under mismatch).
+
+Large-signal recovery
+---------------------
+
+cm_recovery runs the residue path as the top cell wires it (outputs joined to the feedback side,
+cm joined to cmg) with the DAC held at its middle code. The driver overloads the input rail to
+rail for 0.5 us, then steps the common mode to 0.6 V and to 1.2 V for 0.5 us each. The supply
+then steps to the other end of its range and back, and the mode pin flips and returns. After each
+event the settling time runs from its last edge to the last exit of the output common mode from
+a 10 mV band around its final value. cm_recovered is 1 when every event settles within 500 ns at
+a final value within 15 mV of vcm.
 
 Ports
 -----
@@ -44,167 +143,143 @@ Ports
 Recorded runs
 -------------
 
-Every figure in this section comes from the schematic (no layout extracted) of
-spice/cestra_ota.spice at commit 0300b80, before the degeneration was lowered to 7.5 kohm. The
-common-mode figures that hold for the current netlist are in Common-mode loop, extracted.
+Every figure below names its run. "Extracted" is the amplifier as drawn by layout/cestra_ota.py
+at commit 45cbed7 and reduced by ``make layout``, and "schematic" is spice/cestra_ota.spice at the
+same commit (``--schematic``). The delay line, DAC, bias and feedback network are schematics in
+every run.
 
-Loop gains come from the loop bench, run as ``signoff sim signoff/cestra.toml loop --corner
-CORNER --at fast=F --at cm=CM`` with trim code 3. pm_cm with layout load is the same bench on
-a copy of the amplifier with 100 fF from pc and 20 fF from cm to vss, which stands for the
-layout's capacitance on those nodes. The specification's limits are 55 degrees for
-pm_diff_deg and 45 degrees for pm_cm_deg. The architecture's budget asks for 55 degrees of
-pm_cm_deg on the schematic, so that 10 degrees remain for layout, and 15 mV of cm_error_mv.
+Loop gains
+~~~~~~~~~~
 
-=========  ====  ======  ==========  ============  ===========  ===========  ========
-Corner     Mode  CM (V)   pm_cm_deg  pm_cm, load   pm_diff_deg  cm_error_mv  dc_cm_db
-=========  ====  ======  ==========  ============  ===========  ===========  ========
-tt         fast  0.85          74.7          71.2        120.4         -7.2      31.5
-tt         fast  0.90          75.0          71.5        120.2         -4.5      32.4
-tt         fast  0.95          75.1          71.7        120.0         -2.1      33.2
-tt         slow  0.85          66.2          62.2        115.4         -6.9      36.6
-tt         slow  0.90          66.4          62.4        115.1         -5.4      37.2
-tt         slow  0.95          66.6          62.6        114.8         -4.0      37.6
-ss_cold    fast  0.85          80.2          76.9        112.7          3.8      28.5
-ss_cold    fast  0.90          80.6          77.3        112.2          7.3      30.2
-ss_cold    fast  0.95          80.8          77.6        111.8         10.4      31.3
-ss_cold    slow  0.85          71.8          68.3        107.1         -0.4      34.1
-ss_cold    slow  0.90          72.1          68.6        107.0          1.6      35.1
-ss_cold    slow  0.95          72.3          68.8        106.9          3.3      35.8
-ss_hot     fast  0.85          76.7          73.3        120.7         -6.5      31.9
-ss_hot     fast  0.90          77.0          73.6        120.9         -3.9      32.9
-ss_hot     fast  0.95          77.1          73.8        121.0         -1.6      33.8
-ss_hot     slow  0.85          67.8          63.9        117.8         -7.6      37.3
-ss_hot     slow  0.90          68.0          64.1        117.7         -6.2      37.9
-ss_hot     slow  0.95          68.2          64.3        117.5         -4.9      38.4
-ff_cold    fast  0.85          72.3          68.6        113.1         -8.7      31.1
-ff_cold    fast  0.90          72.5          68.8        112.8         -6.0      32.0
-ff_cold    fast  0.95          72.7          69.0        112.5         -3.4      32.6
-ff_cold    slow  0.85          64.1          60.0        107.9         -7.0      36.0
-ff_cold    slow  0.90          64.3          60.2        107.6         -5.4      36.5
-ff_cold    slow  0.95          64.4          60.4        107.3         -3.8      36.8
-=========  ====  ======  ==========  ============  ===========  ===========  ========
+``signoff sim signoff/cestra.toml loop --corner tt,ss_cold,ss_hot,ff_cold --at fast=0,1 --at
+cm=0.85,0.9,0.95``, extracted. Each figure is the worse of trim codes 0 and 7, and fc_diff spans
+the two codes. dc_cm_db is the common-mode loop gain at 10 kHz.
 
-dc_cm_db is the common-mode loop gain at 10 kHz. It is not the error pair's own gain, because
-the input pair's tail conductance closes a path of the opposite sign through Rf and the
-summing nodes (see the design note Common-mode balance point).
+=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
+Corner   Mode  CM (V)  pm_diff_deg  pm_cm_deg  band_edge_ratio  cm_error_mv  dc_cm_db  fc_diff (MHz)
+=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
+tt       fast    0.85         76.6       68.4            1.094         -8.6      28.4     63 to  79
+tt       fast    0.90         76.6       68.6            1.093         -4.8      29.4     64 to  79
+tt       fast    0.95         76.8       68.8            1.092         -1.4      30.1     64 to  80
+tt       slow    0.85         76.9       57.8            1.076         -6.5      33.6     37 to  46
+tt       slow    0.90         76.9       58.0            1.075         -4.4      34.2     37 to  46
+tt       slow    0.95         76.9       58.2            1.075         -2.4      34.6     37 to  47
+ss_cold  fast    0.85         83.8       73.3            1.037          1.8      25.5     80 to  92
+ss_cold  fast    0.90         83.8       73.8            1.036          6.9      27.2     80 to  92
+ss_cold  fast    0.95         83.8       74.0            1.035         11.2      28.3     81 to  93
+ss_cold  slow    0.85         79.2       62.8            1.025         -0.6      31.2     45 to  53
+ss_cold  slow    0.90         78.8       63.2            1.024          2.2      32.1     45 to  53
+ss_cold  slow    0.95         78.3       63.4            1.024          4.6      32.8     46 to  53
+ss_hot   fast    0.85         75.2       69.5            1.010         -6.0      28.8     41 to  53
+ss_hot   fast    0.90         75.3       69.8            1.010         -2.4      29.9     42 to  53
+ss_hot   fast    0.95         75.4       70.1            1.009          0.9      30.7     42 to  54
+ss_hot   slow    0.85         75.0       58.6            1.001         -5.3      34.3     23 to  30
+ss_hot   slow    0.90         75.0       58.8            1.001         -3.4      34.9     23 to  30
+ss_hot   slow    0.95         75.0       59.0            1.001         -1.5      35.4     23 to  30
+ff_cold  fast    0.85         78.1       67.1            1.092        -11.7      28.0     97 to 118
+ff_cold  fast    0.90         78.1       67.3            1.091         -7.7      28.8     98 to 118
+ff_cold  fast    0.95         78.2       67.4            1.090         -4.1      29.5     98 to 119
+ff_cold  slow    0.85         78.5       56.9            1.071         -8.1      32.9     59 to  72
+ff_cold  slow    0.90         78.6       57.1            1.070         -5.8      33.4     60 to  72
+ff_cold  slow    0.95         78.6       57.3            1.070         -3.7      33.8     60 to  73
+=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
 
-HD3 at 0.8 Vppd output, 10 MHz in fast mode and 5 MHz in slow mode, DAC held (limit -50
-dBc), and the power-up case at ss_cold (the driver rising after the supply). benches/hd3.sp
-and benches/powerup.sp still instantiate the amplifier with its earlier port list, so both
-were run on copies of those decks whose amplifier instance has cm and cmg joined, and are a
-check of this netlist rather than the rows' own runs.
+The same bench on the schematic at 0.85 and 0.95 V gave pm_diff_deg 76.2 to 85.4 deg, pm_cm_deg
+57.3 to 75.6 deg (least at ff_cold in slow mode with 0.85 V) and band_edge_ratio 1.002 to 1.089,
+so both loops keep at least 55 deg on the schematic. Its output common mode is 3.7 to 9.1 mV
+higher than the extracted one (-2.7 to +17.2 mV, above 15 mV at ss_cold with 0.95 V in fast
+mode). The error pair's tails are centred on the extracted netlist, which the rows judge. The
+offset between the two netlists was not traced to a device.
 
-=======  ============  ============
-Corner   hd3_dbc fast  hd3_dbc slow
-=======  ============  ============
-tt              -89.0         -85.7
-ss_cold         -76.7         -82.2
-ss_hot          -85.6         -80.0
-ff_cold         -87.4         -90.6
-=======  ============  ============
+Noise
+~~~~~
 
-The power-up copy recovered in both modes at ss_cold (powerup_ok = 1, output common mode
-0.862 V in fast mode and 0.857 V in slow mode at the end of the run), and also at tt, ss_hot
-and ff_cold. The whole-stage power-up bench, which reaches the amplifier through the top cell,
-ran unchanged with ``signoff sim signoff/cestra.toml powerup_stage --corner ss_cold`` and
-recovered in both modes (powerup_ok = 1).
+In-band output noise of the residue path in uV rms, from the .noise run described in Noise, on
+the run folders of the loop runs above (extracted) against the first build's schematic amplifier
+in the same testbench. Amp. is the amplifier's own share, and No DAC is the change of the total
+without the DAC's share, which another change cuts separately. At 1 MHz the output density at tt
+is 83 nV/rtHz in fast mode and 86 nV/rtHz in slow mode (87 and 97 before). The schematic
+amplifier reads within 1.3 % of the extracted one at every point.
 
-Common-mode loop, extracted
----------------------------
+=======  ====  ============  ============  ===========  ===========  ==========  ===========
+Corner   Mode  Total before  Total after   Amp. before  Amp. after   Amp. (dB)   No DAC (dB)
+=======  ====  ============  ============  ===========  ===========  ==========  ===========
+tt       fast           640           427          542          271        -6.0        -4.9
+tt       slow           583           356          525          257        -6.2        -5.5
+ss_cold  fast           554           401          445          231        -5.7        -4.3
+ss_cold  slow           499           333          431          221        -5.8        -5.0
+ss_hot   fast           823           571          734          420        -4.8        -4.0
+ss_hot   slow           766           489          715          399        -5.1        -4.5
+ff_cold  fast           450           324          340          161        -6.5        -4.9
+ff_cold  slow           394           263          324          152        -6.6        -5.5
+=======  ====  ============  ============  ===========  ===========  ==========  ===========
 
-The table holds the loop bench with the amplifier extracted from its layout, at the locked
-corners from ``signoff sim signoff/cestra.toml loop --corner tt,ss_cold,ss_hot,ff_cold --at
-fast=0,1 --at cm=0.85,0.9,0.95`` and at the crossed corners from ``signoff sim
-tools/crossings.toml loop --corner CORNER --at fast=0,1 --at cm=0.85,0.95``, with the
-degeneration at l=2.8 and the error pair's tails at w=86.4. Each figure is the worse of trim
-codes 0 and 7. The crossed corners were not run at 0.90 V, where the error lies between its
-values at 0.85 and 0.95 V at every other corner.
+``signoff sim signoff/cestra.toml model --corner tt --at fast=1`` (extracted, the model as it
+stands at 5a3f8c2) gave sndr_db 55.405 and sndr_without_noise_db 57.385, so the noise alone limits
+SNDR at 59.8 dB, against 58.4 dB in the CI run of d0a0fb9 and the architecture's 62 dB. The model
+takes the DAC's noise at its end codes as well, where the DAC's reference mirror dominates, so
+the amplifier's 6 dB shows as 1.4 dB until the DAC's own noise is cut. The same command's second
+run (decisions = "stage") stopped on ``.param decisions={stage}`` before it simulated anything.
 
-==================  ====  ======  =========  ===========  ===========
-Corner              Mode  CM (V)  pm_cm_deg  pm_diff_deg  cm_error_mv
-==================  ====  ======  =========  ===========  ===========
-tt                  fast    0.85       74.4         76.3        -11.5
-tt                  fast    0.90       74.6         76.5         -9.2
-tt                  fast    0.95       74.7         76.7         -7.1
-tt                  slow    0.85       63.7         76.3         -9.1
-tt                  slow    0.90       63.9         76.5         -7.8
-tt                  slow    0.95       64.0         76.7         -6.6
-ss_cold             fast    0.85       79.5         86.5         -1.2
-ss_cold             fast    0.90       79.8         86.9          1.9
-ss_cold             fast    0.95       80.0         87.3          4.5
-ss_cold             slow    0.85       69.0         87.1         -3.0
-ss_cold             slow    0.90       69.2         87.3         -1.3
-ss_cold             slow    0.95       69.4         87.6          0.2
-ss_hot              fast    0.85       75.5         71.3        -10.8
-ss_hot              fast    0.90       75.7         71.5         -8.6
-ss_hot              fast    0.95       75.9         71.6         -6.6
-ss_hot              slow    0.85       64.3         70.5         -9.8
-ss_hot              slow    0.90       64.5         70.7         -8.6
-ss_hot              slow    0.95       64.7         70.9         -7.4
-ff_cold             fast    0.85       73.0         81.4        -13.0
-ff_cold             fast    0.90       73.2         81.6        -10.5
-ff_cold             fast    0.95       73.3         81.8         -8.3
-ff_cold             slow    0.85       62.8         82.6         -9.1
-ff_cold             slow    0.90       63.0         82.9         -7.7
-ff_cold             slow    0.95       63.1         83.1         -6.4
-ss_cold_rclow       fast    0.85       74.8         82.6          1.1
-ss_cold_rclow       fast    0.95       75.6         83.3          7.2
-ss_cold_rclow       slow    0.85       62.7         84.0         -2.2
-ss_cold_rclow       slow    0.95       63.5         84.7          1.1
-ss_hot_rclow        fast    0.85       69.3         68.3         -8.1
-ss_hot_rclow        fast    0.95       69.9         68.7         -3.5
-ss_hot_rclow        slow    0.85       56.9         68.4         -8.5
-ss_hot_rclow        slow    0.95       57.4         68.8         -6.1
-ff_hot_lowv         fast    0.85       68.6         67.0         -9.8
-ff_hot_lowv         fast    0.95       68.9         67.3         -5.9
-ff_hot_lowv         slow    0.85       57.2         66.9         -9.2
-ff_hot_lowv         slow    0.95       57.5         67.2         -7.0
-ff_hot_lowv_rchigh  fast    0.85       74.5         69.7        -12.4
-ff_hot_lowv_rchigh  fast    0.95       74.8         70.0         -8.6
-ff_hot_lowv_rchigh  slow    0.85       64.5         68.8        -10.5
-ff_hot_lowv_rchigh  slow    0.95       64.7         69.1         -8.3
-ff_cold_rchigh      fast    0.85       77.8         85.1        -14.2
-ff_cold_rchigh      fast    0.95       78.0         85.5         -9.6
-ff_cold_rchigh      slow    0.85       68.9         85.4         -9.8
-ff_cold_rchigh      slow    0.95       69.2         85.8         -7.0
-sf_cold             fast    0.85       73.5         84.7         -9.5
-sf_cold             fast    0.95       73.6         85.2         -4.8
-sf_cold             slow    0.85       63.8         85.3         -8.0
-sf_cold             slow    0.95       64.1         85.9         -5.2
-fs_cold             fast    0.85       79.8         83.3          7.3
-fs_cold             fast    0.95       80.5         84.0         13.5
-fs_cold             slow    0.85       68.6         84.2          2.4
-fs_cold             slow    0.95       69.2         84.8          5.8
-==================  ====  ======  =========  ===========  ===========
+Linearity, start-up and recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output common mode is within -14.2 to +13.5 mV of vcm (limit 15 mV). The ends are ff, 1.89
-V and -40 C with high passives at 0.85 V and fs, 1.71 V and -40 C at 0.95 V, both in fast mode,
-so less than 1 mV of margin is left at the low end. The least pm_cm_deg is 56.9 degrees, in slow
-mode at ss, 1.71 V and 105 C with low passives, 1.9 degrees above the 55 degrees that the
-architecture's 10 degree layout allowance asks for. The design note Output common-mode spread
-over the crossed corners gives the cause of the spread and the changes that were tried.
+Extracted. hd3 is ``signoff sim signoff/cestra.toml hd3 --corner ss_cold --at fast=0,1 --at
+cm=0.85,0.9,0.95`` (limit -50 dBc), powerup and cm_recovery the same command at ss_cold in both
+modes. Settling times are in ns.
 
-The hd3 bench with the amplifier extracted gave -81.3 dBc at ss, 1.71 V and -40 C in fast mode
-with 0.95 V input common mode (``signoff sim signoff/cestra.toml hd3 --corner ss_cold --at
-fast=1 --at cm=0.95``, limit -50 dBc). The change moves the supply current by about 1 uA.
+===============================  ==============  ==============
+Figure (ss_cold)                 Fast mode       Slow mode
+===============================  ==============  ==============
+hd3_dbc at 0.85, 0.90, 0.95 V    -74.5, -79.2,   -67.4, -71.6,
+                                 -78.8           -68.8
+powerup_ok, output common mode   1, 0.862 V      1, 0.857 V
+cm_recovered                     1               1
+overload_settle_ns               135.5           277.5
+cm_step_settle_ns                19.4            10.3
+supply_settle_ns                 4.1             5.8
+mode_settle_ns                   22.0            22.0
+===============================  ==============  ==============
+
+Mismatch
+~~~~~~~~
+
+``signoff sim signoff/cestra.toml residue_offset --corner tt --at fast=F --samples 20``,
+extracted, 20 fixed seeds.
+
+===========================  ============  ============  ==========
+Figure                       Fast mode     Slow mode     Limit
+===========================  ============  ============  ==========
+residue_offset_mv, sigma     6.22          6.39
+residue_offset_mv, 3 sigma   -21.5         -22.0         35
+cm_error_mv, sigma           13.1          9.39
+cm_error_mv, 3 sigma         -44.1         -32.6         15 (unmet)
+===========================  ============  ============  ==========
 
 Supply current and headroom
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier's own supply current, read through a 0 V source in series with its vdd pin in a
-copy of the amplifier at the loop bench's operating point, is 1.90 mA in fast mode and 1.00 mA
-in slow mode at typical with 0.90 V input common mode (limits 3.5 mA and 1.8 mA).
-
-At the same operating points, every device has at least 100 mV of vds beyond vdsat. The
-table gives the smallest margin over input common mode 0.85, 0.90 and 0.95 V and the device
-that has it. The mode switch xswb is left out because it is a closed switch in slow mode, and
-the slow-mode diode finger xnbx because it carries no current in fast mode.
+The amplifier's own supply current is the sum of its pfets' currents from vdd at the loop bench's
+operating point (schematic, trim code 3). It is 2.40 mA in fast mode and 1.25 mA in slow mode at
+tt with 0.90 V input common mode (1.90 and 1.00 mA in the first build), against the architecture's
+3.5 mA and 1.8 mA. At the same operating points every device keeps at least 100 mV of vds beyond
+vdsat. The table gives the smallest margin over input common mode 0.85 and 0.95 V and the device
+that has it. The mode switch xswb and the slow-mode diode finger xnbx are left out.
 
 =======  ==============  ==============
 Corner   Fast mode (mV)  Slow mode (mV)
 =======  ==============  ==============
-ss_cold  122 (xne2)      153 (xnsp)
-ss_hot   185 (xne1)      219 (xpc)
-ff_cold  210 (xtail)     187 (xnsp)
-tt       197 (xtail)     211 (xnsp)
+ss_cold  121 (xne2)      162 (xne2)
+ss_hot   190 (xne1)      221 (xpc)
+ff_cold  219 (xtail)     216 (xnsp)
+tt       199 (xtail)     238 (xnsp)
 =======  ==============  ==============
+
+Layout
+~~~~~~
+
+``signoff run -j 2 signoff/ota.toml`` ended SIGNOFF PASS: no DRC violation, LVS match (43
+devices and 12 ports), 1694 fF of extracted wiring, pm_diff_extracted 75.0 to 83.8 deg over the
+four corners in both modes, the planted gate swap caught by LVS, and 19530 um\ :sup:`2` of area.
+
+PLACEHOLDER_POWER

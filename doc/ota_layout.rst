@@ -126,45 +126,28 @@ the configuration pointed at Magic's netlist).
 Results
 -------
 
-The figures below come from the CI run of 6a22dcb (``signoff run signoff/ota.toml`` inside
-``bash .ci/run``, verdict SIGNOFF PASS), on the reduced extraction, whose loop testbench runs the
-two end trim codes and prints the worse. The CI run of c585867, on Magic's netlist before the
-reduction, gave the same figures to the digits shown. DRC ran the kit's KLayout deck on one thread with the front-end, back-end and
-off-grid rules, and Magic's full rules. Density and antenna rules were not run.
+The figures below come from ``signoff run -j 2 signoff/ota.toml`` on the netlist of 45cbed7,
+verdict SIGNOFF PASS, on the reduced extraction, whose loop testbench runs the two end trim codes
+and prints the worse. DRC ran the kit's KLayout deck on one thread with the front-end, back-end
+and off-grid rules, and Magic's full rules. Density and antenna rules were not run.
 
 =====================  ===========================================================
 Check                  Result
 =====================  ===========================================================
 drc                    no violation in either deck
-lvs                    Magic's flattened extraction and netgen match uniquely
-pex                    capacitance only (parasitics "c"), 1227 fF of wiring
-pm_diff_extracted      69.9 deg worst (ss_hot, fast=1), 69.9 to 86.6 deg over
+lvs                    43 devices and 12 ports match
+pex                    capacitance only (parasitics "c"), 1694 fF of wiring
+pm_diff_extracted      75.0 deg worst (ss_hot, fast=0), 75.0 to 83.8 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs
-area                   15226 um\ :sup:`2` (signoff's figure)
+area                   19530 um\ :sup:`2` (signoff's figure)
 =====================  ===========================================================
 
-The loop testbench also prints the common-mode margin and the output common-mode error. The
-table holds them for the extracted netlist from the stage's rows in the same CI run
-(signoff/cestra.toml, input common mode 0.9 V). Only pm_diff_deg has a row in signoff/ota.toml.
-The schematic was not run on this commit.
-
-=========  ====  ===========  =========  ===========
-Corner     fast  pm_diff_deg  pm_cm_deg  cm_error_mv
-=========  ====  ===========  =========  ===========
-tt         0     76.3         63.7       -7.8
-tt         1     74.8         74.5       -9.3
-ss_cold    0     86.6         69.0       -1.4
-ss_cold    1     84.7         79.7       1.6
-ss_hot     0     70.5         64.4       -8.5
-ss_hot     1     69.9         75.6       -8.7
-ff_cold    0     82.6         62.9       -7.8
-ff_cold    1     79.9         73.2       -10.6
-=========  ====  ===========  =========  ===========
-
-On the commit bebd318, before the common-mode loop's degeneration was lowered, the layout cost
-2.0 to 2.9 degrees of differential margin against the schematic, and the extracted common-mode
-margin was 1.2 to 3.4 degrees above the schematic's at every point.
+The common-mode margin, the band-edge ratio and the output common-mode error of the extracted
+amplifier are in the loop table of the residue amplifier's page, from the stage's configuration.
+Against the schematic, the layout costs 0.8 to 1.8 degrees of differential margin and 0.3 to 1.7
+degrees of common-mode margin at 0.85 and 0.95 V, and lowers the output common mode by 3.7 to 9.1
+mV.
 
 Planted fault
 -------------
