@@ -282,4 +282,10 @@ Layout
 devices and 12 ports), 1694 fF of extracted wiring, pm_diff_extracted 75.0 to 83.8 deg over the
 four corners in both modes, the planted gate swap caught by LVS, and 19530 um\ :sup:`2` of area.
 
-PLACEHOLDER_POWER
+Whole stage
+~~~~~~~~~~~
+
+``signoff sim signoff/cestra.toml leakage --corner tt --at fast=1``, extracted: power_mw 5.028
+(4.12 in the CI run of d0a0fb9, limit 12 mW), leakage_pct 2.85 % at trim code 3 and
+residue_peak_pct 55.4 %. The row leakage_cm_low's run at 0.85 V input common mode gave 2.60 %
+and 5.021 mW. Slow mode was not run.
