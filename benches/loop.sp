@@ -55,9 +55,9 @@ iinjectp 0 sp dc 0 ac 0
 iinjectn 0 sn dc 0 ac 0 180
 
 * a second feedback network, its summing side held at the summing nodes' operating point,
-* gives the response of Rf and Cf with an ideal amplifier at the same corner and mode
-xfastbar fast vss vss vdd vdd fastbar sky130_fd_sc_hd__inv_2
-xfeedbackideal idealp idealn idealsp idealsn fast fastbar vdd vss cestra_feedback
+* gives the response of Rf and Cf with an ideal amplifier at the same corner and mode; its
+* mode pins hang on the residue path's own mode drivers
+xfeedbackideal idealp idealn idealsp idealsn xresidue.fastd xresidue.fastb vdd vss cestra_feedback
 videalp idealp 0 dc 0.9 ac 0
 videaln idealn 0 dc 0.9 ac 0 180
 videalsp idealsp 0 dc 0.9
@@ -115,7 +115,8 @@ while const.index < 2
   alter @videalp[acmag]=0.5
   alter @videaln[acmag]=0.5
   ac lin 1 $&const.edge $&const.edge
-  let closed = (v(voutp)-v(voutn))/1
+  * 0.5 A into each summing node, so the output difference is the transimpedance
+  let closed = v(voutp)-v(voutn)
   let ideal = 1/(videaln#branch-videalp#branch)
   let const.bandedge[const.index] = mag(closed)/mag(ideal)
   alter @iinjectp[acmag]=0
