@@ -216,9 +216,11 @@ ff_cold  slow           394           263          324          152        -6.6 
 
 ``signoff sim signoff/cestra.toml model --corner tt --at fast=1`` (extracted, the model as it
 stands at 5a3f8c2) gave sndr_db 55.405 and sndr_without_noise_db 57.385, so the noise alone limits
-SNDR at 59.8 dB, against 58.4 dB in the CI run of d0a0fb9 and the architecture's 62 dB. The model
-takes the DAC's noise at its end codes as well, where the DAC's reference mirror dominates, so
-the amplifier's 6 dB shows as 1.4 dB until the DAC's own noise is cut. The same command's second
+SNDR at 59.8 dB, against the architecture's 62 dB. The same command on a copy of the tree with the
+first build's amplifier (schematic) gave 54.799 and 57.395 dB, a noise-only figure of 58.3 dB. The
+model takes the DAC's noise at its end codes as well, where the DAC's reference mirror dominates,
+so the amplifier's 6 dB shows as 1.5 dB until the DAC's own noise is cut. Slow mode and the other
+corners were not run through the model. The same command's second
 run (decisions = "stage") stopped on ``.param decisions={stage}`` before it simulated anything.
 
 Linearity, start-up and recovery
