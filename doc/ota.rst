@@ -9,11 +9,11 @@ Differential signals see the difference (0.30 pF), which puts the differential c
 to 119 MHz in fast mode, and common-mode signals see the sum (1.26 pF), which holds the
 common-mode crossover at 31 to 51 MHz. The common-mode loop senses the outputs through 40 kohm
 and 0.2 pF per side at cm, compares cm with vcm in an error pair with split tails and about 4.7
-kohm of degeneration between them, and sets the whole 450 uA of each folding source through a 1:3 pfet mirror. The mirror's
-reference is cascoded by the folding cascodes' own bias, so its drain sits at the folding node
-voltage. The current that the folding sources must supply (sink plus half tail) and the error
-pair's tails are all l=1 nmos mirrors of ibias. In slow mode a second diode finger on ibias
-halves every current.
+kohm of degeneration between them, and sets the whole 450 uA of each folding source through a
+1:3 pfet mirror. The mirror's reference is cascoded by the folding cascodes' own bias, so its
+drain sits at the folding node voltage. The current that the folding sources must supply (sink
+plus half tail) and the error pair's tails are all l=1 nmos mirrors of ibias. In slow mode a
+second diode finger on ibias halves every current.
 
 Both pairs are drawn as common-centroid quads in one well each. The input pair's bodies tie to
 its tail, and the error pair's bodies tie to the midpoint em of its degeneration.
@@ -72,9 +72,9 @@ differential loop's crossover well above the band edge at the code with the most
 the summing nodes. With 0.65 pF of Miller capacitance and the first build's pair, the crossover
 was 19 to 28 MHz at tt and the ratio 0.79. The larger pair and 0.30 pF of differential Miller
 capacitance move it to 41 to 119 MHz in fast mode and 23 to 73 MHz in slow mode, where the ratio
-is 1.00 to 1.09 over the corners. The
-ratio rises above 1 because the feedback factor grows with frequency (Cf against the summing
-node), which leaves a small peak near the band edge.
+is 1.00 to 1.09 over the corners. The ratio exceeds 1 at every corner, up to 1.094 at tt in fast
+mode, so the closed loop peaks slightly at the band edge. The leakage bench and the model take the
+closed-loop response from simulation, so the peak enters both.
 
 Cf is not stepped with the trim code. The ratio holds the amplifier's share at every corner, and
 the passive pole's own spread (15 MHz at ss_hot in fast mode) is already in the architecture's
@@ -87,10 +87,11 @@ Common-mode loop
 
 Both loops share the Miller capacitors, so a smaller differential Miller capacitance would also
 raise the common-mode crossover. The cross-coupled capacitors xcxp and xcxn separate the two:
-they subtract from the direct ones for differential signals and add to them for common mode.
-The common-mode crossover stays at 31 to 51 MHz with 1.26 pF (about 52 MHz at tt in fast mode in
-the first build), which allowed the error pair's degeneration to be shortened to half its length (4.7 kohm between the split tails against 7.5 kohm). The output
-common-mode error per uA of imbalance between the tails fell from about 10 to 5.5 mV.
+they subtract from the direct ones for differential signals and add to them for common mode. The
+common-mode crossover stays at 31 to 51 MHz with 1.26 pF (about 52 MHz at tt in fast mode in the
+first build), which allowed the error pair's degeneration to be shortened to half its length
+(4.7 kohm between the split tails against 7.5 kohm). The output common-mode error per uA of
+imbalance between the tails fell from about 10 to 5.5 mV.
 
 The input pair's tail still closes a local common-mode loop of the opposite sign through Rf and
 the summing nodes, and the larger tail (800 uA) strengthens it. The common-mode loop gain at
