@@ -227,15 +227,27 @@ run (decisions = "stage") stopped on ``.param decisions={stage}`` before it simu
 Linearity, start-up and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted. hd3 is ``signoff sim signoff/cestra.toml hd3 --corner ss_cold --at fast=0,1 --at
-cm=0.85,0.9,0.95`` (limit -50 dBc), powerup and cm_recovery the same command at ss_cold in both
-modes. Settling times are in ns.
+Extracted. hd3_dbc comes from ``signoff sim signoff/cestra.toml hd3 --corner CORNER --at
+fast=0,1 --at cm=CM`` (limit -50 dBc), at 0.85, 0.90 and 0.95 V at ss_cold and at 0.90 V
+elsewhere. The worst is -67.4 dBc, at ss_cold in slow mode with 0.85 V.
+
+=======  ======  ============  ============
+Corner   CM (V)  Fast (dBc)    Slow (dBc)
+=======  ======  ============  ============
+tt       0.90    -75.5         -71.0
+ss_cold  0.85    -74.5         -67.4
+ss_cold  0.90    -79.2         -71.6
+ss_cold  0.95    -78.8         -68.8
+ss_hot   0.90    -75.0         -68.3
+ff_cold  0.90    -79.0         -75.3
+=======  ======  ============  ============
+
+powerup and cm_recovery are the same command at ss_cold in both modes. Settling times are in
+ns.
 
 ===============================  ==============  ==============
 Figure (ss_cold)                 Fast mode       Slow mode
 ===============================  ==============  ==============
-hd3_dbc at 0.85, 0.90, 0.95 V    -74.5, -79.2,   -67.4, -71.6,
-                                 -78.8           -68.8
 powerup_ok, output common mode   1, 0.862 V      1, 0.857 V
 cm_recovered                     1               1
 overload_settle_ns               135.5           277.5
