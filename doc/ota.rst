@@ -215,14 +215,28 @@ ff_cold  fast           450           324          340          161        -6.5 
 ff_cold  slow           394           263          324          152        -6.6        -5.5
 =======  ====  ============  ============  ===========  ===========  ==========  ===========
 
-``signoff sim signoff/cestra.toml model --corner tt --at fast=1`` (extracted, the model as it
-stands at 5a3f8c2) gave sndr_db 55.405 and sndr_without_noise_db 57.385, so the noise alone limits
-SNDR at 59.8 dB, against the architecture's 62 dB. The same command on a copy of the tree with the
-first build's amplifier (schematic) gave 54.799 and 57.395 dB, a noise-only figure of 58.3 dB. The
-model takes the DAC's noise at its end codes as well, where the DAC's reference mirror dominates,
-so the amplifier's 6 dB shows as 1.5 dB until the DAC's own noise is cut. Slow mode and the other
-corners were not run through the model. The same command's second
-run (decisions = "stage") stopped on ``.param decisions={stage}`` before it simulated anything.
+``signoff sim signoff/cestra.toml model --corner CORNER --at fast=F`` ran with the amplifier
+extracted and the model as it stands at 5a3f8c2. The noise-only figure is -10
+log10(10^(-sndr_db/10) - 10^(-sndr_without_noise_db/10)).
+
+=======  ====  =======  =====================  ==========  ===========================
+Corner   Mode  sndr_db  sndr_without_noise_db  Noise only  sndr_calibrated_here_db
+=======  ====  =======  =====================  ==========  ===========================
+tt       fast  55.405   57.385                 59.8        55.405
+tt       slow  57.267   60.184                 60.4        57.267
+ss_hot   fast  39.886   39.979                 56.6        55.62
+=======  ====  =======  =====================  ==========  ===========================
+
+The same command at tt in fast mode on a copy of the tree with the first build's amplifier
+(schematic) gave 54.799 and 57.395 dB, a noise-only figure of 58.3 dB. The model takes the DAC's
+noise at its end codes as well, where the DAC's reference mirror dominates, so the amplifier's 6
+dB shows as 1.5 dB at tt until the DAC's own noise is cut. At ss_hot the recombination is held
+from 1.8 V and 27 C and its error sets sndr_db, so the noise-only figure there rests on a
+difference of 0.09 dB and is a rough one. It is well short of 62 dB, since the passive pole at
+about 15 MHz lets the stage-2 filter lift the noise. With the recombination fitted at ss_hot the
+model reads 55.62 dB, against 53.79 dB for the first build in the design review. No run reaches
+the architecture's 62 dB thermal line. Each command's second run (decisions = "stage") stopped
+on ``.param decisions={stage}`` before it simulated anything.
 
 Linearity, start-up and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
