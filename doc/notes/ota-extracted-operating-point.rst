@@ -11,5 +11,5 @@ The fallback comes from the amplifier, not from the bench's reference feedback n
 bench of 5a3f8c2 with the new amplifier falls back at tt in fast mode as well, and both benches
 print the same pm_diff_deg, pm_cm_deg and cm_error_mv to five digits. A DC iteration limit of
 500 (``option itl1=500``) did not help. The figures agree with the schematic's within the
-layout's own shifts (doc/ota_layout.rst), so the operating point that the fallback finds is taken
-as the circuit's. No fix is in place.
+layout's own shifts (Residue amplifier layout, Results), so the operating point that the
+fallback finds is taken as the circuit's. No fix is in place.
