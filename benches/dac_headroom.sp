@@ -9,13 +9,13 @@ xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xflashload ibflash ibflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* units split two and two between the sides through kit buffers, so each summing node gets
-* only the common-mode current
+* units split two and two between the sides through kit buffers, and the dither cell's two
+* switches both on, so each summing node gets only the common-mode current
 vhighraw highraw 0 {vdd}
 vlowraw lowraw 0 0
 xbufhigh highraw 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xbuflow lowraw 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
-xdac sp sn low low high high high high low low ibdac vdd 0 cestra_dac
+xdac sp sn low low high high high high low low low low ibdac vdd 0 cestra_dac
 
 * each pin reaches its summing node through 4 kohm of delay line and the output through 8 kohm
 vsum summing 0 {(2*cm + vdd/2)/3}
@@ -29,7 +29,7 @@ let worst = 1
 set worstname = none
 
 * margin vds - vdsat of every device that must stay saturated, switches left out
-foreach device xnrefc.msky130_fd_pr__nfet_01v8 xnref.msky130_fd_pr__nfet_01v8 xncopy1.msky130_fd_pr__nfet_01v8 xncopy2.msky130_fd_pr__nfet_01v8 xncasb.msky130_fd_pr__nfet_01v8 xnsp0.msky130_fd_pr__nfet_01v8 xnsp1.msky130_fd_pr__nfet_01v8 xnsp2.msky130_fd_pr__nfet_01v8 xnsp3.msky130_fd_pr__nfet_01v8 xnsn0.msky130_fd_pr__nfet_01v8 xnsn1.msky130_fd_pr__nfet_01v8 xnsn2.msky130_fd_pr__nfet_01v8 xnsn3.msky130_fd_pr__nfet_01v8 xncp.msky130_fd_pr__nfet_01v8 xncn.msky130_fd_pr__nfet_01v8
+foreach device xnrefc.msky130_fd_pr__nfet_01v8 xnref.msky130_fd_pr__nfet_01v8 xncopy1.msky130_fd_pr__nfet_01v8 xncopy2.msky130_fd_pr__nfet_01v8 xncasb.msky130_fd_pr__nfet_01v8 xnsp0.msky130_fd_pr__nfet_01v8 xnsp1.msky130_fd_pr__nfet_01v8 xnsp2.msky130_fd_pr__nfet_01v8 xnsp3.msky130_fd_pr__nfet_01v8 xnsn0.msky130_fd_pr__nfet_01v8 xnsn1.msky130_fd_pr__nfet_01v8 xnsn2.msky130_fd_pr__nfet_01v8 xnsn3.msky130_fd_pr__nfet_01v8 xnspd.msky130_fd_pr__nfet_01v8 xnsnd.msky130_fd_pr__nfet_01v8 xncp.msky130_fd_pr__nfet_01v8 xncn.msky130_fd_pr__nfet_01v8
   set path = "@m.xdac.$device"
   let margin = abs({$path}[vds]) - abs({$path}[vdsat])
   echo "margin of $device: $&margin"
@@ -38,7 +38,7 @@ foreach device xnrefc.msky130_fd_pr__nfet_01v8 xnref.msky130_fd_pr__nfet_01v8 xn
     set worstname = "dac $device"
   end
 end
-foreach device xpref.msky130_fd_pr__pfet_01v8 xpcopy.msky130_fd_pr__pfet_01v8 xps0.msky130_fd_pr__pfet_01v8 xps1.msky130_fd_pr__pfet_01v8 xps2.msky130_fd_pr__pfet_01v8 xps3.msky130_fd_pr__pfet_01v8
+foreach device xpref.msky130_fd_pr__pfet_01v8 xpcopy.msky130_fd_pr__pfet_01v8 xps0.msky130_fd_pr__pfet_01v8 xps1.msky130_fd_pr__pfet_01v8 xps2.msky130_fd_pr__pfet_01v8 xps3.msky130_fd_pr__pfet_01v8 xpsd.msky130_fd_pr__pfet_01v8
   set path = "@m.xdac.$device"
   let margin = abs({$path}[vds]) - abs({$path}[vdsat])
   echo "margin of $device: $&margin"
@@ -47,7 +47,7 @@ foreach device xpref.msky130_fd_pr__pfet_01v8 xpcopy.msky130_fd_pr__pfet_01v8 xp
     set worstname = "dac $device"
   end
 end
-foreach device xprefc.msky130_fd_pr__pfet_01v8_lvt xpcasb.msky130_fd_pr__pfet_01v8_lvt xpc0.msky130_fd_pr__pfet_01v8_lvt xpc1.msky130_fd_pr__pfet_01v8_lvt xpc2.msky130_fd_pr__pfet_01v8_lvt xpc3.msky130_fd_pr__pfet_01v8_lvt
+foreach device xprefc.msky130_fd_pr__pfet_01v8_lvt xpcasb.msky130_fd_pr__pfet_01v8_lvt xpc0.msky130_fd_pr__pfet_01v8_lvt xpc1.msky130_fd_pr__pfet_01v8_lvt xpc2.msky130_fd_pr__pfet_01v8_lvt xpc3.msky130_fd_pr__pfet_01v8_lvt xpcd.msky130_fd_pr__pfet_01v8_lvt
   set path = "@m.xdac.$device"
   let margin = abs({$path}[vds]) - abs({$path}[vdsat])
   echo "margin of $device: $&margin"

@@ -118,7 +118,7 @@ def printed(text, name):
 
 RESIDUE_PATH = f"""
 xresidue inp inn sp sn voutp voutn voutp voutn cm cm vdd vdd 0 0 0 0 vdd vdd
-+ fast trim0 trim1 trim2 vcm ibota ibdacin vdd 0 cestra_residue
++ 0 0 fast trim0 trim1 trim2 vcm ibota ibdacin vdd 0 cestra_residue
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 vdacbias ibdac ibdacin 0
 xflashload ibflash ibflash 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

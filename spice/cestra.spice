@@ -21,10 +21,10 @@ xswpn cslown fast sn cslown sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.
 * the amplifier's outputs (outp, outn) and the feedback side (fbp, fbn), and the common-mode
 * sense node (cm) and the error amplifier's gate (cmg). The top cell joins both pairs.
 .subckt cestra_residue vinp vinn sp sn outp outn fbp fbn cm cmg dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3
-+ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss
++ ddp ddn fast trim0 trim1 trim2 vcm ibota ibdac vdd vss
 
 xlattice vinp vinn sp sn t0 t0b t1 t1b t2 t2b s sb s0 s0b s1 s1b s2 s2b vdd vss cestra_lattice
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd vss cestra_dac
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn ibdac vdd vss cestra_dac
 xota sn sp outp outn cm cmg vcm ibota fastd fastb vdd vss cestra_ota
 xfeedback fbp fbn sp sn fastd fastb vdd vss cestra_feedback
 
