@@ -25,8 +25,13 @@ rdrivern sourcen vinn 50
 vclock clockraw 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xclockbuffer clockraw 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-xflash vinp vinn clk ibias q0 q1 q2 q3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
+* dither register reset through a kit buffer, released before the first rising edge
+vresetraw resetraw 0 pwl(0 0 {period/4} 0 {period/4+100p} {vdd})
+xresetbuffer resetraw 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
+
+xflash vinp vinn clk rstb ibias q0 q1 q2 q3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd 0
++ cestra_flash
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn ibdac vdd 0 cestra_dac
 
 * summing nodes: the amplifier holds them near (2 cm + vdd/2)/3, about 200 ohm a side at the
 * band edge, and the feedback capacitor and the delay line add about a picofarad each

@@ -17,13 +17,18 @@ xtrim0drv trimsrc 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 xtrim1drv trimsrc 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
 xtrim2drv trim2src 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_2
 
+* dither register reset, released in the first clock period after the supply ramp; an xnor
+* register left unreset while the supply rises can wake in its all-one state and stay there
+vrstbsrc rstbsrc 0 pwl(0 0 {1u+2.5n*(2-fast)} 0 {1u+2.5n*(2-fast)+100p} {vdd})
+xrstbdrv rstbsrc 0 0 vdrv vdrv rstb sky130_fd_sc_hd__buf_2
+
 * driver held at 0 V until the supply is up
 vdrivep drivep 0 pwl(0 0 1.5u 0 1.7u 0.9)
 vdriven driven 0 pwl(0 0 1.5u 0 1.7u 0.9)
 rsourcep drivep vinp 50
 rsourcen driven vinn 50
 
-xstage vinp vinn voutp voutn clk fast trim0 trim1 trim2 d0 d1 d2 d3 vdd 0 cestra
+xstage vinp vinn voutp voutn clk rstb fast trim0 trim1 trim2 d0 d1 d2 d3 dither vdd 0 cestra
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

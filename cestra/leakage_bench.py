@@ -225,28 +225,36 @@ def stimulus(mode, vdd, code, source_peak=None):
     for pin, level in control_levels(code, mode.fast, vdd).items():
         lines.append(f"v{pin}src {pin}src 0 {level}")
         lines.append(f"x{pin}drv {pin}src 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
+    # the dither register's reset, released a quarter period before the first rising clock edge
+    release = period / 4
+    lines.append(f"vrstbsrc rstbsrc 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})")
+    lines.append("xrstbdrv rstbsrc 0 0 vdrv vdrv rstb sky130_fd_sc_hd__buf_2")
     return "\n".join(lines) + "\n"
 
 
-STAGE = f"""xstage vinp vinn voutp voutn clkpin fast trim0 trim1 trim2 d0 d1 d2 d3 vdd 0 cestra
+STAGE = f"""xstage vinp vinn voutp voutn clkpin rstb fast trim0 trim1 trim2 d0 d1 d2 d3 dither vdd 0 cestra
 cloadp voutp 0 {LOAD_FARADS}
 cloadn voutn 0 {LOAD_FARADS}
 cdigital0 d0 0 10f
 cdigital1 d1 0 10f
 cdigital2 d2 0 10f
 cdigital3 d3 0 10f
+cdigitaldither dither 0 10f
 """
 
 
-# the flash, flip-flop and DAC path into held summing nodes, clocked as in the top cell
+# the flash, flip-flop and DAC path into held summing nodes, clocked as in the top cell. The dither
+# register is held in reset, so the dither cell stays on one side and adds only a DC term, which
+# the tone fit removes
 PATH_CIRCUIT = f"""vsp sp 0 {COMMON_MODE}
 vsn sn 0 {COMMON_MODE}
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
 cw_clkf clkf 0 30f
-xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ibdac vdd 0 cestra_dac
+xflash vinp vinn clkf 0 ibflash d0 d1 d2 d3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd 0
++ cestra_flash
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn ibdac vdd 0 cestra_dac
 """
 
 

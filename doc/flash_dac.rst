@@ -22,9 +22,62 @@ before it breaks on both edges.
 
 The DAC has four cascoded pfet_01v8 unit sources of 31.25 uA (100/5 each), lvt steering switches
 and matched cascoded sinks of 62.5 uA a side. Each cascode gate is a diode at the cascodes' own
-density on a res_high_po_0p69 drop, 0.37 V for the sources and 0.43 V for the sinks. Because the
+density on a res_high_po_0p69 drop, 0.37 V for the sources and 0.48 V for the sinks. Because the
 bias current times that resistance is flat, the sources and sinks keep the same drain voltage at
 every corner, and the cascodes take what is left.
+
+The reference current (15.625 uA from cestra_bias) enters a cascoded nfet_01v8 diode, and copies
+of it feed the pmos diode xpref and the pcas diode. Every nmos mirror device, the reference, its
+two copies and the eight sink devices, is 12/6 over its own 4.7 kohm res_high_po_2p85 (73 mV of
+degeneration). The area and the degeneration hold the full scale's own sigma (the four units over
+the reference input) near 0.5 %, and halve the mirror's noise current. The pmos diode reaches the
+units' common gate pref through 48 kohm of res_high_po_0p69, and a pfet_01v8 capacitor of
+2000 um2 on pref adds to the units' own 2000 um2 of gate, which puts a pole near 100 kHz on pref.
+Because pref is common to every unit, noise on it is common mode at the middle code but
+differential at the end codes, where all four units push into one summing node. A larger filter
+resistor does not help, since its own noise integrates to kT/C on pref, and it slows the DAC's
+settling at power-up.
+
+The dither cell is an eighth of a unit (3.906 uA, a 12.5/5 source with a 2.5/0.5 cascode and a
+1/0.35 steering pair), fed from pref and pcas like the units. Each side's sink carries a fifth
+device of 1.5/6 over 37.6 kohm, so half the dither current leaves each summing node and the net
+common-mode current stays as small as for the units. The cell's pair is driven like a unit's, so
+it makes before it breaks.
+
+Dither register
+^^^^^^^^^^^^^^^
+
+The dither bit comes from a Fibonacci shift register of fifteen sky130_fd_sc_hd__dfrtp_1 and one
+xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which follows x^15 + x^14 + 1 with
+xnor feedback. cestra/dither.py states the polynomial, the seed and the sequence, and the model
+reads the sequence from there. The register sits in cestra_flash on the same clock net as the
+retiming flip-flops, so its last stage changes on the edge that changes the code, and it reaches
+the dither cell through an inv_1 and two cross-coupled nor2_1, the gate depth of the code bits'
+drivers. dfrtp_1 is the smallest kit flip-flop with a reset (28 transistors against 24 for
+dfxtp_1, which cannot be seeded within one clock period), and the register with its driver holds
+440 transistors.
+
+The active-low reset rstb clears every stage, which is the seed 0. xnor feedback keeps the
+all-zero state on the sequence, and the all-one state is the one that the register never reaches
+and never leaves. The testbenches release rstb through a kit buffer a quarter of a period before
+the first rising clock edge once the supply is up. With a dither bit of 1 the cell steers into
+sn, as a code bit does. The top cell brings the last stage out on the pin dither, which the
+digital back end reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - rstb
+     - input
+     - Active-low reset of the dither register, released synchronously to nothing; hold low until
+       the supply is up
+   * - dither
+     - output
+     - The register's last stage, which steers the dither cell into sn when high
 
 The bias generator is a current-mode bandgap with one amplifier loop, whose output current times
 a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt of l=12 at w/l 2
@@ -62,8 +115,21 @@ Testbenches
      - cestra_flash and cestra_bias, one mismatch sample, thresholds by Newton steps
      - thresholdK_error_mv, thresholdK_residual_mv (after the common scale), scale_error_pct
    * - benches/dac_mismatch.sp
-     - cestra_dac and cestra_bias, one mismatch sample, each unit moved alone from sp to sn
-     - unitK_ua, unitK_error_pct (deviation from the four units' mean, times sqrt(4/3))
+     - cestra_dac and cestra_bias, one mismatch sample, each unit moved alone from sp to sn,
+       the DAC's reference input metered
+     - unitK_ua, unitK_error_pct (deviation from the four units' mean, times sqrt(4/3)),
+       full_scale_ua, reference_ua, full_scale_error_pct (the four units over eight times the
+       reference input, less one)
+   * - benches/dac_noise.sp
+     - cestra_residue wired as the leakage bench's residue path (trim code 3, switch gates held
+       by levels, dither cell split), .noise from 10 kHz to the band edge at codes 0, 2 and 4
+     - noise_1mhz_codeK_nv (density at 1 MHz), noise_band_codeK_uv (rms over the band)
+   * - tests/test_dither.py
+     - cestra_dither alone with its driver in ngspice at tt, 10 ns clock through a clkbuf_4,
+       rstb released before the first edge, 40 clocks; and the register's cells read from the
+       netlist
+     - pass if the sampled bits equal cestra.dither.sequence, the driver overlaps on both edges,
+       and the chain, taps, reset values and output follow cestra.dither
 
 The dynamic threshold error is the worst deviation of any of the eight crossings from its ideal
 level after the input is delayed by one common delay, fitted by least squares over the eight,

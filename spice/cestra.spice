@@ -56,11 +56,12 @@ cw_fastb fastb vss 10f
 
 .ends cestra_residue
 
-.subckt cestra vinp vinn voutp voutn clk fast trim0 trim1 trim2 d0 d1 d2 d3 vdd vss
+.subckt cestra vinp vinn voutp voutn clk rstb fast trim0 trim1 trim2 d0 d1 d2 d3 dither vdd vss
 
 xresidue vinp vinn sp sn voutp voutn voutp voutn cm cm dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3
-+ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
-xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss cestra_flash
++ ddp ddn fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
+xflash vinp vinn clkf rstb ibflash d0 d1 d2 d3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd vss
++ cestra_flash
 xbias vcm ibota ibflash ibdac vdd vss cestra_bias
 
 * clock

@@ -1,4 +1,5 @@
-.subckt cestra_flash vinp vinn clk ibias q0 q1 q2 q3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss
+.subckt cestra_flash vinp vinn clk rstb ibias q0 q1 q2 q3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn
++ vdd vss
 
 * reference mirrors
 * every mirror is self-cascoded, the upper device with 8 times the lower's w/l
@@ -64,6 +65,9 @@ xretime1 clk decision1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xretime2 clk decision2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 xretime3 clk decision3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 
+* dither register and its driver on the same clock net, so the dither steps on the code's edge
+xdither clk rstb dither ddp ddn vdd vss cestra_dither
+
 * dac drivers
 * each switch gate comes from a nor2 that also waits for its partner's gate, so a switch turns
 * off only after the other one has turned on, on both edges
@@ -94,4 +98,35 @@ cw_dp2 dp2 vss 10f
 cw_dn2 dn2 vss 10f
 cw_dp3 dp3 vss 10f
 cw_dn3 dn3 vss 10f
+cw_dither dither vss 10f
+cw_ddp ddp vss 5f
+cw_ddn ddn vss 5f
 .ends cestra_flash
+
+.subckt cestra_dither clk rstb dither ddp ddn vdd vss
+
+* x^15 + x^14 + 1 with xnor feedback, so the all-zero state that the reset gives is on the
+* sequence. dfrtp_1 is the smallest kit flip-flop with a reset
+xstage1 clk feedback rstb vss vss vdd vdd stage1 sky130_fd_sc_hd__dfrtp_1
+xstage2 clk stage1 rstb vss vss vdd vdd stage2 sky130_fd_sc_hd__dfrtp_1
+xstage3 clk stage2 rstb vss vss vdd vdd stage3 sky130_fd_sc_hd__dfrtp_1
+xstage4 clk stage3 rstb vss vss vdd vdd stage4 sky130_fd_sc_hd__dfrtp_1
+xstage5 clk stage4 rstb vss vss vdd vdd stage5 sky130_fd_sc_hd__dfrtp_1
+xstage6 clk stage5 rstb vss vss vdd vdd stage6 sky130_fd_sc_hd__dfrtp_1
+xstage7 clk stage6 rstb vss vss vdd vdd stage7 sky130_fd_sc_hd__dfrtp_1
+xstage8 clk stage7 rstb vss vss vdd vdd stage8 sky130_fd_sc_hd__dfrtp_1
+xstage9 clk stage8 rstb vss vss vdd vdd stage9 sky130_fd_sc_hd__dfrtp_1
+xstage10 clk stage9 rstb vss vss vdd vdd stage10 sky130_fd_sc_hd__dfrtp_1
+xstage11 clk stage10 rstb vss vss vdd vdd stage11 sky130_fd_sc_hd__dfrtp_1
+xstage12 clk stage11 rstb vss vss vdd vdd stage12 sky130_fd_sc_hd__dfrtp_1
+xstage13 clk stage12 rstb vss vss vdd vdd stage13 sky130_fd_sc_hd__dfrtp_1
+xstage14 clk stage13 rstb vss vss vdd vdd stage14 sky130_fd_sc_hd__dfrtp_1
+xstage15 clk stage14 rstb vss vss vdd vdd dither sky130_fd_sc_hd__dfrtp_1
+xfeedback dither stage14 vss vss vdd vdd feedback sky130_fd_sc_hd__xnor2_1
+
+* driver at the code bits' gate depth, nor2_1 since the dither's pair is an eighth of a unit's
+xinvert dither vss vss vdd vdd ditherb sky130_fd_sc_hd__inv_1
+xdriven dither ddp vss vss vdd vdd ddn sky130_fd_sc_hd__nor2_1
+xdrivep ditherb ddn vss vss vdd vdd ddp sky130_fd_sc_hd__nor2_1
+
+.ends cestra_dither
