@@ -31,12 +31,13 @@ of it feed the pmos diode xpref and the pcas diode. Every nmos mirror device, th
 two copies and the eight sink devices, is 12/6 over its own 4.7 kohm res_high_po_2p85 (73 mV of
 degeneration). The area and the degeneration hold the full scale's own sigma (the four units over
 the reference input) near 0.5 %, and halve the mirror's noise current. The pmos diode reaches the
-units' common gate pref through 48 kohm of res_high_po_0p69, and a pfet_01v8 capacitor of
-2000 um2 on pref adds to the units' own 2000 um2 of gate, which puts a pole near 100 kHz on pref.
+units' common gate pref through 12 kohm of res_high_po_0p69, and a pfet_01v8 capacitor of
+2000 um2 on pref adds to the units' own 2000 um2 of gate, which puts a pole near 300 kHz on pref.
 Because pref is common to every unit, noise on it is common mode at the middle code but
 differential at the end codes, where all four units push into one summing node. A larger filter
-resistor does not help, since its own noise integrates to kT/C on pref, and it slows the DAC's
-settling at power-up.
+resistor lowers the noise little, since its own noise integrates to kT/C on pref, and it delays
+the units' start-up behind the sinks', which have no filter. With 48 kohm the whole stage had not
+recovered 1.2 us after the supply ramp (doc/notes/dac-filter-startup.rst).
 
 The dither cell is an eighth of a unit (3.906 uA, a 12.5/5 source with a 2.5/0.5 cascode and a
 1/0.35 steering pair), fed from pref and pcas like the units. Each side's sink carries a fifth
@@ -73,8 +74,8 @@ digital back end reads.
      - Function
    * - rstb
      - input
-     - Active-low reset of the dither register, released synchronously to nothing; hold low until
-       the supply is up
+     - Active-low asynchronous reset of the dither register. It must stay low until the supply is
+       up and rise before the clock edge on which the sequence starts
    * - dither
      - output
      - The register's last stage, which steers the dither cell into sn when high
@@ -234,18 +235,25 @@ Offset, bias generator and DAC
    * - output current times a res_high_po_0p69 dummy, tt, -40 to 105 C (operating-point deck)
      - -0.68 % and +0.18 % against 32.5 C
      - +-2 %
-   * - dac_switching, tt, ss_cold, ss_hot, ff_cold, fast mode
+   * - dac_switching, tt, ss_cold, ss_hot, ff_cold, fast mode, before the dither and the
+       reference filter
      - overlap 194.7 ps at least (fall, ff_cold). At ss_cold 333 ps (rise) and 324 ps (fall),
        cascode node jump 25.1 mV (rise) and 30.0 mV (fall), and up to 46.9 mV at ff_cold. The
        first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV at ss_cold
      - overlap above 0
+   * - dac_switching, ff_cold, fast mode, with the dither register and the filtered reference
+     - overlap 194.5 ps (fall) and 200.3 ps (rise), cascode node jump 38.1 mV (rise) and
+       47.6 mV (fall)
+     - overlap above 0
    * - dac_headroom, tt, ss_cold, ss_hot, ff_cold at cm 0.85 and 0.95 V
-     - 163.2 mV worst (the reference cascode xnrefc at ss_hot), 180.9 mV at tt. Common-mode
-       current -0.72 to 0.28 uA a side at the middle code
+     - 128.3 mV worst (xncopy1 at ss_cold), 139.8 mV at ss_hot (xnref), 176.3 mV at tt,
+       186.5 mV at ff_cold. Common-mode current -0.28 to 0.13 uA a side at the middle code with
+       the dither cell split. Before the degeneration 163.2 mV (xnrefc at ss_hot)
      - 100 mV, 2 uA
    * - dac_mismatch, 30 samples at tt
-     - unit error sigma 0.248, 0.222, 0.291 and 0.269 %
-     - 0.3 %
+     - unit error sigma 0.259, 0.197, 0.271 and 0.246 %. Full scale over the reference input
+       0.475 % sigma, mean -0.31 % (124.7 uA against 125 uA)
+     - 0.3 %, 1 %
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
        are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma
@@ -258,17 +266,83 @@ error that the stage-2 headroom must absorb.
 The common scale comes from the bias generator's own mismatch and that of the flash reference
 mirrors. The DAC full scale follows the same core mirror through xpdac, so it moves with the
 thresholds, and the quantizer's loss of gain and the DAC's gain partly cancel. The DAC adds the
-mismatch of its own reference mirror (xnref and xncopy1, 4/2 each). An operating-point deck of
-cestra_bias, the flash strings and cestra_dac on 60 seeds at tt, outside the signoff benches, gave
-0.76 % sigma for the thresholds' scale, 1.47 % for the DAC full scale and 1.29 % for their ratio.
-Without the mismatch of the DAC's reference mirror the full scale varied by 0.67 % and the ratio
-by 0.55 %. Three sigma of the DAC full scale (4.4 %) is still above the architecture's +-3 %
-full-scale term.
+mismatch of its own reference mirror, which the row dac_full_scale holds to 1 % sigma against the
+DAC's reference input. With 4/2 devices and no degeneration an operating-point deck on 60 seeds
+at tt, outside the signoff benches, gave 1.47 % for the DAC full scale. The 12/6 devices over
+4.7 kohm give 0.475 % on the testbench's 30 seeds.
 
 The unit errors moved from 0.21 to 0.24 % to 0.22 to 0.29 % on the testbench's 30 seeds when the
 DAC gained its cascode-bias resistors. The kit draws each instance's mismatch in netlist order, so
 the seeds now fall on other values. The same operating point on 100 seeds gave 0.236 % before and
 0.223 % after, and the cascodes and switches contributed nothing measurable.
+
+DAC noise
+^^^^^^^^^
+
+benches/dac_noise.sp, run by ``signoff sim`` at each corner in both modes with the amplifier
+extracted and the other blocks as schematics. Each entry gives the figure before the reference
+filter and the degeneration, then after. The band runs from 10 kHz to 20 MHz in fast mode and to
+10 MHz in slow mode. Codes 0 and 4 give the same figures within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Codes 0 and 4, 1 MHz (nV/rtHz)
+     - Code 2, 1 MHz (nV/rtHz)
+     - Codes 0 and 4, band (uV rms)
+     - Code 2, band (uV rms)
+   * - tt, fast
+     - 333 to 113
+     - 87.1 to 64.9
+     - 879 to 658
+     - 642 to 612
+   * - tt, slow
+     - 337 to 122
+     - 96.7 to 78.0
+     - 836 to 613
+     - 585 to 564
+   * - ss_cold, fast
+     - 362 to 112
+     - 92.0 to 60.9
+     - 853 to 562
+     - 553 to 512
+   * - ss_cold, slow
+     - 366 to 119
+     - 100.5 to 73.1
+     - 814 to 522
+     - 499 to 468
+   * - ss_hot, fast
+     - 332 to 119
+     - 100.6 to 81.6
+     - 1013 to 826
+     - 813 to 788
+   * - ss_hot, slow
+     - 343 to 139
+     - 122.9 to 108.8
+     - 969 to 784
+     - 757 to 740
+   * - ff_cold, fast
+     - 321 to 108
+     - 78.0 to 52.0
+     - 748 to 472
+     - 456 to 418
+   * - ff_cold, slow
+     - 322 to 111
+     - 81.8 to 58.2
+     - 712 to 429
+     - 399 to 370
+
+The end codes carry about 240 uV rms more than the middle code at every corner and mode (601 uV
+at tt in fast mode and 604 uV at ss_hot before), mostly the filter's kT/C noise on pref times the
+units' transconductance into the feedback resistor. With the 48 kohm filter that was first tried
+the figure was 177 uV, but the stage's power-up then failed (doc/notes/dac-filter-startup.rst).
+ngspice's per-device summary at tt in fast mode with that filter (transistors only, resistors are
+not itemized) put the DAC's transistors at 9.8 % of the output noise power at code 2, most of it
+the unit sources' own thermal noise (about 70 uV rms each) and the sinks' (about 43 uV each),
+which are there at every code. The amplifier makes 74 to 79 % of the output noise. A -1 dBFS input
+tone over the code-2 band noise divided by the gain of 2 gives 60.2 dB at tt in fast mode, still
+short of the architecture's 62 dB thermal line, which the amplifier's noise now sets.
 
 Crossings
 ^^^^^^^^^

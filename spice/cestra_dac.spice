@@ -18,10 +18,10 @@ xprefc pdiode pcas pr1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 
 
 * reference filter
 * pref is common to every unit, so the diode's noise and everything behind it reaches the
-* summing nodes in proportion to the code. 48k into the units' gates and 2000 um2 of pmos gate
-* put the pole near 100 kHz. A larger resistor buys little, since its own kT/C noise then sets
-* the figure, and it slows the start-up
-xrfilter pdiode pref vss sky130_fd_pr__res_high_po_0p69 l=100
+* summing nodes in proportion to the code. 12k into the units' gates and 2000 um2 of pmos gate
+* low-pass it near 300 kHz. A larger resistor lowers the noise little, since its own noise on
+* pref integrates to kT/C, and it delays the units' start-up behind the sinks'
+xrfilter pdiode pref vss sky130_fd_pr__res_high_po_0p69 l=25
 xcfilter vdd pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 
 * each cascode gate is a diode at the cascodes' own density behind a resistor, so the sources
