@@ -140,8 +140,9 @@ delay. It includes the static error.
 Results
 -------
 
-Every figure below comes from the schematic (no layout is extracted), run by ngspice 45 through
-the project's corner headers. The limits are the specification's 1.5 ns and 8 mV and the
+Every figure below comes from the schematics, run by ngspice 45 through the project's corner
+headers, except the DAC noise and the leakage runs under Dither, which contain the residue
+amplifier and simulate its netlist extracted from the drawn layout. The limits are the specification's 1.5 ns and 8 mV and the
 architecture's budgets (10 mV threshold error, 0.5 uA pin current, 0.3 % unit mismatch).
 
 Comparator testbench
@@ -195,6 +196,10 @@ matching. After that change the testbench was run again only at cm = 0.85 V, at 
 0.491 ns, static 3.31 mV, dynamic 9.49 mV fast and 4.87 mV slow, pin current 0.103 uA) and at
 ff_cold (0.316 ns, 4.75 mV, 5.78 mV fast and 6.32 mV slow, 0.197 uA). The other entries were not
 rerun.
+
+With the dither register on the flash's clock net the testbench was run again at cm = 0.85 V in
+fast mode, at ss_cold (delay 0.631 ns, static 0.63 mV, dynamic 4.69 mV, pin current 0.128 uA) and
+at ss_hot (0.492 ns, 3.31 mV, 9.46 mV, 0.103 uA).
 
 Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
 The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
@@ -256,7 +261,8 @@ Offset, bias generator and DAC
      - 0.3 %, 1 %
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
-       are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma
+       are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma. The
+       same figures with the dither register held in reset
      - 2 mV proposed, scale 1 %
 
 The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV
@@ -343,6 +349,71 @@ the unit sources' own thermal noise (about 70 uV rms each) and the sinks' (about
 which are there at every code. The amplifier makes 74 to 79 % of the output noise. A -1 dBFS input
 tone over the code-2 band noise divided by the gain of 2 gives 60.2 dB at tt in fast mode, still
 short of the architecture's 62 dB thermal line, which the amplifier's noise now sets.
+
+Dither
+^^^^^^
+
+tests/test_dither.py simulates cestra_dither with its driver at tt (1.8 V, 27 C, 100 MHz clock),
+releases rstb a quarter period before the first edge, and samples the dither pin in every period
+of 40. The bits equal cestra.dither.sequence(40), and the driver overlaps its two gates by
+235.7 ps on the first rising and 232.9 ps on the first falling dither edge. The same test reads
+the register's cells from the netlist and checks the chain, the taps, the reset values and the
+output pin against cestra/dither.py.
+
+The leakage testbench was run by ``signoff sim`` with the amplifier extracted, with the dither
+running from reset, against the runs of the same testbench on commit 5a3f8c2 (no dither, the
+unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim code
+     - leakage_pct
+     - residue_peak_pct
+     - power_mw
+   * - tt, fast, before
+     - 3
+     - 2.313
+     - 53.08
+     - 4.115
+   * - tt, fast, with the dither
+     - 3
+     - 2.783
+     - 58.13
+     - 4.163
+   * - tt, fast, cm 0.85 V, before
+     - 3
+     - 2.102
+     - 52.82
+     - 4.112
+   * - tt, fast, cm 0.85 V, with the dither and the 48 kohm filter
+     - 3
+     - 2.413
+     - 57.89
+     - 4.159
+   * - ff_cold, slow, CI run before
+     - 6
+     - 12.25
+     - 68.4
+     - 
+   * - ff_cold, slow, with the dither and the 48 kohm filter
+     - 6
+     - 13.13
+     - 72.60
+     - 3.047
+
+The residue's peak rises by 4 to 5 points of stage-2 full scale, because the dither cell adds
+31 mV at the residue (3.9 uA into 8 kohm, less the half that the sinks take from each side) and
+the bit is high in 94 of the 128 measured periods. The peak stays within the architecture's 85 %.
+The leakage testbench fits the input tone without removing the dither, which the digital back end
+subtracts, so the dither's projection on the tone over 128 periods moves leakage_pct by about half
+a point.
+
+The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers in both modes with
+the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
+(slow) between 2.2 and 2.5 us. The register more than doubles the CPU time of the transients that
+contain the flash (doc/notes/dither-register-cost.rst).
 
 Crossings
 ^^^^^^^^^
