@@ -17,8 +17,8 @@ xtrim0drv trimsrc 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 xtrim1drv trimsrc 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
 xtrim2drv trim2src 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_2
 
-* dither register reset, released in the first clock period after the supply ramp; an xnor
-* register left unreset while the supply rises can wake in its all-one state and stay there
+* dither register reset, released in the first clock period after the supply ramp, because an
+* xnor register left unreset while the supply rises can wake in its all-one state and stay there
 vrstbsrc rstbsrc 0 pwl(0 0 {1u+2.5n*(2-fast)} 0 {1u+2.5n*(2-fast)+100p} {vdd})
 xrstbdrv rstbsrc 0 0 vdrv vdrv rstb sky130_fd_sc_hd__buf_2
 

@@ -382,6 +382,11 @@ unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's i
      - 2.783
      - 58.13
      - 4.163
+   * - tt, fast, rstb held low in a copy of the testbench (dither cell on sp)
+     - 3
+     - 2.369
+     - 60.12
+     - 4.154
    * - tt, fast, cm 0.85 V, before
      - 3
      - 2.102
@@ -396,19 +401,20 @@ unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's i
      - 6
      - 12.25
      - 68.4
-     - 
-   * - ff_cold, slow, with the dither and the 48 kohm filter
+     - not recorded
+   * - ff_cold, slow, with the dither
      - 6
      - 13.13
-     - 72.60
+     - 72.70
      - 3.047
 
-The residue's peak rises by 4 to 5 points of stage-2 full scale, because the dither cell adds
-31 mV at the residue (3.9 uA into 8 kohm, less the half that the sinks take from each side) and
-the bit is high in 94 of the 128 measured periods. The peak stays within the architecture's 85 %.
-The leakage testbench fits the input tone without removing the dither, which the digital back end
-subtracts, so the dither's projection on the tone over 128 periods moves leakage_pct by about half
-a point.
+The dither cell adds 31 mV at the residue (3.9 uA into 8 kohm, less the half that the sinks take
+from each side), 6 % of stage-2 full scale. Held on one side it raises the residue's peak at tt
+from 53.1 to 60.1 %. Running from reset its bit is high in 94 of the 128 measured periods, and the
+peak reads 58.1 % at tt and 72.7 % at ff_cold in slow mode, within the architecture's 85 %. The
+leakage testbench fits the input tone without removing the dither, which the digital back end
+subtracts, so the running dither's projection on the tone over 128 periods adds to leakage_pct
+(2.783 % against 2.369 % with the register held, at tt in fast mode).
 
 The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers in both modes with
 the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
