@@ -45,6 +45,13 @@ device of 1.5/6 over 37.6 kohm, so half the dither current leaves each summing n
 common-mode current stays as small as for the units. The cell's pair is driven like a unit's, so
 it makes before it breaks.
 
+The bias generator is a current-mode bandgap with one amplifier loop, whose output current times
+a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt of l=12 at w/l 2
+(24/12 for 10 uA), its amplifier pair is nfet_01v8_lvt 200/2, and each bandgap resistor is two in
+parallel, so that its output current varies little from one die to the next. The flash strings
+and the DAC take their currents from the same core mirror through separate output devices, so
+the flash thresholds and the DAC full scale move together with the generator's own error.
+
 Dither register
 ^^^^^^^^^^^^^^^
 
@@ -79,13 +86,6 @@ digital back end reads.
    * - dither
      - output
      - The register's last stage, which steers the dither cell into sn when high
-
-The bias generator is a current-mode bandgap with one amplifier loop, whose output current times
-a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt of l=12 at w/l 2
-(24/12 for 10 uA), its amplifier pair is nfet_01v8_lvt 200/2, and each bandgap resistor is two in
-parallel, so that its output current varies little from one die to the next. The flash strings
-and the DAC take their currents from the same core mirror through separate output devices, so
-the flash thresholds and the DAC full scale move together with the generator's own error.
 
 Testbenches
 -----------
@@ -397,6 +397,16 @@ unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's i
      - 2.413
      - 57.89
      - 4.159
+   * - ss_cold, fast, CI run before
+     - not recorded
+     - not recorded
+     - 56.2
+     - not recorded
+   * - ss_cold, fast, with the dither
+     - 1
+     - 7.726
+     - 62.03
+     - 3.389
    * - ff_cold, slow, CI run before
      - 6
      - 12.25
@@ -411,7 +421,8 @@ unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's i
 The dither cell adds 31 mV at the residue (3.9 uA into 8 kohm, less the half that the sinks take
 from each side), 6 % of stage-2 full scale. Held on one side it raises the residue's peak at tt
 from 53.1 to 60.1 %. Running from reset its bit is high in 94 of the 128 measured periods, and the
-peak reads 58.1 % at tt and 72.7 % at ff_cold in slow mode, within the architecture's 85 %. The
+peak reads 58.1 % at tt, 62.0 % at ss_cold in fast mode and 72.7 % at ff_cold in slow mode,
+within the architecture's 85 %. The
 leakage testbench fits the input tone without removing the dither, which the digital back end
 subtracts, so the running dither's projection on the tone over 128 periods adds to leakage_pct
 (2.783 % against 2.369 % with the register held, at tt in fast mode).
@@ -420,6 +431,19 @@ The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers 
 the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
 (slow) between 2.2 and 2.5 us. The register more than doubles the CPU time of the transients that
 contain the flash (doc/notes/dither-register-cost.rst).
+
+Residue offset
+^^^^^^^^^^^^^^
+
+The residue offset testbench (benches/residue_offset.sp, DAC at the middle code with the dither
+cell split, tt) was run by ``signoff sim`` with the amplifier extracted. On the row's 20 samples
+its 3 sigma reads -35.78 mV in slow mode and 31.5 mV in fast mode, against 35 mV. The DAC's new
+devices come before the amplifier in the netlist, and the kit draws each instance's mismatch in
+netlist order, so every sample of the amplifier changed. On 60 samples in slow mode the sigma is
+8.87 mV (3 sigma 26.6 mV), and 8.57 mV with the DAC of commit 5a3f8c2 in the same testbench, so
+the spread did not move. The DAC headroom testbench's operating point with mismatch on, 20 seeds at tt outside signoff,
+gives a differential current between the summing nodes of 0.21 uA sigma, against 0.33 uA before, about
+3.4 mV at the residue. The row stands in signoff/pending.
 
 Crossings
 ^^^^^^^^^
