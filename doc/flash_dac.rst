@@ -246,9 +246,10 @@ Offset, bias generator and DAC
        cascode node jump 25.1 mV (rise) and 30.0 mV (fall), and up to 46.9 mV at ff_cold. The
        first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV at ss_cold
      - overlap above 0
-   * - dac_switching, ff_cold, fast mode, with the dither register and the filtered reference
-     - overlap 194.5 ps (fall) and 200.3 ps (rise), cascode node jump 38.1 mV (rise) and
-       47.6 mV (fall)
+   * - dac_switching, ss_cold and ff_cold, fast mode, with the dither register and the filtered
+       reference
+     - overlap 194.5 ps (fall) and 200.3 ps (rise) at ff_cold, cascode node jump 38.1 mV (rise)
+       and 47.6 mV (fall). At ss_cold 333.0 ps (rise) and 323.6 ps (fall)
      - overlap above 0
    * - dac_headroom, tt, ss_cold, ss_hot, ff_cold at cm 0.85 and 0.95 V
      - 128.3 mV worst (xncopy1 at ss_cold), 139.8 mV at ss_hot (xnref), 176.3 mV at tt,
@@ -259,6 +260,11 @@ Offset, bias generator and DAC
      - unit error sigma 0.259, 0.197, 0.271 and 0.246 %. Full scale over the reference input
        0.475 % sigma, mean -0.31 % (124.7 uA against 125 uA)
      - 0.3 %, 1 %
+   * - dac_headroom on a copy with tests/faults/dac_unit_half_width.patch applied, tt, ss_cold,
+       ss_hot, ff_cold
+     - dac_common_current_n -15.46, -14.35, -13.16 and -18.25 uA (worse of 0.85 and 0.95 V), so
+       the fault is caught at every corner
+     - 2 uA
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
        are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma. The
