@@ -22,9 +22,28 @@ before it breaks on both edges.
 
 The DAC has four cascoded pfet_01v8 unit sources of 31.25 uA (100/5 each), lvt steering switches
 and matched cascoded sinks of 62.5 uA a side. Each cascode gate is a diode at the cascodes' own
-density on a res_high_po_0p69 drop, 0.37 V for the sources and 0.43 V for the sinks. Because the
+density on a res_high_po_0p69 drop, 0.37 V for the sources and 0.48 V for the sinks. Because the
 bias current times that resistance is flat, the sources and sinks keep the same drain voltage at
 every corner, and the cascodes take what is left.
+
+The reference current (15.625 uA from cestra_bias) enters a cascoded nfet_01v8 diode, and copies
+of it feed the pmos diode xpref and the pcas diode. Every nmos mirror device, the reference, its
+two copies and the eight sink devices, is 12/6 over its own 4.7 kohm res_high_po_2p85 (73 mV of
+degeneration). The area and the degeneration hold the full scale's own sigma (the four units over
+the reference input) near 0.5 %, and halve the mirror's noise current. The pmos diode reaches the
+units' common gate pref through 12 kohm of res_high_po_0p69, and a pfet_01v8 capacitor of
+2000 um2 on pref adds to the units' own 2000 um2 of gate, which puts a pole near 300 kHz on pref.
+Because pref is common to every unit, noise on it is common mode at the middle code but
+differential at the end codes, where all four units push into one summing node. A larger filter
+resistor lowers the noise little, since its own noise integrates to kT/C on pref, and it delays
+the units' start-up behind the sinks', which have no filter. With 48 kohm the whole stage had not
+recovered 1.2 us after the supply ramp (doc/notes/dac-filter-startup.rst).
+
+The dither cell is an eighth of a unit (3.906 uA, a 12.5/5 source with a 2.5/0.5 cascode and a
+1/0.35 steering pair), fed from pref and pcas like the units. Each side's sink carries a fifth
+device of 1.5/6 over 37.6 kohm, so half the dither current leaves each summing node and the net
+common-mode current stays as small as for the units. The cell's pair is driven like a unit's, so
+it makes before it breaks.
 
 The bias generator is a current-mode bandgap with one amplifier loop, whose output current times
 a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt of l=12 at w/l 2
@@ -32,6 +51,41 @@ a res_high_po resistance is flat over temperature. Its mirrors are pfet_01v8_lvt
 parallel, so that its output current varies little from one die to the next. The flash strings
 and the DAC take their currents from the same core mirror through separate output devices, so
 the flash thresholds and the DAC full scale move together with the generator's own error.
+
+Dither register
+^^^^^^^^^^^^^^^
+
+The dither bit comes from a Fibonacci shift register of fifteen sky130_fd_sc_hd__dfrtp_1 and one
+xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which follows x^15 + x^14 + 1 with
+xnor feedback. cestra/dither.py states the polynomial, the seed and the sequence, and the model
+reads the sequence from there. The register sits in cestra_flash on the same clock net as the
+retiming flip-flops, so its last stage changes on the edge that changes the code, and it reaches
+the dither cell through an inv_1 and two cross-coupled nor2_1, the gate depth of the code bits'
+drivers. dfrtp_1 is the smallest kit flip-flop with a reset (28 transistors against 24 for
+dfxtp_1, which cannot be seeded within one clock period), and the register with its driver holds
+440 transistors.
+
+The active-low reset rstb clears every stage, which is the seed 0. xnor feedback keeps the
+all-zero state on the sequence, and the all-one state is the one that the register never reaches
+and never leaves. The testbenches release rstb through a kit buffer a quarter of a period before
+the first rising clock edge once the supply is up. With a dither bit of 1 the cell steers into
+sn, as a code bit does. The top cell brings the last stage out on the pin dither, which the
+digital back end reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - rstb
+     - input
+     - Active-low asynchronous reset of the dither register. It must stay low until the supply is
+       up and rise before the clock edge on which the sequence starts
+   * - dither
+     - output
+     - The register's last stage, which steers the dither cell into sn when high
 
 Testbenches
 -----------
@@ -62,8 +116,21 @@ Testbenches
      - cestra_flash and cestra_bias, one mismatch sample, thresholds by Newton steps
      - thresholdK_error_mv, thresholdK_residual_mv (after the common scale), scale_error_pct
    * - benches/dac_mismatch.sp
-     - cestra_dac and cestra_bias, one mismatch sample, each unit moved alone from sp to sn
-     - unitK_ua, unitK_error_pct (deviation from the four units' mean, times sqrt(4/3))
+     - cestra_dac and cestra_bias, one mismatch sample, each unit moved alone from sp to sn,
+       the DAC's reference input metered
+     - unitK_ua, unitK_error_pct (deviation from the four units' mean, times sqrt(4/3)),
+       full_scale_ua, reference_ua, full_scale_error_pct (the four units over eight times the
+       reference input, less one)
+   * - benches/dac_noise.sp
+     - cestra_residue wired as the leakage bench's residue path (trim code 3, switch gates held
+       by levels, dither cell split), .noise from 10 kHz to the band edge at codes 0, 2 and 4
+     - noise_1mhz_codeK_nv (density at 1 MHz), noise_band_codeK_uv (rms over the band)
+   * - tests/test_dither.py
+     - cestra_dither alone with its driver in ngspice at tt, 10 ns clock through a clkbuf_4,
+       rstb released before the first edge, 40 clocks; and the register's cells read from the
+       netlist
+     - pass if the sampled bits equal cestra.dither.sequence, the driver overlaps on both edges,
+       and the chain, taps, reset values and output follow cestra.dither
 
 The dynamic threshold error is the worst deviation of any of the eight crossings from its ideal
 level after the input is delayed by one common delay, fitted by least squares over the eight,
@@ -73,8 +140,9 @@ delay. It includes the static error.
 Results
 -------
 
-Every figure below comes from the schematic (no layout is extracted), run by ngspice 45 through
-the project's corner headers. The limits are the specification's 1.5 ns and 8 mV and the
+Every figure below comes from the schematics, run by ngspice 45 through the project's corner
+headers, except the DAC noise and the leakage runs under Dither, which contain the residue
+amplifier and simulate its netlist extracted from the drawn layout. The limits are the specification's 1.5 ns and 8 mV and the
 architecture's budgets (10 mV threshold error, 0.5 uA pin current, 0.3 % unit mismatch).
 
 Comparator testbench
@@ -129,6 +197,10 @@ matching. After that change the testbench was run again only at cm = 0.85 V, at 
 ff_cold (0.316 ns, 4.75 mV, 5.78 mV fast and 6.32 mV slow, 0.197 uA). The other entries were not
 rerun.
 
+With the dither register on the flash's clock net the testbench was run again at cm = 0.85 V in
+fast mode, at ss_cold (delay 0.631 ns, static 0.63 mV, dynamic 4.69 mV, pin current 0.128 uA) and
+at ss_hot (0.492 ns, 3.31 mV, 9.46 mV, 0.103 uA).
+
 Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
 The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
 
@@ -168,21 +240,35 @@ Offset, bias generator and DAC
    * - output current times a res_high_po_0p69 dummy, tt, -40 to 105 C (operating-point deck)
      - -0.68 % and +0.18 % against 32.5 C
      - +-2 %
-   * - dac_switching, tt, ss_cold, ss_hot, ff_cold, fast mode
+   * - dac_switching, tt, ss_cold, ss_hot, ff_cold, fast mode, before the dither and the
+       reference filter
      - overlap 194.7 ps at least (fall, ff_cold). At ss_cold 333 ps (rise) and 324 ps (fall),
        cascode node jump 25.1 mV (rise) and 30.0 mV (fall), and up to 46.9 mV at ff_cold. The
        first build's flash and DAC gave 94 and -21 ps, 70 and 280 mV at ss_cold
      - overlap above 0
+   * - dac_switching, ss_cold and ff_cold, fast mode, with the dither register and the filtered
+       reference
+     - overlap 194.5 ps (fall) and 200.3 ps (rise) at ff_cold, cascode node jump 38.1 mV (rise)
+       and 47.6 mV (fall). At ss_cold 333.0 ps (rise) and 323.6 ps (fall)
+     - overlap above 0
    * - dac_headroom, tt, ss_cold, ss_hot, ff_cold at cm 0.85 and 0.95 V
-     - 163.2 mV worst (the reference cascode xnrefc at ss_hot), 180.9 mV at tt. Common-mode
-       current -0.72 to 0.28 uA a side at the middle code
+     - 128.3 mV worst (xncopy1 at ss_cold), 139.8 mV at ss_hot (xnref), 176.3 mV at tt,
+       186.5 mV at ff_cold. Common-mode current -0.28 to 0.13 uA a side at the middle code with
+       the dither cell split. Before the degeneration 163.2 mV (xnrefc at ss_hot)
      - 100 mV, 2 uA
    * - dac_mismatch, 30 samples at tt
-     - unit error sigma 0.248, 0.222, 0.291 and 0.269 %
-     - 0.3 %
+     - unit error sigma 0.259, 0.197, 0.271 and 0.246 %. Full scale over the reference input
+       0.475 % sigma, mean -0.31 % (124.7 uA against 125 uA)
+     - 0.3 %, 1 %
+   * - dac_headroom on a copy with tests/faults/dac_unit_half_width.patch applied, tt, ss_cold,
+       ss_hot, ff_cold
+     - dac_common_current_n -15.46, -14.35, -13.16 and -18.25 uA (worse of 0.85 and 0.95 V), so
+       the fault is caught at every corner
+     - 2 uA
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
-       are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma
+       are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma. The
+       same figures with the dither register held in reset
      - 2 mV proposed, scale 1 %
 
 The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV
@@ -192,17 +278,178 @@ error that the stage-2 headroom must absorb.
 The common scale comes from the bias generator's own mismatch and that of the flash reference
 mirrors. The DAC full scale follows the same core mirror through xpdac, so it moves with the
 thresholds, and the quantizer's loss of gain and the DAC's gain partly cancel. The DAC adds the
-mismatch of its own reference mirror (xnref and xncopy1, 4/2 each). An operating-point deck of
-cestra_bias, the flash strings and cestra_dac on 60 seeds at tt, outside the signoff benches, gave
-0.76 % sigma for the thresholds' scale, 1.47 % for the DAC full scale and 1.29 % for their ratio.
-Without the mismatch of the DAC's reference mirror the full scale varied by 0.67 % and the ratio
-by 0.55 %. Three sigma of the DAC full scale (4.4 %) is still above the architecture's +-3 %
-full-scale term.
+mismatch of its own reference mirror, which the row dac_full_scale holds to 1 % sigma against the
+DAC's reference input. With 4/2 devices and no degeneration an operating-point deck on 60 seeds
+at tt, outside the signoff benches, gave 1.47 % for the DAC full scale. The 12/6 devices over
+4.7 kohm give 0.475 % on the testbench's 30 seeds.
 
 The unit errors moved from 0.21 to 0.24 % to 0.22 to 0.29 % on the testbench's 30 seeds when the
 DAC gained its cascode-bias resistors. The kit draws each instance's mismatch in netlist order, so
 the seeds now fall on other values. The same operating point on 100 seeds gave 0.236 % before and
 0.223 % after, and the cascodes and switches contributed nothing measurable.
+
+DAC noise
+^^^^^^^^^
+
+benches/dac_noise.sp, run by ``signoff sim`` at each corner in both modes with the amplifier
+extracted and the other blocks as schematics. Each entry gives the figure before the reference
+filter and the degeneration, then after. The band runs from 10 kHz to 20 MHz in fast mode and to
+10 MHz in slow mode. Codes 0 and 4 give the same figures within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Codes 0 and 4, 1 MHz (nV/rtHz)
+     - Code 2, 1 MHz (nV/rtHz)
+     - Codes 0 and 4, band (uV rms)
+     - Code 2, band (uV rms)
+   * - tt, fast
+     - 333 to 113
+     - 87.1 to 64.9
+     - 879 to 658
+     - 642 to 612
+   * - tt, slow
+     - 337 to 122
+     - 96.7 to 78.0
+     - 836 to 613
+     - 585 to 564
+   * - ss_cold, fast
+     - 362 to 112
+     - 92.0 to 60.9
+     - 853 to 562
+     - 553 to 512
+   * - ss_cold, slow
+     - 366 to 119
+     - 100.5 to 73.1
+     - 814 to 522
+     - 499 to 468
+   * - ss_hot, fast
+     - 332 to 119
+     - 100.6 to 81.6
+     - 1013 to 826
+     - 813 to 788
+   * - ss_hot, slow
+     - 343 to 139
+     - 122.9 to 108.8
+     - 969 to 784
+     - 757 to 740
+   * - ff_cold, fast
+     - 321 to 108
+     - 78.0 to 52.0
+     - 748 to 472
+     - 456 to 418
+   * - ff_cold, slow
+     - 322 to 111
+     - 81.8 to 58.2
+     - 712 to 429
+     - 399 to 370
+
+The end codes carry about 240 uV rms more than the middle code at every corner and mode (601 uV
+at tt in fast mode and 604 uV at ss_hot before), mostly the filter's kT/C noise on pref times the
+units' transconductance into the feedback resistor. With the 48 kohm filter that was first tried
+the figure was 177 uV, but the stage's power-up then failed (doc/notes/dac-filter-startup.rst).
+ngspice's per-device summary at tt in fast mode with that filter (transistors only, resistors are
+not itemized) put the DAC's transistors at 9.8 % of the output noise power at code 2, most of it
+the unit sources' own thermal noise (about 70 uV rms each) and the sinks' (about 43 uV each),
+which are there at every code. The amplifier makes 74 to 79 % of the output noise. A -1 dBFS input
+tone over the code-2 band noise divided by the gain of 2 gives 60.2 dB at tt in fast mode, still
+short of the architecture's 62 dB thermal line, which the amplifier's noise now sets.
+
+Dither
+^^^^^^
+
+tests/test_dither.py simulates cestra_dither with its driver at tt (1.8 V, 27 C, 100 MHz clock),
+releases rstb a quarter period before the first edge, and samples the dither pin in every period
+of 40. The bits equal cestra.dither.sequence(40), and the driver overlaps its two gates by
+235.7 ps on the first rising and 232.9 ps on the first falling dither edge. The same test reads
+the register's cells from the netlist and checks the chain, the taps, the reset values and the
+output pin against cestra/dither.py.
+
+The leakage testbench was run by ``signoff sim`` with the amplifier extracted, with the dither
+running from reset, against the runs of the same testbench on commit 5a3f8c2 (no dither, the
+unfiltered DAC reference). The ff_cold slow-mode figure before is the CI run's in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim code
+     - leakage_pct
+     - residue_peak_pct
+     - power_mw
+   * - tt, fast, before
+     - 3
+     - 2.313
+     - 53.08
+     - 4.115
+   * - tt, fast, with the dither
+     - 3
+     - 2.783
+     - 58.13
+     - 4.163
+   * - tt, fast, rstb held low in a copy of the testbench (dither cell on sp)
+     - 3
+     - 2.369
+     - 60.12
+     - 4.154
+   * - tt, fast, cm 0.85 V, before
+     - 3
+     - 2.102
+     - 52.82
+     - 4.112
+   * - tt, fast, cm 0.85 V, with the dither and the 48 kohm filter
+     - 3
+     - 2.413
+     - 57.89
+     - 4.159
+   * - ss_cold, fast, CI run before
+     - not recorded
+     - not recorded
+     - 56.2
+     - not recorded
+   * - ss_cold, fast, with the dither
+     - 1
+     - 7.726
+     - 62.03
+     - 3.389
+   * - ff_cold, slow, CI run before
+     - 6
+     - 12.25
+     - 68.4
+     - not recorded
+   * - ff_cold, slow, with the dither
+     - 6
+     - 13.13
+     - 72.70
+     - 3.047
+
+The dither cell adds 31 mV at the residue (3.9 uA into 8 kohm, less the half that the sinks take
+from each side), 6 % of stage-2 full scale. Held on one side it raises the residue's peak at tt
+from 53.1 to 60.1 %. Running from reset its bit is high in 94 of the 128 measured periods, and the
+peak reads 58.1 % at tt, 62.0 % at ss_cold in fast mode and 72.7 % at ff_cold in slow mode,
+within the architecture's 85 %. The
+leakage testbench fits the input tone without removing the dither, which the digital back end
+subtracts, so the running dither's projection on the tone over 128 periods adds to leakage_pct
+(2.783 % against 2.369 % with the register held, at tt in fast mode).
+
+The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers in both modes with
+the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
+(slow) between 2.2 and 2.5 us. The register more than doubles the CPU time of the transients that
+contain the flash (doc/notes/dither-register-cost.rst).
+
+Residue offset
+^^^^^^^^^^^^^^
+
+The residue offset testbench (benches/residue_offset.sp, DAC at the middle code with the dither
+cell split, tt) was run by ``signoff sim`` with the amplifier extracted. On the row's 20 samples
+its 3 sigma reads -35.78 mV in slow mode and 31.5 mV in fast mode, against 35 mV. The DAC's new
+devices come before the amplifier in the netlist, and the kit draws each instance's mismatch in
+netlist order, so every sample of the amplifier changed. On 60 samples in slow mode the sigma is
+8.87 mV (3 sigma 26.6 mV), and 8.57 mV with the DAC of commit 5a3f8c2 in the same testbench, so
+the spread did not move. The DAC headroom testbench's operating point with mismatch on, 20 seeds at tt outside signoff,
+gives a differential current between the summing nodes of 0.21 uA sigma, against 0.33 uA before, about
+3.4 mV at the residue. The row stands in signoff/pending.
 
 Crossings
 ^^^^^^^^^
