@@ -39,7 +39,7 @@ rsourcen driven pinn 50
 
 * the top cell's wiring: outputs joined to the feedback side, sense node to the error gate
 xresidue pinp pinn sp sn voutp voutn voutp voutn cm cm high high low low low low high high
-+ fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
++ low low fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
 xbias vcm ibota ibflash ibdac vdd vss cestra_bias
 xflashload ibflash ibflash vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cloadp voutp 0 1p
