@@ -278,3 +278,136 @@ documents. Each was fixed at its cause.
      - The README's results come from the CI run that it names, and doc/lattice.rst shows the
        figure.
      - The README.
+
+Review of the complete build
+----------------------------
+
+The complete build (every transistor row met with the amplifier extracted, SNDR met at typical
+only, both agreement goals missed) was read as a design review, with short runs of its own decks
+and of the error model on that run's parameter files. The plan was changed for what the reading
+found and read once more by one reviewer who had only the specification and the changed plan.
+Cases 29 to 38 come from the build and 39 to 43 from the reading of the changed plan. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 29
+     - high
+     - The recombination fitted at 1.8 V and 27 °C and held reads 32.7 to 37.8 dB at the other
+       corners, because a 5-level flash needs the DAC-to-stage-2 response within 0.8 % rms in band
+       and the amplifier's closed loop, the Rf Cf pole and the path delay each move more.
+     - One calibration set per process corner and mode at 1.8 V and 27 °C, fitted on what the chip
+       observes, then a background estimator that correlates the stage-2 codes with a 1/8-unit
+       pseudo-random dither and re-solves the stage-2 filter (doc/model.rst).
+     - sndr_fast and sndr_slow at every corner; ``make model-calibration`` records frozen and
+       converged SNDR (doc/model_calibration.rst).
+   * - 30
+     - high
+     - At ss_hot the closed loop at the band edge was 0.42 of its DC value, and the stage-2 filter
+       lifts quantization and noise by its inverse, so even a set refitted there read 53.6 to
+       53.8 dB.
+     - A faster differential loop: a larger input pair and the Miller capacitance split into
+       same-side and cross-coupled parts, so the differential loop sees less of it than the
+       common-mode loop (doc/ota.rst).
+     - The row band_edge (closed loop over the ideal Rf ∥ Cf at the same corner, at least 0.92)
+       and the sndr rows at ss_hot.
+   * - 31
+     - high
+     - At DAC code 4 the residue's output noise was 333 nV/√Hz at 1 MHz against 87 at the middle
+       code, from the DAC's reference mirror, whose noise is common to every unit, and the model
+       took only the middle code.
+     - The mirror's gate is filtered and its devices and the sinks are degenerated
+       (doc/flash_dac.rst). The model takes .noise at codes 0, 2 and 4 and applies the
+       code-dependent part sample by sample.
+     - The model's printed sndr_noise_only_db at every corner; the DAC noise bench
+       (benches/dac_noise.sp, no row).
+   * - 32
+     - medium
+     - The path transient was fitted on a grid of T/64 while ngspice steps every 200 ps, so the
+       slow-mode DAC delay read 244 ps short.
+     - Tone fits over the simulator's own points with trapezoid weights, in the trim search and
+       the model bench.
+     - The agreement rows (their stand-ins, below) and tests/test_measure.py.
+   * - 33
+     - medium
+     - A one-sample shift of the tone's phase moved the model's 128-period leakage at typical over
+       1.56 to 4.27 % against a window of 1.95 to 2.75 %.
+     - The agreement rows run the model on the flash decisions of a whole-stage transient of its
+       own, and the model's own flash is held separately to its count of differing decisions.
+       signoff writes the locked rows' word value into the header as a .param that ngspice
+       rejects, so the project's rows run the same bench with the number stage = 1
+       (doc/notes/model-decisions-header.rst).
+     - model_agreement_stage_fast, model_agreement_stage_slow and model_decision_differences.
+   * - 34
+     - medium
+     - Under mismatch the output common mode spread with a sigma of 21.1 mV (fast) and 15.8 mV
+       (slow) while the rows judged only the nominal netlist.
+     - Less degeneration between the error pair's tails and a larger common-mode Miller
+       capacitance (doc/ota.rst, doc/notes/cmfb-mismatch-spread.rst).
+     - The sampled row output_cm_mismatch in the residue offset bench.
+   * - 35
+     - medium
+     - One clkbuf_4 drives the whole flash, and the path delay moved from 1.206 to 1.738 ns between
+       typical and ss_cold while the trim search times it at 27 °C only.
+     - The dither register has a clock buffer of its own, so the flash's clock net keeps its load.
+       The flash's own clkbuf_4 is not resized yet (signoff/pending, flash_clock_buffer).
+     - The leakage bench's printed path delay at each corner.
+   * - 36
+     - low
+     - A DAC step whose flip-flop output rises arrived 105 to 207 ps later than one whose output
+       falls, and the model used one median delay.
+     - The same gate depth on both edges, and rising and falling delays in the model.
+     - The DAC switching bench's printed skew and the model's printed rising and falling delays.
+   * - 37
+     - low
+     - The DAC switching bench ends in an ideal summing node, the comparator bench loads dp and dn
+       with 20 fF instead of the DAC, and the undrawn leaf blocks carry no wire loads inside.
+     - Not done yet (signoff/pending, bench_loads): the benches should instantiate the residue path
+       and the DAC as loads, and the delay line's nets and the DAC's cascode nodes should carry
+       estimated wire loads.
+     - The benches themselves, once changed.
+   * - 38
+     - low
+     - The common-mode loop gain is negative at DC, so the loop is conditionally stable.
+     - None needed in the circuit: overload, input common-mode steps, a supply step and a mode
+       change all recover.
+     - The row cmfb_large_signal at ss_cold in both modes (benches/cm_recovery.sp).
+   * - 39
+     - high
+     - With res and cap high and the resistor 4.7 % up at 105 °C the passive Rf Cf pole falls to
+       about 15 MHz, so a floor on the closed loop against its DC value cannot be met at ss_hot
+       even by an ideal amplifier.
+     - The amplifier is held against the ideal Rf ∥ Cf at the same corner, and each corner's own
+       pole enters the SNDR stack. Cf is not stepped with the trim code (doc/ota.rst).
+     - The row band_edge; sndr rows at ss_hot.
+   * - 40
+     - medium
+     - The plan's SNDR terms summed as powers gave 55.05 dB at typical and 54.6 dB with the pole at
+       15 MHz, short of the 55 dB budget.
+     - Thermal noise at least 62 dB, calibration residual and DAC unit errors at least 68 dB each.
+     - sndr rows; the model's printed terms.
+   * - 41
+     - high
+     - A set refitted at the operating point judges SNDR at zero drift, and the chip has no tone
+       source for a calibration in the field.
+     - As case 29.
+     - As case 29.
+   * - 42
+     - medium
+     - One flipped decision moves the typical leakage by 1.7 points against a window of about one
+       point.
+     - As case 33.
+     - As case 33.
+   * - 43
+     - medium
+     - Ten leakage runs of up to 12 minutes, eight model runs of up to 8.7 minutes and the rest do
+       not pack into 8 cores within 30 minutes.
+     - Model runs of 3 to 6 CPU-minutes, and path transients without the dither register.
+     - CI's own duration, recorded in the README with its run.
