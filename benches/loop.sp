@@ -146,7 +146,10 @@ while const.index < 2
   let diffph = 180*cph(tdiff)/pi
   meas ac fc_diff_hz when diffdb=0 fall=1
   meas ac phase_diff find diffph at=fc_diff_hz
-  let const.pmdiff[const.index] = 180+phase_diff
+  * cph unwraps from 1e4 Hz, where either loop's phase sits near +-180 deg, so the margin is
+  * folded back into -180 to 180 deg
+  let margin = 180+phase_diff
+  let const.pmdiff[const.index] = margin-360*floor((margin+180)/360)
   set diffcurrent = $curplot
 
   * common-mode loop, voltage then current injection
@@ -167,7 +170,8 @@ while const.index < 2
   meas ac fc_cm_hz when cmdb=0 fall=1
   meas ac phase_cm find cmph at=fc_cm_hz
   meas ac dc_cm_db find cmdb at=1e4
-  let const.pmcm[const.index] = 180+phase_cm
+  let margin = 180+phase_cm
+  let const.pmcm[const.index] = margin-360*floor((margin+180)/360)
   let const.dccm[const.index] = dc_cm_db
 
   * loop gains at the first code, for the datasheet

@@ -386,8 +386,8 @@ def mim(layout, name, width_um, length_um, nets):
 # images, and a tuple in a centre or end list is a matched pair drawn as ABBA
 N_CENTRE = [("xinp", "xinn")]
 N_PAIRS = [("xtail", "xtail"), ("xnkp", "xnkn"), ("xnsp", "xnsn"), ("xn2p", "xn2n")]
-N_LEFT = ["xnvn", "xnvp", "xnpb", "xswb", "xnbx", "xnb"]
-N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd1", "xrd2"]
+N_LEFT = ["xnvn", "xnvp", "xnpb", "xswb", "xnbx", "xnb", "xne3", ("xm3", "xm4")]
+N_RIGHT = ["xne1", ("xm1", "xm2"), "xne2", "xrd1", "xrd2", "xcl", "xrl"]
 P_CENTRE = ["xppb", "xpvp", "xpvn", "xpc", "xpck", "xpd"]
 P_PAIRS = [("xpcp", "xpcn"), ("xpkp", "xpkn"), ("xp2p", "xp2n"),
            ("xrzp", "xrzn"), ("xccp", "xccn"), ("xcxp", "xcxn"), ("xrsp", "xrsn"),

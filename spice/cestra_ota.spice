@@ -66,26 +66,35 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode error amplifier
 * the sense node cm and the gate cmg are separate pins joined by the parent, so the loop
 * can be broken there after extraction
-* 150 uA a side, a third of the folding sources' current. Degeneration of about 4.7 kohm
-* between split tails costs no headroom. Each uA of tail imbalance still moves the output
-* common mode by about 5.5 mV.
-* Both bodies sit at its midpoint em, so the pair shares one well. w=108 leaves 120 mV
-* of vds margin on the tails at ss and -40 C
+* Two pairs share the loads pc and pd. The degenerated pair alone sets the crossover. The
+* bare pair behind a low-pass of xrl and the gates of xcl and xm3 (about 400 kHz) adds about
+* four times its transconductance at low frequency, which divides every current error at pc,
+* in the mirror and between the tails by that much.
+* 100 uA a side, 2 kohm between the split tails. Both bodies sit at the midpoint em, so the
+* pair shares one well
 xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
-xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=1.4
-xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=1.4
-* 150.2 centres the extracted output common-mode error between ff and ss at -40 C over the input
-* common-mode range
-xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=150.2 l=1 ad=43.558 as=43.558 pd=300.98 ps=300.98
-xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=150.2 l=1 ad=43.558 as=43.558 pd=300.98 ps=300.98
+xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=1
+xrd2 em e2 vss sky130_fd_pr__res_high_po_0p35 l=1
+xne1 e1 ibias vss vss sky130_fd_pr__nfet_01v8 w=100.1 l=1 ad=29.029 as=29.029 pd=200.78 ps=200.78
+xne2 e2 ibias vss vss sky130_fd_pr__nfet_01v8 w=100.1 l=1 ad=29.029 as=29.029 pd=200.78 ps=200.78
 
-* mirror reference, 1:3 to the folding sources
+* low-frequency pair
+* Its tail stays at 100 uA a side, no more than the fast pair's, so that the fast pair can
+* still take its whole current while the low-pass recovers from an overload. l=1 for matching,
+* since its own offset reaches the output directly
+xrl cmg gl vss sky130_fd_pr__res_high_po_0p35 l=91
+xcl vss gl vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xm3 pc gl el el sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xm4 pd vcm el el sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xne3 el ibias vss vss sky130_fd_pr__nfet_01v8 w=200.2 l=1 ad=58.058 as=58.058 pd=401.98 ps=401.98
+
+* mirror reference, 200 uA, 1:2.25 to the folding sources
 * The cascode holds pa at the folding node voltage, so the ratio does not move with the
 * diode's vds. Standard vt here, because lvt leaves the cascode in triode at ss and 105 C
-xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.35 ad=10.962 as=10.962 pd=76.18 ps=76.18
-xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=50.4 l=0.35 ad=14.616 as=14.616 pd=101.38 ps=101.38
+xpc pa pc vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.35 ad=14.616 as=14.616 pd=101.38 ps=101.38
+xpck pc vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=67.2 l=0.35 ad=19.488 as=19.488 pd=134.98 ps=134.98
 * xm2's load holds its drain near pc
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.35 ad=10.962 as=10.962 pd=76.18 ps=76.18
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.35 ad=14.616 as=14.616 pd=101.38 ps=101.38
 
 .ends cestra_ota
