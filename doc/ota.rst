@@ -7,16 +7,19 @@ nulling resistor. Each side's Miller capacitance is split in two: a direct capac
 nulling node to its own output (0.78 pF) and a cross-coupled one to the other output (0.48 pF).
 Differential signals see the difference (0.30 pF), which puts the differential crossover at 41
 to 119 MHz in fast mode, and common-mode signals see the sum (1.26 pF), which holds the
-common-mode crossover at 31 to 51 MHz. The common-mode loop senses the outputs through 40 kohm
-and 0.2 pF per side at cm, compares cm with vcm in an error pair with split tails and about 4.7
-kohm of degeneration between them, and sets the whole 450 uA of each folding source through a
-1:3 pfet mirror. The mirror's reference is cascoded by the folding cascodes' own bias, so its
-drain sits at the folding node voltage. The current that the folding sources must supply (sink
-plus half tail) and the error pair's tails are all l=1 nmos mirrors of ibias. In slow mode a
-second diode finger on ibias halves every current.
+common-mode crossover at 17 to 35 MHz. The common-mode loop senses the outputs through 40 kohm
+and 0.2 pF per side at cm and compares cm with vcm in two error pairs that share their loads. The
+first has split tails with about 3.8 kohm of degeneration between them and sets the crossover. The second
+is bare and sees cm through a low-pass near 400 kHz, so it raises the loop's transconductance
+at low frequency about fourfold without moving the crossover. Both feed the whole 450 uA of each
+folding source through a 1:2.25 pfet mirror. The mirror's reference is cascoded by the folding
+cascodes' own bias, so its drain sits at the folding node voltage. The current that the folding
+sources must supply (sink plus half tail) and the error pairs' tails are all l=1 nmos mirrors of
+ibias. In slow mode a second diode finger on ibias halves every current.
 
-Both pairs are drawn as common-centroid quads in one well each. The input pair's bodies tie to
-its tail, and the error pair's bodies tie to the midpoint em of its degeneration.
+The three pairs are drawn as common-centroid quads in one well each. The input pair's bodies and
+the low-frequency error pair's bodies tie to their tails, and the degenerated error pair's bodies
+tie to the midpoint em of its degeneration.
 
 Sizes
 -----
@@ -36,10 +39,14 @@ xpkp, xnkp      w=35 l=0.35 lvt, w=25 l=0.25  50 uA     folding cascodes
 xn2p, xp2p      w=30 l=0.25, w=250 l=0.5 lvt  500 uA    second pole above 400 MHz into 1 pF and Rf
 xccp, xccn      MIM 19.7 x 19.7               0.78 pF   direct Miller part
 xcxp, xcxn      MIM 15.5 x 15.5               0.48 pF   cross-coupled Miller part
-xm1, xm2        w=108 l=0.18, lvt             150 uA    120 mV of vds margin on the tails at ss, -40 C
-xne1, xne2      w=150.2 l=1                   150 uA    centres the extracted output common mode
-xrd1, xrd2      res_high_po_0p35 l=1.4        2.4 kohm  degeneration, 4.7 kohm in all against 7.5
-xpc, xpck, xpd  w=37.8, 50.4 lvt, 37.8        150 uA    1:3 reference of the folding sources
+xm1, xm2        w=108 l=0.18, lvt             100 uA    degenerated error pair, sets the crossover
+xne1, xne2      w=100.1 l=1                   100 uA    tails of xm1 and xm2
+xrd1, xrd2      res_high_po_0p35 l=1          1.9 kohm  degeneration, 3.8 kohm in all
+xm3, xm4        w=200 l=1, lvt                100 uA    low-frequency error pair, l=1 for matching
+xne3            w=200.2 l=1                   200 uA    no more than the degenerated pair's tails
+xrl, xcl        l=91 (100 kohm), w=100 l=4    about     low-pass before xm3, with xm3's own gate
+                                              400 kHz
+xpc, xpck, xpd  w=50.4, 67.2 lvt, 50.4        200 uA    1:2.25 reference of the folding sources
 ==============  ============================  ========  ==============================================
 
 Noise
@@ -87,22 +94,28 @@ Common-mode loop
 
 Both loops share the Miller capacitors, so a smaller differential Miller capacitance would also
 raise the common-mode crossover. The cross-coupled capacitors xcxp and xcxn separate the two:
-they subtract from the direct ones for differential signals and add to them for common mode. The
-common-mode crossover stays at 31 to 51 MHz with 1.26 pF (about 52 MHz at tt in fast mode in the
-first build), which allowed the error pair's degeneration to be shortened to half its length
-(4.7 kohm between the split tails against 7.5 kohm). The output common-mode error per uA of
-imbalance between the tails fell from about 10 to 5.5 mV.
+they subtract from the direct ones for differential signals and add to them for common mode.
+
+The output common mode under mismatch is set by current errors at the folding nodes and at pc,
+above all by the threshold of the mirror reference xpc. Each error reaches the output divided by
+the error amplifier's transconductance, which the crossover limits, because the degeneration that
+holds the crossover also cuts the transconductance at DC. The error amplifier is therefore split
+in two. The degenerated pair xm1 and xm2 alone sets the crossover (17 to 35 MHz, lowest at ss_hot
+in slow mode). The bare pair xm3 and xm4 sees cm through xrl and the gate capacitance of xcl and
+xm3, so above a few hundred kHz it drops out, and below it adds about four times the degenerated
+pair's transconductance. The loop gain at 10 kHz rises from 25 to 35 dB to 39 to 45 dB, and the
+sigma of the output common mode over 20 seeds falls from 13.1 to 2.3 mV in fast mode and from
+9.4 to 2.6 mV in slow mode (extracted). The low-pass leaves a pole-zero pair below the
+crossover, which costs a few degrees of margin and adds a slow tail to the large-signal recovery.
+Its tail current is no larger than the degenerated pair's, so that the degenerated pair can
+still absorb the bare pair's whole current while the low-pass recovers from an overload.
 
 The input pair's tail still closes a local common-mode loop of the opposite sign through Rf and
-the summing nodes, and the larger tail (800 uA) strengthens it. The common-mode loop gain at
-10 kHz is 25 to 35 dB over the corners and input common modes, a few dB below the first build's,
-and its sign at DC is the subject of the design note Common-mode loop gain negative at DC. The
-large-signal bench (benches/cm_recovery.sp) shows that the loop recovers from the cases that such
-a loop could latch in.
-
-The output common mode under mismatch is not yet within the architecture's 15 mV at 3 sigma.
-The mirror to the folding sources and the error pair's tails set it (design note Output common
-mode under mismatch).
+the summing nodes, and its sign at DC is the subject of the design note Common-mode loop gain
+negative at DC. The loop's phase therefore sits near -180 or +180 deg at 10 kHz, and the loop
+bench folds both margins back into -180 to 180 deg. The large-signal bench
+(benches/cm_recovery.sp) shows that the loop recovers from the cases that such a loop could
+latch in.
 
 Large-signal recovery
 ---------------------
@@ -145,58 +158,61 @@ Recorded runs
 -------------
 
 Every figure below names its run. "Extracted" is the amplifier as drawn by layout/cestra_ota.py
-at commit 45cbed7 and reduced by ``make layout``, and "schematic" is spice/cestra_ota.spice at the
-same commit (``--schematic``). The delay line, DAC, bias and feedback network are schematics in
-every run.
+at commit f96aac7 and reduced by ``make layout``, and "schematic" is spice/cestra_ota.spice at the
+same commit (``--schematic``). Later commits change only comments and documents. The delay line, DAC,
+bias and feedback network are schematics in every run.
 
 Loop gains
 ~~~~~~~~~~
 
-``signoff sim signoff/cestra.toml loop --corner tt,ss_cold,ss_hot,ff_cold --at fast=0,1 --at
-cm=0.85,0.9,0.95``, extracted. Each figure is the worse of trim codes 0 and 7, and fc_diff spans
-the two codes. dc_cm_db is the common-mode loop gain at 10 kHz.
+``signoff sim -j 2 signoff/cestra.toml loop --corner tt,ss_cold,ss_hot,ff_cold --at fast=0,1 --at
+cm=0.85,0.9,0.95``, extracted. Each figure is the worse of trim codes 0 and 7, fc_diff spans the
+two codes and fc_cm is the lower of the two. dc_cm_db is the common-mode loop gain at 10 kHz.
 
-=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
-Corner   Mode  CM (V)  pm_diff_deg  pm_cm_deg  band_edge_ratio  cm_error_mv  dc_cm_db  fc_diff (MHz)
-=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
-tt       fast    0.85         76.6       68.4            1.094         -8.6      28.4     63 to  79
-tt       fast    0.90         76.6       68.6            1.093         -4.8      29.4     64 to  79
-tt       fast    0.95         76.8       68.8            1.092         -1.4      30.1     64 to  80
-tt       slow    0.85         76.9       57.8            1.076         -6.5      33.6     37 to  46
-tt       slow    0.90         76.9       58.0            1.075         -4.4      34.2     37 to  46
-tt       slow    0.95         76.9       58.2            1.075         -2.4      34.6     37 to  47
-ss_cold  fast    0.85         83.8       73.3            1.037          1.8      25.5     80 to  92
-ss_cold  fast    0.90         83.8       73.8            1.036          6.9      27.2     80 to  92
-ss_cold  fast    0.95         83.8       74.0            1.035         11.2      28.3     81 to  93
-ss_cold  slow    0.85         79.2       62.8            1.025         -0.6      31.2     45 to  53
-ss_cold  slow    0.90         78.8       63.2            1.024          2.2      32.1     45 to  53
-ss_cold  slow    0.95         78.3       63.4            1.024          4.6      32.8     46 to  53
-ss_hot   fast    0.85         75.2       69.5            1.010         -6.0      28.8     41 to  53
-ss_hot   fast    0.90         75.3       69.8            1.010         -2.4      29.9     42 to  53
-ss_hot   fast    0.95         75.4       70.1            1.009          0.9      30.7     42 to  54
-ss_hot   slow    0.85         75.0       58.6            1.001         -5.3      34.3     23 to  30
-ss_hot   slow    0.90         75.0       58.8            1.001         -3.4      34.9     23 to  30
-ss_hot   slow    0.95         75.0       59.0            1.001         -1.5      35.4     23 to  30
-ff_cold  fast    0.85         78.1       67.1            1.092        -11.7      28.0     97 to 118
-ff_cold  fast    0.90         78.1       67.3            1.091         -7.7      28.8     98 to 118
-ff_cold  fast    0.95         78.2       67.4            1.090         -4.1      29.5     98 to 119
-ff_cold  slow    0.85         78.5       56.9            1.071         -8.1      32.9     59 to  72
-ff_cold  slow    0.90         78.6       57.1            1.070         -5.8      33.4     60 to  72
-ff_cold  slow    0.95         78.6       57.3            1.070         -3.7      33.8     60 to  73
-=======  ====  ======  ===========  =========  ===============  ===========  ========  ============
+=======  ====  ======  ===========  =========  ===============  ===========  ========  =============  ===========
+Corner   Mode  CM (V)  pm_diff_deg  pm_cm_deg  band_edge_ratio  cm_error_mv  dc_cm_db  fc_diff (MHz)  fc_cm (MHz)
+=======  ====  ======  ===========  =========  ===============  ===========  ========  =============  ===========
+tt       fast    0.85         76.5       83.7            1.094         -1.6      42.3    63 to   79           27
+tt       fast    0.90         76.6       83.7            1.093         -0.8      43.2    63 to   79           27
+tt       fast    0.95         76.7       83.8            1.093         -0.1      43.9    64 to   80           27
+tt       slow    0.85         76.9       76.6            1.076         -1.6      44.3    37 to   46           23
+tt       slow    0.90         76.9       76.6            1.075         -0.9      44.8    37 to   46           23
+tt       slow    0.95         76.9       76.7            1.075         -0.4      45.2    37 to   47           23
+ss_cold  fast    0.85         83.7       87.2            1.038         -0.2      39.4    80 to   92           25
+ss_cold  fast    0.90         83.8       86.8            1.037          0.8      41.1    80 to   92           24
+ss_cold  fast    0.95         83.9       86.7            1.036          1.6      42.3    81 to   93           24
+ss_cold  slow    0.85         79.1       80.2            1.025         -0.3      42.2    45 to   52           21
+ss_cold  slow    0.90         78.8       80.2            1.024          0.5      43.1    45 to   53           21
+ss_cold  slow    0.95         78.4       80.1            1.024          1.2      43.8    46 to   55           21
+ss_hot   fast    0.85         75.2       83.9            1.011         -1.5      41.7    41 to   53           21
+ss_hot   fast    0.90         75.3       83.9            1.010         -0.7      42.7    42 to   53           21
+ss_hot   fast    0.95         75.4       83.9            1.010          0.0      43.5    42 to   54           21
+ss_hot   slow    0.85         75.0       76.7            1.001         -1.6      44.0    23 to   30           17
+ss_hot   slow    0.90         75.0       76.8            1.001         -1.0      44.6    23 to   30           17
+ss_hot   slow    0.95         75.0       76.9            1.001         -0.4      45.1    23 to   30           17
+ff_cold  fast    0.85         78.0       83.1            1.091         -1.8      42.7    97 to  118           35
+ff_cold  fast    0.90         78.1       83.1            1.090         -1.1      43.5    97 to  119           35
+ff_cold  fast    0.95         78.1       83.2            1.090         -0.4      44.1    98 to  119           35
+ff_cold  slow    0.85         78.5       76.0            1.071         -1.6      44.3    61 to   71           32
+ff_cold  slow    0.90         78.5       75.6            1.070         -1.1      44.8    56 to   72           31
+ff_cold  slow    0.95         78.5       76.0            1.070         -0.5      45.1    60 to   73           31
+=======  ====  ======  ===========  =========  ===============  ===========  ========  =============  ===========
 
-The same bench on the schematic at 0.85 and 0.95 V gave pm_diff_deg 76.2 to 85.4 deg, pm_cm_deg
-57.3 to 75.6 deg (least at ff_cold in slow mode with 0.85 V) and band_edge_ratio 1.002 to 1.089,
-so both loops keep at least 55 deg on the schematic. Its output common mode is 3.7 to 9.1 mV
-higher than the extracted one (-2.7 to +17.2 mV, above 15 mV at ss_cold with 0.95 V in fast
-mode). The error pair's tails are centred on the extracted netlist, which the rows judge. The
-offset between the two netlists was not traced to a device.
+The same command on the schematic at 0.85 and 0.95 V (``--schematic``) gave pm_diff_deg 76.2 to
+85.5 deg, pm_cm_deg 77.7 to 87.6 deg (least at ff_cold in slow mode with 0.85 V), band_edge_ratio
+1.002 to 1.089, dc_cm_db 39.5 to 45.2 dB, common-mode crossovers of 18 to 39 MHz and cm_error_mv
+-1.9 to +1.3 mV. The extraction costs 0.8 to 1.9 deg of differential margin and 0.2 to 2.3 deg of
+common-mode margin, and raises the output common mode by 0.1 to 0.3 mV.
 
 Noise
 ~~~~~
 
+The noise and model figures of this section come from the amplifier of 45cbed7, before the
+low-frequency error pair, and were not rerun. The new pair's noise enters at pc and pd, which
+feed both folding sources alike, so it should reach the outputs as common mode only.
+
 In-band output noise of the residue path in uV rms, from the .noise run described in Noise, on
-the run folders of the loop runs above (extracted) against the first build's schematic amplifier
+the run folders of that build's loop runs (extracted) against the first build's schematic amplifier
 in the same testbench. Amp. is the amplifier's own share, and No DAC is the change of the total
 without the DAC's share, which another change cuts separately. At 1 MHz the output density at tt
 is 83 nV/rtHz in fast mode and 86 nV/rtHz in slow mode (87 and 97 before). The schematic
@@ -241,9 +257,10 @@ on ``.param decisions={stage}`` before it simulated anything.
 Linearity, start-up and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted. hd3_dbc comes from ``signoff sim signoff/cestra.toml hd3 --corner CORNER --at
-fast=0,1 --at cm=CM`` (limit -50 dBc), at 0.85, 0.90 and 0.95 V at ss_cold and at 0.90 V
-elsewhere. The worst is -67.4 dBc, at ss_cold in slow mode with 0.85 V.
+Extracted. ``signoff sim -j 2 signoff/cestra.toml hd3 --corner ss_cold --at fast=0,1 --at
+cm=0.85`` (limit -50 dBc) at the point that was worst in the previous build gave -74.3 dBc in fast
+mode and -67.1 dBc in slow mode. The other points of the table below are from 45cbed7's amplifier
+and were not rerun.
 
 =======  ======  ============  ============
 Corner   CM (V)  Fast (dBc)    Slow (dBc)
@@ -256,65 +273,79 @@ ss_hot   0.90    -75.0         -68.3
 ff_cold  0.90    -79.0         -75.3
 =======  ======  ============  ============
 
-powerup and cm_recovery are the same command at ss_cold in both modes. Settling times are in
-ns.
+``signoff sim -j 2 signoff/cestra.toml cm_recovery powerup --corner ss_cold --at fast=0,1``,
+extracted. Settling times are in ns. The low-frequency pair's low-pass adds a slow tail to every
+event, so the settling times are longer than in the previous build (135.5 and 277.5 ns after the
+overload, 19.4 and 10.3 ns after the input common-mode steps), but every event settles within the
+row's 500 ns.
 
 ===============================  ==============  ==============
 Figure (ss_cold)                 Fast mode       Slow mode
 ===============================  ==============  ==============
-powerup_ok, output common mode   1, 0.862 V      1, 0.857 V
+powerup_ok, output common mode   1, 0.856 V      1, 0.855 V
 cm_recovered                     1               1
-overload_settle_ns               135.5           277.5
-cm_step_settle_ns                19.4            10.3
-supply_settle_ns                 4.1             5.8
-mode_settle_ns                   22.0            22.0
+overload_settle_ns               294.5           296.4
+cm_step_settle_ns                388.0           137.7
+supply_settle_ns                 259.3           237.3
+mode_settle_ns                   247.1           246.7
 ===============================  ==============  ==============
 
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/cestra.toml residue_offset --corner tt --at fast=F --samples 20``,
-extracted, 20 fixed seeds.
+``signoff sim -j 2 signoff/cestra.toml residue_offset --corner tt --at fast=0,1 --samples 20``,
+extracted, 20 fixed seeds. The row output_cm_mismatch takes the mean plus or minus 3 sigma.
 
 ===========================  ============  ============  ==========
 Figure                       Fast mode     Slow mode     Limit
 ===========================  ============  ============  ==========
-residue_offset_mv, sigma     6.22          6.39
-residue_offset_mv, 3 sigma   -21.5         -22.0         35
-cm_error_mv, sigma           13.1          9.39
-cm_error_mv, 3 sigma         -44.1         -32.6         15 (unmet)
+residue_offset_mv, sigma     6.67          6.84
+residue_offset_mv, 3 sigma   -20.1         -20.5         35
+cm_error_mv, sigma           2.34          2.55
+cm_error_mv, 3 sigma         -7.6          -8.4          15
 ===========================  ============  ============  ==========
+
+The same command on the schematic gave a cm_error_mv sigma of 2.83 and 2.98 mV (3 sigma -10.6 mV
+in slow mode). The previous build read a sigma of 13.1 and 9.4 mV extracted. The devices' shares
+are in the design note Output common mode under mismatch.
 
 Supply current and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier's own supply current is the sum of its pfets' currents from vdd at the loop bench's
-operating point (schematic, trim code 3). It is 2.40 mA in fast mode and 1.25 mA in slow mode at
-tt with 0.90 V input common mode (1.90 and 1.00 mA in the first build), against the architecture's
-3.5 mA and 1.8 mA. At the same operating points every device keeps at least 100 mV of vds beyond
-vdsat. The table gives the smallest margin over input common mode 0.85 and 0.95 V and the device
-that has it. The mode switch xswb and the slow-mode diode finger xnbx are left out.
+The amplifier's own supply current is the sum of the currents of its pfets whose sources sit on
+vdd, at the loop bench's operating point (schematic, trim code 0). At tt it is 2.50 mA in fast
+mode and 1.30 mA in slow mode with 0.85 V input common mode (2.40 and 1.25 mA in the previous
+build at 0.90 V and trim code 3), and at most 2.95 and 1.54 mA at ff_cold, against the
+architecture's 3.5 mA and 1.8 mA. At the same operating points every device keeps at least 100
+mV of vds beyond vdsat. The table gives the smallest margin over input common mode 0.85 and 0.95
+V and the device that has it. The mode switch xswb, the slow-mode diode finger xnbx and the
+gate capacitor xcl are left out. The low-frequency pair xm3 has the least margin at ss_cold in
+fast mode, because its lvt source sits high and its drain shares pc with the mirror reference.
 
 =======  ==============  ==============
 Corner   Fast mode (mV)  Slow mode (mV)
 =======  ==============  ==============
-ss_cold  121 (xne2)      162 (xne2)
-ss_hot   190 (xne1)      221 (xpc)
-ff_cold  219 (xtail)     216 (xnsp)
-tt       199 (xtail)     238 (xnsp)
+ss_cold  103 (xm3)       141 (xm3)
+ss_hot   191 (xtail)     222 (xpc)
+ff_cold  176 (xm3)       210 (xnsn)
+tt       189 (xm3)       235 (xm3)
 =======  ==============  ==============
 
 Layout
 ~~~~~~
 
-``signoff run -j 2 signoff/ota.toml`` ended SIGNOFF PASS: no DRC violation, LVS match (43
-devices and 12 ports), 1694 fF of extracted wiring, pm_diff_extracted 75.0 to 83.8 deg over the
-four corners in both modes, the planted gate swap caught by LVS, and 19530 um\ :sup:`2` of area.
+``signoff run -j 2 signoff/ota.toml`` ended SIGNOFF PASS: no DRC violation, LVS match (48
+devices and 12 ports), 2293 fF of extracted wiring, pm_diff_extracted 75.0 to 83.8 deg over the
+four corners in both modes, the planted gate swap caught by LVS, and 31266 um\ :sup:`2` of area.
+Its loop runs took 10 to 71 s each (two at a time), and three of the eight (tt, ss_cold and
+ff_cold in slow mode) found their operating point only through ngspice's transient fallback
+(design note Extracted amplifier's operating point by transient fallback).
 
 Whole stage
 ~~~~~~~~~~~
 
-``signoff sim signoff/cestra.toml leakage --corner tt --at fast=1``, extracted: power_mw 5.028
-(4.12 in the CI run of d0a0fb9, limit 12 mW), leakage_pct 2.85 % at trim code 3 and
-residue_peak_pct 55.4 %. The row leakage_cm_low's run at 0.85 V input common mode gave 2.60 %
-and 5.021 mW. Slow mode was not run.
+The leakage bench was not rerun with the low-frequency error pair. With 45cbed7's amplifier,
+``signoff sim signoff/cestra.toml leakage --corner tt --at fast=1``, extracted, gave power_mw
+5.028 (limit 12 mW), leakage_pct 2.85 % at trim code 3 and residue_peak_pct 55.4 %, and the row
+leakage_cm_low's run at 0.85 V input common mode gave 2.60 % and 5.021 mW. The error pairs now
+draw 0.1 mA more at tt in fast mode.

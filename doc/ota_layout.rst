@@ -10,19 +10,21 @@ when the schematic has a device that no table places.
 
 .. image:: ota_layout.png
 
-The layout measures 350 um by 56 um. Two rows face one routing channel. The nfets stand on the
+The layout measures 536 um by 58 um. Two rows face one routing channel. The nfets stand on the
 vss rail at the bottom, and the pfets hang under the vdd rail at the top in one n-well tied to
 vdd. The Miller capacitors (direct and cross-coupled) and sense capacitors (cap_mim_m3_1) and
-the resistors (res_high_po) sit at the two ends of the pfet row, outside the n-well, and the error amplifier's degeneration resistors xrd1
-and xrd2 end the nfet row.
+the resistors (res_high_po) sit at the two ends of the pfet row, outside the n-well. The error
+amplifier's degeneration resistors xrd1 and xrd2, the low-pass capacitor xcl and resistor xrl end
+the nfet row on the right, and the low-frequency error pair and its tail end it on the left.
 
 =========  ===========================  =====================================  ===========================
 Row        Centre                       Mirrored pairs, centre outwards        Ends
 =========  ===========================  =====================================  ===========================
-nfet       xinp, xinn (ABBA)            xtail halves, xnkp/xnkn, xnsp/xnsn,    bias devices on the left;
-                                        xn2p/xn2n                              xne1, xm1 and xm2 (ABBA),
-                                                                               xne2, xrd1, xrd2 on the
-                                                                               right
+nfet       xinp, xinn (ABBA)            xtail halves, xnkp/xnkn, xnsp/xnsn,    bias devices, xne3, xm3
+                                        xn2p/xn2n                              and xm4 (ABBA) on the left;
+                                                                               xne1, xm1 and xm2 (ABBA),
+                                                                               xne2, xrd1, xrd2, xcl, xrl
+                                                                               on the right
 pfet       xppb, xpvp, xpvn, xpc,       xpcp/xpcn, xpkp/xpkn, xp2p/xp2n,       none
            xpck, xpd                    xrzp/xrzn, xccp/xccn, xcxp/xcxn,
                                         xrsp/xrsn, xcsp/xcsn
@@ -126,28 +128,28 @@ the configuration pointed at Magic's netlist).
 Results
 -------
 
-The figures below come from ``signoff run -j 2 signoff/ota.toml`` on the netlist of 45cbed7,
-verdict SIGNOFF PASS, on the reduced extraction, whose loop testbench runs the two end trim codes
-and prints the worse. DRC ran the kit's KLayout deck on one thread with the front-end, back-end
-and off-grid rules, and Magic's full rules. Density and antenna rules were not run.
+The figures below come from ``signoff run -j 2 signoff/ota.toml`` on the netlist of f96aac7,
+verdict SIGNOFF PASS, on the reduced extraction, whose loop testbench
+runs the two end trim codes and prints the worse. DRC ran the kit's KLayout deck on one thread
+with the front-end, back-end and off-grid rules, and Magic's full rules. Density and antenna rules
+were not run.
 
 =====================  ===========================================================
 Check                  Result
 =====================  ===========================================================
 drc                    no violation in either deck
-lvs                    43 devices and 12 ports match
-pex                    capacitance only (parasitics "c"), 1694 fF of wiring
+lvs                    48 devices and 12 ports match
+pex                    capacitance only (parasitics "c"), 2293 fF of wiring
 pm_diff_extracted      75.0 deg worst (ss_hot, fast=0), 75.0 to 83.8 deg over
                        the 8 corner and mode points, limit 55 deg
 faults                 the planted gate swap is caught by lvs
-area                   19530 um\ :sup:`2` (signoff's figure)
+area                   31266 um\ :sup:`2` (signoff's figure)
 =====================  ===========================================================
 
 The common-mode margin, the band-edge ratio and the output common-mode error of the extracted
 amplifier are in the loop table of the residue amplifier's page, from the stage's configuration.
-Against the schematic, the layout costs 0.8 to 1.8 degrees of differential margin and 0.3 to 1.7
-degrees of common-mode margin at 0.85 and 0.95 V, and lowers the output common mode by 3.7 to 9.1
-mV.
+The low-pass resistor xrl (91 um) and the longer row of the error amplifier make the layout 53 %
+larger than before.
 
 Planted fault
 -------------
@@ -155,5 +157,5 @@ Planted fault
 tests/faults/centroid_gate_swap.patch gates the fourth quarter of every ABBA pair with the second
 device's gate while it keeps the first device's drain, as if the input gates were swapped at one
 quarter of the common centroid. signoff/ota.toml rebuilds the layout with the patch and expects
-lvs to fail, which it does (five nfet_01v8_lvt devices in the layout against four in the
+lvs to fail, which it does (nine nfet_01v8_lvt devices in the layout against six in the
 schematic, after parallel devices are merged).
