@@ -198,7 +198,7 @@ ff_cold  slow    0.90         78.5       75.6            1.070         -1.1     
 ff_cold  slow    0.95         78.5       76.0            1.070         -0.5      45.1    60 to   73           31
 =======  ====  ======  ===========  =========  ===============  ===========  ========  =============  ===========
 
-The same command on the schematic at 0.85 and 0.95 V (``--schematic``) gave pm_diff_deg 76.2 to
+The same command on the schematic (``--schematic``, 24 points) gave pm_diff_deg 76.2 to
 85.5 deg, pm_cm_deg 77.7 to 87.6 deg (least at ff_cold in slow mode with 0.85 V), band_edge_ratio
 1.002 to 1.089, dc_cm_db 39.5 to 45.2 dB, common-mode crossovers of 18 to 39 MHz and cm_error_mv
 -1.9 to +1.3 mV. The extraction costs 0.8 to 1.9 deg of differential margin and 0.2 to 2.3 deg of
@@ -257,20 +257,18 @@ on ``.param decisions={stage}`` before it simulated anything.
 Linearity, start-up and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted. ``signoff sim -j 2 signoff/cestra.toml hd3 --corner ss_cold --at fast=0,1 --at
-cm=0.85`` (limit -50 dBc) at the point that was worst in the previous build gave -74.3 dBc in fast
-mode and -67.1 dBc in slow mode. The other points of the table below are from 45cbed7's amplifier
-and were not rerun.
+Extracted. hd3_dbc comes from ``signoff sim -j 2 signoff/cestra.toml hd3 --corner CORNER --at
+fast=0,1 --at cm=CM`` (limit -50 dBc), at 0.85 V at ss_cold, where the previous build was worst,
+and at 0.90 V elsewhere. The worst is -67.1 dBc, at ss_cold in slow mode with 0.85 V (-67.4 dBc
+before). ss_cold at 0.90 and 0.95 V was not rerun.
 
 =======  ======  ============  ============
 Corner   CM (V)  Fast (dBc)    Slow (dBc)
 =======  ======  ============  ============
-tt       0.90    -75.5         -71.0
-ss_cold  0.85    -74.5         -67.4
-ss_cold  0.90    -79.2         -71.6
-ss_cold  0.95    -78.8         -68.8
-ss_hot   0.90    -75.0         -68.3
-ff_cold  0.90    -79.0         -75.3
+tt       0.90    -75.1         -70.6
+ss_cold  0.85    -74.3         -67.1
+ss_hot   0.90    -74.1         -67.6
+ff_cold  0.90    -78.9         -75.0
 =======  ======  ============  ============
 
 ``signoff sim -j 2 signoff/cestra.toml cm_recovery powerup --corner ss_cold --at fast=0,1``,
@@ -305,8 +303,10 @@ cm_error_mv, sigma           2.34          2.55
 cm_error_mv, 3 sigma         -7.6          -8.4          15
 ===========================  ============  ============  ==========
 
-The same command on the schematic gave a cm_error_mv sigma of 2.83 and 2.98 mV (3 sigma -10.6 mV
-in slow mode). The previous build read a sigma of 13.1 and 9.4 mV extracted. The devices' shares
+A second draw of 20 seeds (``--seed 2``, extracted) gave a cm_error_mv sigma of 2.55 and 2.70
+mV and 3 sigma of -10.0 mV in slow mode, and residue_offset_mv 3 sigma of 17.5 mV. The same
+command on the schematic gave a cm_error_mv sigma of 2.83 and 2.98 mV (3 sigma -10.6 mV in slow
+mode). The previous build read a sigma of 13.1 and 9.4 mV extracted. The devices' shares
 are in the design note Output common mode under mismatch.
 
 Supply current and headroom

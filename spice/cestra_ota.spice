@@ -70,8 +70,8 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * bare pair behind a low-pass of xrl and the gates of xcl and xm3 (about 400 kHz) adds about
 * four times its transconductance at low frequency, which divides every current error at pc,
 * in the mirror and between the tails by that much.
-* 100 uA a side, about 3.8 kohm between the split tails. Both bodies sit at the midpoint em, so the
-* pair shares one well
+* 100 uA a side, about 3.8 kohm between the split tails. Both bodies sit at the midpoint
+* em, so the pair shares one well
 xm1 pc cmg e1 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xm2 pd vcm e2 em sky130_fd_pr__nfet_01v8_lvt w=108 l=0.18 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xrd1 e1 em vss sky130_fd_pr__res_high_po_0p35 l=1
