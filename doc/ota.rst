@@ -207,12 +207,15 @@ common-mode margin, and raises the output common mode by 0.1 to 0.3 mV.
 Noise
 ~~~~~
 
-The noise and model figures of this section come from the amplifier of 45cbed7, before the
-low-frequency error pair, and were not rerun. The new pair's noise enters at pc and pd, which
-feed both folding sources alike, so it should reach the outputs as common mode only.
+The table and the model figures of this section come from the amplifier of 45cbed7, before the
+low-frequency error pair. The .noise run was repeated on the extracted loop runs of f96aac7 at
+0.90 V input common mode. At every corner and mode the total and the amplifier's share lie within
+2 % of the table's "after" columns (427 and 271 uV rms at tt in fast mode, 565 and 412 uV rms at
+ss_hot in fast mode), so the new pair, whose noise reaches both folding sources alike, adds no
+differential noise. The model was not rerun.
 
 In-band output noise of the residue path in uV rms, from the .noise run described in Noise, on
-the run folders of that build's loop runs (extracted) against the first build's schematic amplifier
+the run folders of 45cbed7's loop runs (extracted) against the first build's schematic amplifier
 in the same testbench. Amp. is the amplifier's own share, and No DAC is the change of the total
 without the DAC's share, which another change cuts separately. At 1 MHz the output density at tt
 is 83 nV/rtHz in fast mode and 86 nV/rtHz in slow mode (87 and 97 before). The schematic
