@@ -100,8 +100,9 @@ The output common mode under mismatch is set by current errors at the folding no
 above all by the threshold of the mirror reference xpc. Each error reaches the output divided by
 the error amplifier's transconductance, which the crossover limits, because the degeneration that
 holds the crossover also cuts the transconductance at DC. The error amplifier is therefore split
-in two. The degenerated pair xm1 and xm2 alone sets the crossover (17 to 35 MHz, lowest at ss_hot
-in slow mode). The bare pair xm3 and xm4 sees cm through xrl and the gate capacitance of xcl and
+in two. The degenerated pair xm1 and xm2 alone sets the crossover, at 17 to 35 MHz extracted
+(lowest at ss_hot in slow mode) against 31 to 51 MHz in the previous build, since both pairs
+now share the 200 uA of the mirror reference and the mirror gains only 2.25. The bare pair xm3 and xm4 sees cm through xrl and the gate capacitance of xcl and
 xm3, so above a few hundred kHz it drops out, and below it adds about four times the degenerated
 pair's transconductance. The loop gain at 10 kHz rises from 25 to 35 dB to 39 to 45 dB, and the
 sigma of the output common mode over 20 seeds falls from 13.1 to 2.3 mV in fast mode and from

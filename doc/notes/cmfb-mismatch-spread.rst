@@ -52,8 +52,8 @@ Every figure is ``signoff sim signoff/cestra.toml residue_offset --corner tt --a
    divider cuts the bare pair's gain above about 2 MHz. dc_cm_db rose from 30 to 47 to 49 dB,
    but pm_cm_deg fell to 48.3 deg at 17 MHz in fast mode (0.95 V input common mode). With the
    gate capacitor halved it read 50.4 deg, with the pair back at w=108 l=0.18 51.8 deg and with
-   800 kohm 52.4 deg. The degenerated pair's split tails carry a phase lead near the crossover
-   that the bare pair lacks. Not kept.
+   800 kohm 52.4 deg. That is more than the lag's own few degrees, probably the phase lead that
+   the degenerated pair's split tails had given near the crossover. Not kept.
 4. A second, undegenerated pair (xm3, xm4, 50 uA a side) behind a 100 kohm low-pass, with
    its drains on pc and pd, and the degenerated pair cut to 100 uA a side. The degenerated pair
    alone sets the crossover. dc_cm_db 41.4 dB in fast mode and 42.1 dB in slow mode, sigma
@@ -61,11 +61,11 @@ Every figure is ``signoff sim signoff/cestra.toml residue_offset --corner tt --a
    mV), then the folding sources (1.1 mV), the tails (0.8 mV) and the new pair (0.7 mV).
 5. The same with the low-frequency pair at 100 uA a side and the mirror at 1:2.25 (200 uA in
    xpc). Sigma 2.83 mV in fast mode and 2.98 mV in slow mode, 3 sigma -10.6 mV. A 50 kohm
-   low-pass slowed the large-signal bench's worst event from 391 to 421 ns (ss_cold, slow mode),
-   and xrd1 and xrd2 at l=1 (3.8 kohm between the tails in place of 4.7 kohm) lifted the common-mode
-   crossover back to 25 to 35 MHz and cut the worst event to 361 ns. Kept, with the figures in
-   the design's results.
+   low-pass slowed the large-signal bench's worst event from 391 to 421 ns (ss_cold, slow mode).
+   With 100 kohm and xrd1 and xrd2 at l=1 (3.8 kohm between the tails in place of 4.7 kohm) the
+   common-mode crossover rose to 25 MHz at tt and 35 MHz at ff_cold (slow mode, 0.85 V), and the
+   worst event fell to 361 ns. Kept, with the figures in the design's results.
 
 The low-frequency pair's tail is held at no more than the degenerated pair's. After an overload
-the low-pass holds its gate away from vcm for a few hundred nanoseconds, and the fast pair must then be able to
-take the low-frequency pair's whole current.
+the low-pass holds its gate away from vcm for a few hundred nanoseconds, and the fast pair must
+then be able to take the low-frequency pair's whole current.
