@@ -348,8 +348,7 @@ ff_cold in slow mode) found their operating point only through ngspice's transie
 Whole stage
 ~~~~~~~~~~~
 
-The leakage bench was not rerun with the low-frequency error pair. With 45cbed7's amplifier,
-``signoff sim signoff/cestra.toml leakage --corner tt --at fast=1``, extracted, gave power_mw
-5.028 (limit 12 mW), leakage_pct 2.85 % at trim code 3 and residue_peak_pct 55.4 %, and the row
-leakage_cm_low's run at 0.85 V input common mode gave 2.60 % and 5.021 mW. The error pairs now
-draw 0.1 mA more at tt in fast mode.
+``signoff sim -j 2 signoff/cestra.toml leakage --corner tt --at fast=1``, extracted amplifier of
+f96aac7: power_mw 5.203 (5.028 with 45cbed7's amplifier, limit 12 mW), leakage_pct 2.86 % at trim
+code 3 (2.85 % before) and residue_peak_pct 55.4 %. The row leakage_cm_low's run at 0.85 V input
+common mode gave 2.61 % and 5.194 mW. Slow mode was not run.
