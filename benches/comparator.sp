@@ -40,8 +40,7 @@ rdrivern metern vinn 50
 vclock clockraw 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xclockbuffer clockraw 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-xflash vinp vinn clk 0 ibias q0 q1 q2 q3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd 0
-+ cestra_flash
+xflash vinp vinn clk ibias q0 q1 q2 q3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
 
 * output and driver loads
 cq0 q0 0 20f

@@ -254,18 +254,22 @@ cdigitaldither dither 0 10f
 """
 
 
-# the flash, flip-flop and DAC path into held summing nodes, clocked as in the top cell. The dither
-# register is held in reset, so the dither cell stays on one side and adds only a DC term, which
-# the tone fit removes
+# the flash, flip-flop and DAC path into held summing nodes, clocked and loaded as in the top cell.
+# The dither register is left out and its cell's gates are held with both switches on, as in the
+# residue path, so the cell adds only a DC term. Its clock buffer stays, for its load on the pin
 PATH_CIRCUIT = f"""vsp sp 0 {COMMON_MODE}
 vsn sn 0 {COMMON_MODE}
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclock clkpin 0 0 vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+xditherclock clkpin 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_2
 cw_clkf clkf 0 30f
-xflash vinp vinn clkf 0 ibflash d0 d1 d2 d3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd 0
-+ cestra_flash
-xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn ibdac vdd 0 cestra_dac
+xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
+xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 0 0 ibdac vdd 0 cestra_dac
+cdigital0 d0 0 10f
+cdigital1 d1 0 10f
+cdigital2 d2 0 10f
+cdigital3 d3 0 10f
 """
 
 

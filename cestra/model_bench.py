@@ -165,8 +165,7 @@ vn vinn 0 {bench.DRIVER_COMMON_MODE}
 xbias vcm ibota ibflash ibdac vdd 0 cestra_bias
 xotaload ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdacload ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xflash vinp vinn clk 0 ibflash q0 q1 q2 q3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd 0
-+ cestra_flash
+xflash vinp vinn clk ibflash q0 q1 q2 q3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
 """
     taps = [("p_plus188", "n_minus188"), ("p_plus63_delayed", "n_minus63_delayed"),
             ("p_minus63_delayed", "n_plus63_delayed"), ("p_minus188", "n_plus188")]
@@ -292,7 +291,8 @@ def output_loads():
     mode, and the model's leakage read 0.735 of the stage's.
     """
     loads = [line for line in bench.STAGE.splitlines()
-             if len(line.split()) > 1 and line.split()[0].lower().startswith("c") and line.split()[1] in stage_nodes()]
+             if len(line.split()) > 1 and line.split()[0].lower().startswith("c") and line.split()[1] in stage_nodes()
+             and line.split()[1] in bench.PATH_CIRCUIT.split()]
     return [line for line in loads if line not in bench.PATH_CIRCUIT.splitlines()]
 
 

@@ -60,12 +60,15 @@ cw_fastb fastb vss 10f
 
 xresidue vinp vinn sp sn voutp voutn voutp voutn cm cm dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3
 + ddp ddn fast trim0 trim1 trim2 vcm ibota ibdac vdd vss cestra_residue
-xflash vinp vinn clkf rstb ibflash d0 d1 d2 d3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn vdd vss
-+ cestra_flash
+xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss cestra_flash
+xdither clkd rstb dither ddp ddn vdd vss cestra_dither
 xbias vcm ibota ibflash ibdac vdd vss cestra_bias
 
-* clock
+* clocks
 xclock clk vss vss vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+* the dither register has a buffer of its own, so that the benches of the flash path can leave it
+* out. clkbuf_2 for fifteen clock pins of 1.8 fF and the wire
+xditherclock clk vss vss vdd vdd clkd sky130_fd_sc_hd__clkbuf_2
 
 * estimated wire loads
 cw_vinp vinp vss 40f
@@ -73,6 +76,7 @@ cw_vinn vinn vss 40f
 cw_voutp voutp vss 30f
 cw_voutn voutn vss 30f
 cw_clkf clkf vss 30f
+cw_clkd clkd vss 10f
 cw_vcm vcm vss 20f
 cw_ibota ibota vss 20f
 cw_ibflash ibflash vss 20f

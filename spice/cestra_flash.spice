@@ -1,5 +1,4 @@
-.subckt cestra_flash vinp vinn clk rstb ibias q0 q1 q2 q3 dither dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 ddp ddn
-+ vdd vss
+.subckt cestra_flash vinp vinn clk ibias q0 q1 q2 q3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd vss
 
 * reference mirrors
 * every mirror is self-cascoded, the upper device with 8 times the lower's w/l
@@ -60,29 +59,29 @@ xcomparator2 p_minus63_delayed n_plus63_delayed clk decision2 decision2b vdd vss
 xcomparator3 p_minus188 n_plus188 clk decision3 decision3b vdd vss cestra_comparator
 
 * retiming
-xretime0 clk decision0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
-xretime1 clk decision1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-xretime2 clk decision2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-xretime3 clk decision3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
-
-* dither register and its driver on the same clock net, so the dither steps on the code's edge
-xdither clk rstb dither ddp ddn vdd vss cestra_dither
+* dfxbp_1 gives both phases of each decision, and each phase drives one switch gate's nor2, so
+* the make edge comes one gate after the flip-flop whichever way the bit goes. The output pin
+* hangs on a buf_1, so the back end's load does not slow the rising bits alone
+xretime0 clk decision0 vss vss vdd vdd bit0 bitb0 sky130_fd_sc_hd__dfxbp_1
+xretime1 clk decision1 vss vss vdd vdd bit1 bitb1 sky130_fd_sc_hd__dfxbp_1
+xretime2 clk decision2 vss vss vdd vdd bit2 bitb2 sky130_fd_sc_hd__dfxbp_1
+xretime3 clk decision3 vss vss vdd vdd bit3 bitb3 sky130_fd_sc_hd__dfxbp_1
+xoutput0 bit0 vss vss vdd vdd q0 sky130_fd_sc_hd__buf_1
+xoutput1 bit1 vss vss vdd vdd q1 sky130_fd_sc_hd__buf_1
+xoutput2 bit2 vss vss vdd vdd q2 sky130_fd_sc_hd__buf_1
+xoutput3 bit3 vss vss vdd vdd q3 sky130_fd_sc_hd__buf_1
 
 * dac drivers
 * each switch gate comes from a nor2 that also waits for its partner's gate, so a switch turns
 * off only after the other one has turned on, on both edges
-xinvert0 q0 vss vss vdd vdd qb0 sky130_fd_sc_hd__inv_1
-xdriven0 q0 dp0 vss vss vdd vdd dn0 sky130_fd_sc_hd__nor2_2
-xdrivep0 qb0 dn0 vss vss vdd vdd dp0 sky130_fd_sc_hd__nor2_2
-xinvert1 q1 vss vss vdd vdd qb1 sky130_fd_sc_hd__inv_1
-xdriven1 q1 dp1 vss vss vdd vdd dn1 sky130_fd_sc_hd__nor2_2
-xdrivep1 qb1 dn1 vss vss vdd vdd dp1 sky130_fd_sc_hd__nor2_2
-xinvert2 q2 vss vss vdd vdd qb2 sky130_fd_sc_hd__inv_1
-xdriven2 q2 dp2 vss vss vdd vdd dn2 sky130_fd_sc_hd__nor2_2
-xdrivep2 qb2 dn2 vss vss vdd vdd dp2 sky130_fd_sc_hd__nor2_2
-xinvert3 q3 vss vss vdd vdd qb3 sky130_fd_sc_hd__inv_1
-xdriven3 q3 dp3 vss vss vdd vdd dn3 sky130_fd_sc_hd__nor2_2
-xdrivep3 qb3 dn3 vss vss vdd vdd dp3 sky130_fd_sc_hd__nor2_2
+xdriven0 bit0 dp0 vss vss vdd vdd dn0 sky130_fd_sc_hd__nor2_2
+xdrivep0 bitb0 dn0 vss vss vdd vdd dp0 sky130_fd_sc_hd__nor2_2
+xdriven1 bit1 dp1 vss vss vdd vdd dn1 sky130_fd_sc_hd__nor2_2
+xdrivep1 bitb1 dn1 vss vss vdd vdd dp1 sky130_fd_sc_hd__nor2_2
+xdriven2 bit2 dp2 vss vss vdd vdd dn2 sky130_fd_sc_hd__nor2_2
+xdrivep2 bitb2 dn2 vss vss vdd vdd dp2 sky130_fd_sc_hd__nor2_2
+xdriven3 bit3 dp3 vss vss vdd vdd dn3 sky130_fd_sc_hd__nor2_2
+xdrivep3 bitb3 dn3 vss vss vdd vdd dp3 sky130_fd_sc_hd__nor2_2
 
 * wire loads
 cw_clk clk vss 20f
@@ -98,9 +97,6 @@ cw_dp2 dp2 vss 10f
 cw_dn2 dn2 vss 10f
 cw_dp3 dp3 vss 10f
 cw_dn3 dn3 vss 10f
-cw_dither dither vss 10f
-cw_ddp ddp vss 5f
-cw_ddn ddn vss 5f
 .ends cestra_flash
 
 .subckt cestra_dither clk rstb dither ddp ddn vdd vss
@@ -121,12 +117,20 @@ xstage11 clk stage10 rstb vss vss vdd vdd stage11 sky130_fd_sc_hd__dfrtp_1
 xstage12 clk stage11 rstb vss vss vdd vdd stage12 sky130_fd_sc_hd__dfrtp_1
 xstage13 clk stage12 rstb vss vss vdd vdd stage13 sky130_fd_sc_hd__dfrtp_1
 xstage14 clk stage13 rstb vss vss vdd vdd stage14 sky130_fd_sc_hd__dfrtp_1
-xstage15 clk stage14 rstb vss vss vdd vdd dither sky130_fd_sc_hd__dfrtp_1
-xfeedback dither stage14 vss vss vdd vdd feedback sky130_fd_sc_hd__xnor2_1
+* the last stage gives both phases for the driver, and the pin hangs on a buf_1, as for the code
+* bits
+xstage15 clk stage14 rstb vss vss vdd vdd last lastb sky130_fd_sc_hd__dfrbp_1
+xfeedback last stage14 vss vss vdd vdd feedback sky130_fd_sc_hd__xnor2_1
+xoutput last vss vss vdd vdd dither sky130_fd_sc_hd__buf_1
 
-* driver at the code bits' gate depth, nor2_1 since the dither's pair is an eighth of a unit's
-xinvert dither vss vss vdd vdd ditherb sky130_fd_sc_hd__inv_1
-xdriven dither ddp vss vss vdd vdd ddn sky130_fd_sc_hd__nor2_1
-xdrivep ditherb ddn vss vss vdd vdd ddp sky130_fd_sc_hd__nor2_1
+* driver as for the code bits, nor2_1 since the dither's pair is an eighth of a unit's
+xdriven last ddp vss vss vdd vdd ddn sky130_fd_sc_hd__nor2_1
+xdrivep lastb ddn vss vss vdd vdd ddp sky130_fd_sc_hd__nor2_1
+
+* wire loads
+cw_clk clk vss 10f
+cw_dither dither vss 10f
+cw_ddp ddp vss 5f
+cw_ddn ddn vss 5f
 
 .ends cestra_dither

@@ -10,6 +10,7 @@ from cestra import dither
 
 ROOT = Path(__file__).resolve().parent.parent
 FLASH = ROOT / "spice/cestra_flash.spice"
+TOP = ROOT / "spice/cestra.spice"
 PERIOD = 10e-9
 CLOCKS = 40
 
@@ -24,19 +25,23 @@ def subcircuit(text, name):
 
 
 def register(text):
-    """The register's stages in shift order, each with its reset value, and its feedback inputs."""
+    """The register's stages in shift order, each with its reset value, its feedback inputs and the
+    pin that the last stage drives, through a buffer or directly."""
     stages = {}
+    buffers = {}
     feedback = None
     for fields in subcircuit(text, "cestra_dither"):
         cell = fields[-1]
-        if cell in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"):
+        if cell in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dfstp_1"):
             clock, data, reset, output = fields[1], fields[2], fields[3], fields[8]
             assert (clock, reset) == ("clk", "rstb"), fields[0]
             stages[data] = (output, 1 if cell.endswith("dfstp_1") else 0)
         elif cell == "sky130_fd_sc_hd__xnor2_1":
             assert feedback is None, "more than one feedback gate"
             feedback = (fields[1], fields[2], fields[7])
-        elif cell in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_1"):
+        elif cell == "sky130_fd_sc_hd__buf_1":
+            buffers[fields[1]] = fields[6]
+        elif cell == "sky130_fd_sc_hd__nor2_1":
             continue
         else:
             raise AssertionError(f"unexpected cell {cell} in the register")
@@ -47,28 +52,37 @@ def register(text):
         chain.append((output, reset_value))
         node = output
     assert not stages, f"stages off the chain: {sorted(stages)}"
-    return chain, feedback
+    last = chain[-1][0] if chain else None
+    return chain, feedback, buffers.get(last, last)
 
 
 def test_register_follows_the_polynomial():
-    chain, (first, second, _) = register(FLASH.read_text())
+    chain, (first, second, _), pin = register(FLASH.read_text())
     outputs = [output for output, _ in chain]
     assert len(chain) == dither.DEGREE
-    assert outputs[-1] == "dither"
+    assert pin == "dither"
     assert {outputs.index(first) + 1, outputs.index(second) + 1} == set(dither.TAPS)
     seed = sum(value << bit for bit, (_, value) in enumerate(chain))
     assert seed == dither.SEED
 
 
-def test_register_is_in_the_flash_on_its_clock():
-    instances = [fields for fields in subcircuit(FLASH.read_text(), "cestra_flash") if fields[-1] == "cestra_dither"]
+def test_register_is_in_the_top_cell_on_its_own_clock():
+    assert not [fields for fields in subcircuit(FLASH.read_text(), "cestra_flash") if fields[-1] == "cestra_dither"]
+    top = subcircuit(TOP.read_text(), "cestra")
+    instances = [fields for fields in top if fields[-1] == "cestra_dither"]
     assert len(instances) == 1
-    assert instances[0][1:8] == ["clk", "rstb", "dither", "ddp", "ddn", "vdd", "vss"]
+    clock = instances[0][1]
+    assert instances[0][2:8] == ["rstb", "dither", "ddp", "ddn", "vdd", "vss"]
+    buffers = [fields for fields in top if fields[-1].startswith("sky130_fd_sc_hd__clkbuf_") and fields[-2] == clock]
+    assert len(buffers) == 1 and buffers[0][1] == "clk"
+    flash = [fields for fields in top if fields[-1] == "cestra_flash"]
+    assert len(flash) == 1 and flash[0][3] != clock
 
 
 def test_parser_sees_a_wrong_tap():
-    text = FLASH.read_text().replace("xfeedback dither stage14", "xfeedback dither stage13")
-    chain, (first, second, _) = register(text)
+    text = FLASH.read_text().replace("xfeedback last stage14", "xfeedback last stage13")
+    assert text != FLASH.read_text()
+    chain, (first, second, _), _ = register(text)
     outputs = [output for output, _ in chain]
     assert {outputs.index(first) + 1, outputs.index(second) + 1} != set(dither.TAPS)
 
