@@ -16,9 +16,11 @@ reach their comparators with the same delay from the pins.
 The comparator is a StrongARM latch with one nfet_01v8 input pair (6/0.25) and an SR latch.
 Each input also drives a cancellation device whose source and drain sit on the clock, so a
 comparator far from its threshold no longer draws more gate charge from one input than from the
-other at the clock edge. The decisions are retimed by sky130_fd_sc_hd__dfxtp_1, and each DAC
-switch gate is driven by a nor2_2 that also waits for its partner's gate, so every unit makes
-before it breaks on both edges.
+other at the clock edge. The decisions are retimed by sky130_fd_sc_hd__dfxbp_1, whose Q and Q_N
+each drive the nor2_2 of one DAC switch gate. Each nor2_2 also waits for its partner's gate, so
+every unit makes before it breaks on both edges, and the make edge is one nor2 after a flip-flop
+output whichever way the bit goes. The output pins q0 to q3 hang on a buf_1 each, because the
+back end's load on Q would otherwise slow the rising bits alone.
 
 The DAC has four cascoded pfet_01v8 unit sources of 31.25 uA (100/5 each), lvt steering switches
 and matched cascoded sinks of 62.5 uA a side. Each cascode gate is a diode at the cascodes' own
@@ -55,15 +57,17 @@ the flash thresholds and the DAC full scale move together with the generator's o
 Dither register
 ^^^^^^^^^^^^^^^
 
-The dither bit comes from a Fibonacci shift register of fifteen sky130_fd_sc_hd__dfrtp_1 and one
-xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which follows x^15 + x^14 + 1 with
-xnor feedback. cestra/dither.py states the polynomial, the seed and the sequence, and the model
-reads the sequence from there. The register sits in cestra_flash on the same clock net as the
-retiming flip-flops, so its last stage changes on the edge that changes the code, and it reaches
-the dither cell through an inv_1 and two cross-coupled nor2_1, the gate depth of the code bits'
-drivers. dfrtp_1 is the smallest kit flip-flop with a reset (28 transistors against 24 for
-dfxtp_1, which cannot be seeded within one clock period), and the register with its driver holds
-440 transistors.
+The dither bit comes from a Fibonacci shift register of fourteen sky130_fd_sc_hd__dfrtp_1, a last
+stage of dfrbp_1 and one xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which
+follows x^15 + x^14 + 1 with xnor feedback. cestra/dither.py states the polynomial, the seed and
+the sequence, and the model reads the sequence from there. The register is an instance of the top
+cell beside cestra_flash, clocked from the clock pin through a clkbuf_2 of its own (fifteen clock
+pins of 1.8 fF and about 20 fF of wire), so the flash's clock net does not carry it and the
+testbenches of the flash path can leave it out. Its last stage changes on the same clock edge as
+the code bits, and its Q and Q_N reach the dither cell through two cross-coupled nor2_1, as the
+code bits do, with the pin dither on a buf_1. dfrtp_1 is the smallest kit flip-flop with a reset
+(28 transistors against 24 for dfxtp_1, which cannot be seeded within one clock period), and the
+register with its driver and clock buffer holds 452 transistors.
 
 The active-low reset rstb clears every stage, which is the seed 0. xnor feedback keeps the
 all-zero state on the sequence, and the all-one state is the one that the register never reaches
@@ -105,9 +109,13 @@ Testbenches
      - delay_ns, threshold_error_mv, dynamic_threshold_error_mv, common_delay_ns,
        pin_current_ua
    * - benches/dac_switching.sp
-     - cestra_flash driving cestra_dac, bias from cestra_bias, summing nodes held at
-       (2 cm + vdd/2)/3 through 200 ohm with 1 pF, every code bit toggling every second period
-     - pc_jump_rise_mv, pc_jump_fall_mv, overlap_rise_ps, overlap_fall_ps
+     - cestra_flash and cestra_dither driving cestra_dac, clocked through the top cell's two
+       clock buffers, bias from cestra_bias, summing nodes held at (2 cm + vdd/2)/3 through 200 ohm
+       with 1 pF, every code bit toggling every second period, 16 periods
+     - pc_jump_rise_mv, pc_jump_fall_mv, overlap_rise_ps, overlap_fall_ps, step_rise_ps and
+       step_fall_ps (clock edge to the half step of the DAC's differential current on a rising and
+       a falling code), skew_ps (their difference), dither_lag_ps (the dither cell's first make
+       edge less the code bits' on the same clock edge)
    * - benches/dac_headroom.sp
      - cestra_dac and cestra_bias, summing nodes at (2 cm + vdd/2)/3, operating point
      - headroom_mv (worst vds - vdsat of every device that must stay saturated, switches left

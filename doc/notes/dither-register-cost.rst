@@ -36,3 +36,8 @@ sequence against a coherent input tone. The degree was left at 15.
 
 ngspice 45 printed nothing for ``rusage totaltime`` in the leakage testbench's stage deck, so
 these times come from /usr/bin/time.
+
+The register and its driver then moved out of cestra_flash into the top cell, on a clkbuf_2 of
+its own from the clock pin. The trim search's path deck now leaves the register out, holds the
+dither cell's gates low with both switches on as the residue-path benches do, and keeps the
+second clock buffer for its load on the clock pin.
