@@ -209,6 +209,18 @@ With the dither register on the flash's clock net the testbench was run again at
 fast mode, at ss_cold (delay 0.631 ns, static 0.63 mV, dynamic 4.69 mV, pin current 0.128 uA) and
 at ss_hot (0.492 ns, 3.31 mV, 9.46 mV, 0.103 uA).
 
+With the dither register in the top cell on its own clock buffer and the dfxbp_1 retiming, the
+testbench was run again in fast mode at ss_cold and ss_hot, cm 0.85 and 0.95 V:
+
+=======  ======  ==========  ===========  ============  =================  ================
+Corner   cm (V)  Delay (ns)  Static (mV)  Dynamic (mV)  Common delay (ns)  Pin current (uA)
+=======  ======  ==========  ===========  ============  =================  ================
+ss_cold  0.85    0.601       0.63         4.93          1.538              0.128
+ss_cold  0.95    0.465       0.60         4.12          1.481              0.189
+ss_hot   0.85    0.485       3.31         9.51          1.559              0.103
+ss_hot   0.95    0.422       3.27         9.12          1.527              0.149
+=======  ======  ==========  ===========  ============  =================  ================
+
 Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
 The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
 
@@ -228,6 +240,31 @@ ff_cold  838              849              0.991       0.994
 
 The remaining dynamic error is mostly the gain of the string's RC at the tone (1.7 % at ss_hot,
 6.5 mV at the outer thresholds) on top of the static error.
+
+DAC switch drivers
+^^^^^^^^^^^^^^^^^^
+
+benches/dac_switching.sp, fast mode, cm = 0.90 V, with the dfxbp_1 drivers and the dither
+register on its own clock buffer. Step is the time from the flash's clock edge to the half step
+of the DAC's differential current with all four code bits rising or falling, and skew is the
+rising figure less the falling one. The dither lag is the dither cell's first make edge less the
+code bits' on the same clock edge, negative when the dither steps first.
+
+=======  =========  =========  =========  ============  ===========  ===============
+Corner   Rise (ps)  Fall (ps)  Skew (ps)  Overlap (ps)  Jump (mV)    Dither lag (ps)
+=======  =========  =========  =========  ============  ===========  ===============
+tt       503.6      497.6      5.94       238.3, 237.0  42.9, 43.4   -259.6
+ss_cold  721.7      721.0      0.69       324.9, 323.6  29.6, 30.5   -453.1
+ss_hot   728.8      726.4      2.44       313.8, 311.4  42.4, 43.1   -360.6
+ff_cold  361.0      364.0      -3.03      195.2, 194.5  44.6, 46.7   -201.4
+=======  =========  =========  =========  ============  ===========  ===============
+
+Overlap and jump (the cascode node's) are given for a rising and a falling bit.
+
+With the output pin on the dfxbp_1's Q, unbuffered, the same testbench gave a skew of 99.0 ps at
+tt (doc/notes/dac-step-skew.rst). The dither register's clock buffer carries a lighter net than
+the flash's, so the dither cell steps 0.20 to 0.45 ns before the code bits, within the same
+period.
 
 Offset, bias generator and DAC
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

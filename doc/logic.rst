@@ -25,7 +25,7 @@ from a register.
      - Reset, active low. Asserts asynchronously and releases through a two-flop synchroniser
    * - d[3:0]
      - input
-     - Thermometer code of the flash as retimed by its dfxtp flip-flops. d[0] is the comparator
+     - Thermometer code of the flash as retimed by its dfxbp flip-flops. d[0] is the comparator
        at -375 mV and d[3] the one at +375 mV
    * - load
      - input

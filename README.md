@@ -23,7 +23,7 @@ the kit's RC spread.
               |   +-----------------------+          +----------+
               +-->| cestra_flash          |-- dp, dn --^
    clk ---------->| strings on the pins,  |
-                  | 4 StrongARM, 4 dfxtp  |--> d[3:0], the retimed thermometer code
+                  | 4 StrongARM, 4 dfxbp  |--> d[3:0], the retimed thermometer code
                   +-----------------------+
    fast, trim[2:0] --> cestra_residue            cestra_bias --> every block
 ```
