@@ -407,7 +407,8 @@ Dither
 tests/test_dither.py simulates cestra_dither with its driver at tt (1.8 V, 27 C, 100 MHz clock),
 releases rstb a quarter period before the first edge, and samples the dither pin in every period
 of 40. The bits equal cestra.dither.sequence(40), and the driver overlaps its two gates by
-235.7 ps on the first rising and 232.9 ps on the first falling dither edge. The same test reads
+316.1 ps on the first rising and 312.0 ps on the first falling dither edge (235.7 and 232.9 ps
+with the inv_1 driver). The same test reads
 the register's cells from the netlist and checks the chain, the taps, the reset values and the
 output pin against cestra/dither.py.
 
@@ -480,8 +481,70 @@ subtracts, so the running dither's projection on the tone over 128 periods adds 
 
 The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers in both modes with
 the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
-(slow) between 2.2 and 2.5 us. The register more than doubles the CPU time of the transients that
-contain the flash (doc/notes/dither-register-cost.rst).
+(slow) between 2.2 and 2.5 us. With the register in the top cell and the dfxbp_1 drivers they sit
+at 0.894 V (fast) and 0.892 V (slow).
+
+Register placement
+^^^^^^^^^^^^^^^^^^
+
+With the register inside cestra_flash, every transient that contained the flash paid for its
+transistors (doc/notes/dither-register-cost.rst). The trim search's path deck now leaves it out
+and loads d0 to d3 with the stage testbench's 10 fF. The trim search and the leakage testbench were
+run by ``signoff sim`` at tt, cm = 0.90 V, amplifier extracted, on the commit before the move
+(a53d18a) and on this revision. The fast-mode search is the leakage testbench's own, and the
+slow-mode one is ``signoff sim tools/crossings.toml trim_search``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim code
+     - Ideal code
+     - Path delay (ns)
+     - leakage_pct
+     - residue_peak_pct
+     - power_mw
+   * - fast, before
+     - 3
+     - 2.98
+     - 16.74
+     - 3.347
+     - 58.34
+     - 5.075
+   * - fast, after
+     - 3
+     - 2.89
+     - 16.62
+     - 0.554
+     - 60.23
+     - 5.084
+   * - slow, before
+     - 3
+     - 3.17
+     - 31.69
+     - not run
+     - not run
+     - not run
+   * - slow, after
+     - 3
+     - 3.12
+     - 31.57
+     - not run
+     - not run
+     - not run
+
+The decks of the fast-mode leakage run after the move were rerun alone under /usr/bin/time. The
+path transient took 63.7 CPU s, against 212.8 s with the register and 70.0 s before it existed
+(doc/notes/dither-register-cost.rst), and the stage transient 312.1 s against 325.3 s. Read with
+ps every 3 s during the signoff runs above, on the shared machine under other load, the path
+transient took 223 s before and 97 s after in fast mode and 279 s and 95 s in slow mode, and the
+stage transient 301 s before and 291 s after. The whole stage still holds the register, so its
+transient costs about as much as before.
+
+The path delay moved by -0.12 ns in both modes, the sum of the buffered output pins, the
+matched driver edges and the lighter flash clock net, and the search kept code 3. The leakage fell
+from 3.35 % to 0.55 % at tt in fast mode, and the power agrees within 0.01 mW. Both revisions
+carry the same amplifier. The leakage was not rerun at the other corners or in slow mode.
 
 Residue offset
 ^^^^^^^^^^^^^^
