@@ -313,7 +313,8 @@ Offset, bias generator and DAC
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
        are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma. The
-       same figures with the dither register held in reset
+       same figures with the dither register held in reset, and again with the register in the
+       top cell and the dfxbp_1 retiming
      - 2 mV proposed, scale 1 %
 
 The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV

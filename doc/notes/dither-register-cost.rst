@@ -40,4 +40,5 @@ these times come from /usr/bin/time.
 The register and its driver then moved out of cestra_flash into the top cell, on a clkbuf_2 of
 its own from the clock pin. The trim search's path deck now leaves the register out, holds the
 dither cell's gates low with both switches on as the residue-path benches do, and keeps the
-second clock buffer for its load on the clock pin.
+second clock buffer for its load on the clock pin. Rerun under /usr/bin/time at tt in fast mode,
+the path transient takes 63.7 CPU s. The stage transient (312.1 s) still holds the register.
