@@ -261,8 +261,9 @@ ff_cold  361.0      364.0      -3.03      195.2, 194.5  44.6, 46.7   -201.4
 
 Overlap and jump (the cascode node's) are given for a rising and a falling bit.
 
-With the output pin on the dfxbp_1's Q, unbuffered, the same testbench gave a skew of 99.0 ps at
-tt (doc/notes/dac-step-skew.rst). The dither register's clock buffer carries a lighter net than
+The same deck at tt with a 5 ps time step instead of 10 ps read 503.5 and 498.9 ps, a skew of
+4.56 ps. With the output pin on the dfxbp_1's Q, unbuffered, the testbench gave a skew of 99.0 ps
+at tt (doc/notes/dac-step-skew.rst). The dither register's clock buffer carries a lighter net than
 the flash's, so the dither cell steps 0.20 to 0.45 ns before the code bits, within the same
 period.
 
