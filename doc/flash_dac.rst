@@ -410,7 +410,8 @@ tests/test_dither.py simulates cestra_dither with its driver at tt (1.8 V, 27 C,
 releases rstb a quarter period before the first edge, and samples the dither pin in every period
 of 40. The bits equal cestra.dither.sequence(40), and the driver overlaps its two gates by
 316.1 ps on the first rising and 312.0 ps on the first falling dither edge (235.7 and 232.9 ps
-with the inv_1 driver). The same test reads
+with the inv_1 driver). A copy of that deck clocked through a clkbuf_2 with a 10 ps time step puts
+the make edge 399.6 ps after the clock edge on a rising dither bit and 394.9 ps on a falling one. The same test reads
 the register's cells from the netlist and checks the chain, the taps, the reset values and the
 output pin against cestra/dither.py.
 
