@@ -16,9 +16,11 @@ reach their comparators with the same delay from the pins.
 The comparator is a StrongARM latch with one nfet_01v8 input pair (6/0.25) and an SR latch.
 Each input also drives a cancellation device whose source and drain sit on the clock, so a
 comparator far from its threshold no longer draws more gate charge from one input than from the
-other at the clock edge. The decisions are retimed by sky130_fd_sc_hd__dfxtp_1, and each DAC
-switch gate is driven by a nor2_2 that also waits for its partner's gate, so every unit makes
-before it breaks on both edges.
+other at the clock edge. The decisions are retimed by sky130_fd_sc_hd__dfxbp_1, whose Q and Q_N
+each drive the nor2_2 of one DAC switch gate. Each nor2_2 also waits for its partner's gate, so
+every unit makes before it breaks on both edges, and the make edge is one nor2 after a flip-flop
+output whichever way the bit goes. The output pins q0 to q3 hang on a buf_1 each, because the
+back end's load on Q would otherwise slow the rising bits alone.
 
 The DAC has four cascoded pfet_01v8 unit sources of 31.25 uA (100/5 each), lvt steering switches
 and matched cascoded sinks of 62.5 uA a side. Each cascode gate is a diode at the cascodes' own
@@ -55,15 +57,17 @@ the flash thresholds and the DAC full scale move together with the generator's o
 Dither register
 ^^^^^^^^^^^^^^^
 
-The dither bit comes from a Fibonacci shift register of fifteen sky130_fd_sc_hd__dfrtp_1 and one
-xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which follows x^15 + x^14 + 1 with
-xnor feedback. cestra/dither.py states the polynomial, the seed and the sequence, and the model
-reads the sequence from there. The register sits in cestra_flash on the same clock net as the
-retiming flip-flops, so its last stage changes on the edge that changes the code, and it reaches
-the dither cell through an inv_1 and two cross-coupled nor2_1, the gate depth of the code bits'
-drivers. dfrtp_1 is the smallest kit flip-flop with a reset (28 transistors against 24 for
-dfxtp_1, which cannot be seeded within one clock period), and the register with its driver holds
-440 transistors.
+The dither bit comes from a Fibonacci shift register of fourteen sky130_fd_sc_hd__dfrtp_1, a last
+stage of dfrbp_1 and one xnor2_1 (subcircuit cestra_dither in spice/cestra_flash.spice), which
+follows x^15 + x^14 + 1 with xnor feedback. cestra/dither.py states the polynomial, the seed and
+the sequence, and the model reads the sequence from there. The register is an instance of the top
+cell beside cestra_flash, clocked from the clock pin through a clkbuf_2 of its own (fifteen clock
+pins of 1.8 fF and about 20 fF of wire), so the flash's clock net does not carry it and the
+testbenches of the flash path can leave it out. Its last stage changes on the same clock edge as
+the code bits, and its Q and Q_N reach the dither cell through two cross-coupled nor2_1, as the
+code bits do, with the pin dither on a buf_1. dfrtp_1 is the smallest kit flip-flop with a reset
+(28 transistors against 24 for dfxtp_1, which cannot be seeded within one clock period), and the
+register with its driver and clock buffer holds 452 transistors.
 
 The active-low reset rstb clears every stage, which is the seed 0. xnor feedback keeps the
 all-zero state on the sequence, and the all-one state is the one that the register never reaches
@@ -105,9 +109,13 @@ Testbenches
      - delay_ns, threshold_error_mv, dynamic_threshold_error_mv, common_delay_ns,
        pin_current_ua
    * - benches/dac_switching.sp
-     - cestra_flash driving cestra_dac, bias from cestra_bias, summing nodes held at
-       (2 cm + vdd/2)/3 through 200 ohm with 1 pF, every code bit toggling every second period
-     - pc_jump_rise_mv, pc_jump_fall_mv, overlap_rise_ps, overlap_fall_ps
+     - cestra_flash and cestra_dither driving cestra_dac, clocked through the top cell's two
+       clock buffers, bias from cestra_bias, summing nodes held at (2 cm + vdd/2)/3 through 200 ohm
+       with 1 pF, every code bit toggling every second period, 16 periods
+     - pc_jump_rise_mv, pc_jump_fall_mv, overlap_rise_ps, overlap_fall_ps, step_rise_ps and
+       step_fall_ps (clock edge to the half step of the DAC's differential current on a rising and
+       a falling code), skew_ps (their difference), dither_lag_ps (the dither cell's first make
+       edge less the code bits' on the same clock edge)
    * - benches/dac_headroom.sp
      - cestra_dac and cestra_bias, summing nodes at (2 cm + vdd/2)/3, operating point
      - headroom_mv (worst vds - vdsat of every device that must stay saturated, switches left
@@ -201,6 +209,18 @@ With the dither register on the flash's clock net the testbench was run again at
 fast mode, at ss_cold (delay 0.631 ns, static 0.63 mV, dynamic 4.69 mV, pin current 0.128 uA) and
 at ss_hot (0.492 ns, 3.31 mV, 9.46 mV, 0.103 uA).
 
+With the dither register in the top cell on its own clock buffer and the dfxbp_1 retiming, the
+testbench was run again in fast mode at ss_cold and ss_hot, cm 0.85 and 0.95 V:
+
+=======  ======  ==========  ===========  ============  =================  ================
+Corner   cm (V)  Delay (ns)  Static (mV)  Dynamic (mV)  Common delay (ns)  Pin current (uA)
+=======  ======  ==========  ===========  ============  =================  ================
+ss_cold  0.85    0.601       0.63         4.93          1.538              0.128
+ss_cold  0.95    0.465       0.60         4.12          1.481              0.189
+ss_hot   0.85    0.485       3.31         9.51          1.559              0.103
+ss_hot   0.95    0.422       3.27         9.12          1.527              0.149
+=======  ======  ==========  ===========  ============  =================  ================
+
 Before the changes above, the same testbench printed 1.281 ns at ss_cold, 0.85 V, fast mode.
 The dynamic figure did not exist, and an AC run then gave tap delays of 1.157 and 0.424 ns at tt.
 
@@ -220,6 +240,32 @@ ff_cold  838              849              0.991       0.994
 
 The remaining dynamic error is mostly the gain of the string's RC at the tone (1.7 % at ss_hot,
 6.5 mV at the outer thresholds) on top of the static error.
+
+DAC switch drivers
+^^^^^^^^^^^^^^^^^^
+
+benches/dac_switching.sp, fast mode, cm = 0.90 V, with the dfxbp_1 drivers and the dither
+register on its own clock buffer. Step is the time from the flash's clock edge to the half step
+of the DAC's differential current with all four code bits rising or falling, and skew is the
+rising figure less the falling one. The dither lag is the dither cell's first make edge less the
+code bits' on the same clock edge, negative when the dither steps first.
+
+=======  =========  =========  =========  ============  ===========  ===============
+Corner   Rise (ps)  Fall (ps)  Skew (ps)  Overlap (ps)  Jump (mV)    Dither lag (ps)
+=======  =========  =========  =========  ============  ===========  ===============
+tt       503.6      497.6      5.94       238.3, 237.0  42.9, 43.4   -259.6
+ss_cold  721.7      721.0      0.69       324.9, 323.6  29.6, 30.5   -453.1
+ss_hot   728.8      726.4      2.44       313.8, 311.4  42.4, 43.1   -360.6
+ff_cold  361.0      364.0      -3.03      195.2, 194.5  44.6, 46.7   -201.4
+=======  =========  =========  =========  ============  ===========  ===============
+
+Overlap and jump (the cascode node's) are given for a rising and a falling bit.
+
+The same deck at tt with a 5 ps time step instead of 10 ps read 503.5 and 498.9 ps, a skew of
+4.56 ps. With the output pin on the dfxbp_1's Q, unbuffered, the testbench gave a skew of 99.0 ps
+at tt (doc/notes/dac-step-skew.rst). The dither register's clock buffer carries a lighter net than
+the flash's, so the dither cell steps 0.20 to 0.45 ns before the code bits, within the same
+period.
 
 Offset, bias generator and DAC
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -268,7 +314,8 @@ Offset, bias generator and DAC
    * - flash_mismatch, 30 samples at tt
      - residual sigma 0.63, 0.35, 0.31 and 0.64 mV (thresholds -375 to +375 mV). The raw errors
        are 3.05, 1.06, 1.01 and 2.98 mV sigma, and the common scale varies by 0.785 % sigma. The
-       same figures with the dither register held in reset
+       same figures with the dither register held in reset, and again with the register in the
+       top cell and the dfxbp_1 retiming
      - 2 mV proposed, scale 1 %
 
 The proposed 2 mV on the residual threshold sigma is a quarter of the specification's 8 mV
@@ -362,7 +409,9 @@ Dither
 tests/test_dither.py simulates cestra_dither with its driver at tt (1.8 V, 27 C, 100 MHz clock),
 releases rstb a quarter period before the first edge, and samples the dither pin in every period
 of 40. The bits equal cestra.dither.sequence(40), and the driver overlaps its two gates by
-235.7 ps on the first rising and 232.9 ps on the first falling dither edge. The same test reads
+316.1 ps on the first rising and 312.0 ps on the first falling dither edge (235.7 and 232.9 ps
+with the inv_1 driver). A copy of that deck clocked through a clkbuf_2 with a 10 ps time step puts
+the make edge 399.6 ps after the clock edge on a rising dither bit and 394.9 ps on a falling one. The same test reads
 the register's cells from the netlist and checks the chain, the taps, the reset values and the
 output pin against cestra/dither.py.
 
@@ -435,8 +484,70 @@ subtracts, so the running dither's projection on the tone over 128 periods adds 
 
 The whole-stage power-up testbench (benches/powerup_stage.sp, ss_cold) recovers in both modes with
 the dither register and the 12 kohm filter: the summing nodes sit at 0.892 V (fast) and 0.891 V
-(slow) between 2.2 and 2.5 us. The register more than doubles the CPU time of the transients that
-contain the flash (doc/notes/dither-register-cost.rst).
+(slow) between 2.2 and 2.5 us. With the register in the top cell and the dfxbp_1 drivers they sit
+at 0.894 V (fast) and 0.892 V (slow).
+
+Register placement
+^^^^^^^^^^^^^^^^^^
+
+With the register inside cestra_flash, every transient that contained the flash paid for its
+transistors (doc/notes/dither-register-cost.rst). The trim search's path deck now leaves it out
+and loads d0 to d3 with the stage testbench's 10 fF. The trim search and the leakage testbench were
+run by ``signoff sim`` at tt, cm = 0.90 V, amplifier extracted, on the commit before the move
+(a53d18a) and on this revision. The fast-mode search is the leakage testbench's own, and the
+slow-mode one is ``signoff sim tools/crossings.toml trim_search``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim code
+     - Ideal code
+     - Path delay (ns)
+     - leakage_pct
+     - residue_peak_pct
+     - power_mw
+   * - fast, before
+     - 3
+     - 2.98
+     - 16.74
+     - 3.347
+     - 58.34
+     - 5.075
+   * - fast, after
+     - 3
+     - 2.89
+     - 16.62
+     - 0.554
+     - 60.23
+     - 5.084
+   * - slow, before
+     - 3
+     - 3.17
+     - 31.69
+     - not run
+     - not run
+     - not run
+   * - slow, after
+     - 3
+     - 3.12
+     - 31.57
+     - not run
+     - not run
+     - not run
+
+The decks of the fast-mode leakage run after the move were rerun alone under /usr/bin/time. The
+path transient took 63.7 CPU s, against 212.8 s with the register and 70.0 s before it existed
+(doc/notes/dither-register-cost.rst), and the stage transient 312.1 s against 325.3 s. Read with
+ps every 3 s during the signoff runs above, on the shared machine under other load, the path
+transient took 223 s before and 97 s after in fast mode and 279 s and 95 s in slow mode, and the
+stage transient 301 s before and 291 s after. The whole stage still holds the register, so its
+transient costs about as much as before.
+
+The path delay moved by -0.12 ns in both modes, the sum of the buffered output pins, the
+matched driver edges and the lighter flash clock net, and the search kept code 3. The leakage fell
+from 3.35 % to 0.55 % at tt in fast mode, and the power agrees within 0.01 mW. Both revisions
+carry the same amplifier. The leakage was not rerun at the other corners or in slow mode.
 
 Residue offset
 ^^^^^^^^^^^^^^
