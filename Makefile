@@ -51,7 +51,7 @@ RUN ?= build/signoff
 datasheet:
 	$(PYTHON) tools/datasheet.py --run $(RUN) --name "$(NAME)"
 
-# the model bench on its own flash at a corner and mode, its parameter file kept in build/model
+# the model bench on its own flash (stage = 0) at a corner and mode, its parameter file kept in build/model
 # since each signoff sim empties its folder; a run that fails leaves no file, and the record
 # names it
 MODEL_CORNERS = tt ss_cold ss_hot ff_cold
@@ -61,8 +61,8 @@ build/model/%.json:
 	$(MAKE) layout
 	mkdir -p build/model
 	-signoff sim $(CONFIG) model --corner $(firstword $(subst _fast_, ,$*)) --at fast=$(lastword $(subst _fast_, ,$*)) \
-	  --at decisions=model --out build/model/$*
-	cp build/model/$*/spec/model/$(firstword $(subst _fast_, ,$*))_decisions_model_fast_$(lastword $(subst _fast_, ,$*)).0/model_parameters.json $@ \
+	  --at stage=0 --out build/model/$*
+	cp build/model/$*/spec/model/$(firstword $(subst _fast_, ,$*))_fast_$(lastword $(subst _fast_, ,$*)).0_stage_0.0/model_parameters.json $@ \
 	  || echo "no parameter file for $*"
 
 model-sweeps: build/model/tt_fast_1.json build/model/tt_fast_0.json

@@ -568,10 +568,10 @@ def decisions_setting(value, stage=None):
             raise ModelBenchError(f"stage = {stage!r} is not a number") from None
         if number not in (0, 1):
             raise ModelBenchError(f"stage = {stage!r} is neither 0 nor 1")
-        if number and value not in (None, "", "stage"):
-            raise ModelBenchError(f"stage = 1 and decisions = {value!r} disagree")
-        if number:
-            return "stage"
+        chosen = "stage" if number else None
+        if value not in (None, "") and decisions_setting(value) != chosen:
+            raise ModelBenchError(f"stage = {stage} and decisions = {value!r} disagree")
+        return chosen
     if value in (None, "", "model"):
         return None
     if value != "stage":

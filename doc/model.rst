@@ -272,7 +272,7 @@ Corners
 -------
 
 ``make model-calibration`` runs ``signoff sim signoff/cestra.toml model --corner C --at fast=F
---at decisions=model`` at every corner and mode where its parameter file is not in build/model/,
+--at stage=0`` at every corner and mode where its parameter file is not in build/model/,
 then records SNDR with the set of 1.8 V and 27 °C frozen, with the estimator converged over the
 stated record, with the foreground calibration run at the corner itself, and with the thermal
 noise alone, and the SNDR against the estimator's record. A run that gives no parameter file is

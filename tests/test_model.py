@@ -380,12 +380,13 @@ def test_path_figures_tell_rising_from_falling_steps(tmp_path):
 
 @pytest.mark.parametrize("value, stage, expected", [(None, None, None), ("model", None, None), ("stage", None, "stage"),
                                                     (None, "1", "stage"), (None, "1.0", "stage"), (None, "0", None),
-                                                    ("stage", "1", "stage")])
+                                                    ("stage", "1", "stage"), ("model", "0", None)])
 def test_decisions_setting_reads_the_word_and_the_number(value, stage, expected):
     assert model_bench.decisions_setting(value, stage) == expected
 
 
-@pytest.mark.parametrize("value, stage", [("flash", None), (None, "2"), (None, "yes"), ("model", "1")])
+@pytest.mark.parametrize("value, stage", [("flash", None), (None, "2"), (None, "yes"), ("model", "1"),
+                                          ("stage", "0")])
 def test_unknown_decisions_setting_fails(value, stage):
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.decisions_setting(value, stage)

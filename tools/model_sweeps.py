@@ -130,7 +130,7 @@ def record(results, sources, output):
     for name, (parameters, corner, levels, frequencies, (long_sndr, _, _), leakages) in results.items():
         lines += [f"{name.capitalize()} mode", "~" * (len(name) + 5), "",
                   f"Parameters from the model bench at tt in {name} mode (``signoff sim signoff/cestra.toml "
-                  f"model --corner tt --at fast={parameters['mode']['fast']} --at decisions=model``, kept as "
+                  f"model --corner tt --at fast={parameters['mode']['fast']} --at stage=0``, kept as "
                   f"``{sources[name]}``), trim code {parameters['trim_code']}, with the estimator converged "
                   f"over {model.ESTIMATOR_SAMPLES} samples.", ""]
         lines += [table(["Level (dBFS)", "SNDR (dB)", "Noise and distortion (dBFS)"],

@@ -16,5 +16,5 @@ fail rather than run on an edited copy.
 The project's own rows model_leakage_stage_fast and model_leakage_stage_slow, with the goals
 model_agreement_stage_fast and model_agreement_stage_slow, run the same bench with the number
 stage = 1, which ngspice reads. They stand in for the locked rows with the same limits, and
-model_decision_differences runs in the same two runs. The bench also takes decisions = "model"
-for its own flash, so that ``signoff sim ... --at decisions=model`` runs the SNDR run alone.
+model_decision_differences runs in the same two runs. The make targets run the model on its own
+flash with ``--at stage=0``, since the word decisions = "model" meets the same fault.
