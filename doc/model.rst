@@ -210,63 +210,52 @@ its trapezoid share of the window.
 Figures at typical
 ------------------
 
-The runs below are ``signoff sim signoff/cestra.toml model --corner tt --at fast=F --at
-decisions=model`` (made by ``make model-calibration``) and ``--at decisions=stage``, with the
-blocks as schematics and the amplifier extracted from its layout, at the commit that added this
-table's figures. The transistor leakage is the stage transient of the decisions = "stage" run
-itself, which is the leakage bench's run (the CI run of d0a0fb9 read 2.313 % and 6.172 % on the
-same netlists).
+The figures below are the model bench's own printout in the CI run of c3ee4b0, with the blocks as
+schematics and the amplifier extracted from its layout: the runs of the sndr rows (the model's own
+flash) and the runs with stage = 1 that stand in for the agreement rows. The transistor leakage is
+the stage transient of the stage = 1 run itself, which is the leakage bench's deck (the leakage
+bench of the same CI run read 0.5587 % and 6.4775 %).
 
 ===============================================  =================  =================
 Figure                                           Fast mode          Slow mode
 ===============================================  =================  =================
-sndr_db, estimator converged (limit 54 dB)       52.55              54.80
-sndr_frozen_db, set of 1.8 V and 27 °C held      52.91              54.87
-sndr_without_jitter_db                           52.95              54.62
-sndr_without_noise_db                            54.64              57.58
-sndr_noise_only_db (budget 62 dB)                57.19              57.97
-estimator_residual_pct                           0.517              0.221
-estimator_error_pct (closed form 0.156)          0.384              0.252
-Estimate's error at 2^16 (closed form 5.00)      12.29 %            8.05 %
-Output noise at 1 MHz, codes 0, 2 and 4          333, 87, 333 nV    337, 97, 337 nV
-DAC delay rising, falling                        1.291, 1.173 ns    1.290, 1.209 ns
-Path delay, sample to DAC pulse middle           16.81 ns           31.80 ns
-leakage_pct on the stage's decisions             2.3215 %           6.1764 %
-Stage transient's leakage                        2.3129 %           6.1722 %
-Model over transistors (goal 0.8414 to 1.1885)   1.004              1.001
-decision_differences (limit 4 of 512)            2                  1
-leakage_pct on the model's own flash             4.289 %            5.243 %
-Tone correction                                  0.99991            0.99992
+sndr_db, estimator converged (limit 54 dB)       55.18              56.48
+sndr_frozen_db, set of 1.8 V and 27 °C held      55.74              56.69
+sndr_without_jitter_db                           55.71              55.92
+sndr_without_noise_db                            56.52              58.22
+sndr_noise_only_db (budget 62 dB)                61.16              62.10
+estimator_residual_pct                           0.452              0.287
+estimator_error_pct (closed form 0.156)          0.307              0.258
+Estimate's error at 2^16 (closed form 5.00)      9.82 %             8.27 %
+Output noise at 1 MHz, codes 0, 2 and 4          109, 58, 109 nV    111, 62, 111 nV
+DAC delay rising, falling                        1.088, 1.079 ns    1.124, 1.115 ns
+Path delay, sample to DAC pulse middle           16.65 ns           31.56 ns
+leakage_pct on the stage's decisions             0.4691 %           6.410 %
+Stage transient's leakage                        0.5593 %           6.476 %
+Model over transistors (goal 0.8414 to 1.1885)   0.839              0.990
+decision_differences (limit 4 of 512)            2                  0
+leakage_pct on the model's own flash             2.851 %            5.901 %
+Tone correction                                  0.99977            1.0001
 Trim code                                        3                  3
-CPU time, decisions = model run                  183 s              219 s
-CPU time, decisions = stage run                  331 s              361 s
+CPU time, own-flash run                          111 s              125 s
+CPU time, stage = 1 run                          523 s              595 s
 ===============================================  =================  =================
 
-Both agreement goals and the decision count are met at tt. sndr_slow is met at tt and sndr_fast
-is missed by 1.45 dB. On the same parameter files, four seeds of the estimator's records and
-three of the SNDR record's jitter and noise move sndr_db over 52.55 to 53.26 dB in fast mode and
-54.18 to 55.03 dB in slow mode, so the fast-mode miss holds and the slow-mode margin is small. Three terms that the earlier model left out set the loss. The DAC
-reference's noise at the end codes (333 nV/√Hz at 1 MHz against 87 at the middle code) holds the
-noise-only SNDR to 57.2 dB in fast mode, against the budget's 62 dB. The rising and falling DAC
-steps differ by 118 ps in fast mode (81 ps in slow mode), against the 30 ps that the flash's
-drivers are to hold, and that difference is a code-dependent delay that no linear recombination
-removes (with one delay for both steps the model's SNDR without noise was 1.3 dB higher on the
-earlier tt parameter file). The estimator's record leaves 0.52 % of in-band error in fast mode,
-which costs 0.36 dB. The model's own flash reads 4.29 % where the stage reads 2.31 %, since its
-instants, fitted on the path transient, do not reproduce two of that transient's decisions, and
-one decision near a threshold moves the figure by about 1.7 % of full scale. That is why the
-agreement rows use the stage's decisions.
+At tt the held set is already within 0.6 dB of the converged one, since the calibration point is
+the corner. Matching the DAC's rising and falling steps (9 ps apart in fast mode against 118 ps
+before) and cutting the DAC reference's noise at the end codes (109 nV/√Hz at 1 MHz against 333)
+lifted sndr_db in fast mode from 52.55 to 55.18 dB. The leakage at tt in fast mode fell from
+2.31 % to 0.56 % with the matched edges, so the agreement window of 1.5 dB is now about 0.45 mV of
+residue wide. The model reads 0.469 %, 0.02 dB outside it, with two decisions of its own flash
+different from the stage's. Slow mode agrees within 0.09 dB.
 
 Run time
 --------
 
-In CI the model runs took 6.5 to 8.7 minutes each, most of it in two 136-period path transients.
-At 1.8 V and 27 °C the bench now runs one path transient of its own beside the trim search's,
-since the search's deck lacks the stage's output loads, and the decisions = "stage" run leaves out
-the noise runs and the calibration point. The CPU times are in the table above and, for the
-other corners, in the record below. If the trim search's path deck carries the stage's output
-loads, the bench reuses the search's transient at 1.8 V and 27 °C, which saves 57 CPU-seconds in
-fast mode and 75 in slow mode at tt.
+The bench reuses the trim search's path transient at 1.8 V and 27 °C, since the search's deck now
+loads d0 to d3 as the stage does, and the stage = 1 runs leave out the noise runs and the
+calibration point. They still run the whole stage's transient, which holds the dither register,
+and take about nine to ten minutes.
 
 Corners
 -------
@@ -277,22 +266,18 @@ then records SNDR with the set of 1.8 V and 27 °C frozen, with the estimator co
 stated record, with the foreground calibration run at the corner itself, and with the thermal
 noise alone, and the SNDR against the estimator's record. A run that gives no parameter file is
 listed as a failure, and the target fails when a run fails or a converged figure is below 54 dB.
-The record below is from the commit that added it.
+The record below was made by the same tool on the eight parameter files of the CI run of c3ee4b0,
+copied to build/model/ under the target's names, so it holds that run's figures.
 
 .. include:: model_calibration.rst
 
 The estimator recovers what the held set loses: at every corner the converged figure is within
-0.45 dB of a calibration at the corner itself, against 15 to 19 dB lost with the set held. sndr_db
-is met at tt, ss_cold and ff_cold in slow mode and at ff_cold in fast mode, and missed elsewhere,
-by up to 2.94 dB at ss_hot in fast mode. What remains is in the blocks, not in the calibration.
-The noise alone limits SNDR to 54.4 to 60.2 dB (the budget asks 62 dB at every corner), because
-the DAC reference's noise at the end codes is 321 to 364 nV/√Hz at 1 MHz against 78 to 115 at the
-middle code, and the rising and falling DAC steps differ by 82 to 176 ps (tt fast 118 ps, ss_cold
-slow 148 ps, ss_cold fast 176 ps), against the 30 ps that the flash's drivers are to hold.
-
-The decisions = "model" runs took 183 to 322 CPU-seconds (tt fast 183, tt slow 219, ss_cold 286
-and 322, ss_hot 218 and 278, ff_cold 306 and 308, fast and slow), and the two decisions =
-"stage" runs at tt 331 and 361, 47 CPU-minutes for the ten.
+1.1 dB of a calibration at the corner itself, against 8 to 15 dB lost with the set held away from
+tt. sndr_db is met at every corner and mode, by 0.68 dB at the least (ss_hot, fast mode). The
+noise alone limits SNDR to 59.6 to 63.4 dB, short of the budget's 62 dB at tt and ss_hot in fast
+mode and at ss_hot in slow mode (signoff/pending, thermal_noise_line). The DAC reference's noise
+at the end codes is now 109 to 111 nV/√Hz at 1 MHz at tt against 58 to 62 at the middle code,
+and the amplifier makes most of what remains.
 
 Fits over the simulator's points
 --------------------------------

@@ -106,3 +106,40 @@ stage's rows and 99 s for its three planted faults. The eight model runs took 5.
 each, most of it in two 136-period path transients (the trim search's and the model's own at the
 stage's pin phase), and the flow about 3 minutes. The model runs start after the locked leakage
 runs, and the two leakage runs at 0.85 V after the model runs.
+
+Dither register and the model's runs
+------------------------------------
+
+The dither register's fifteen dfrtp_1 and its driver (440 transistors) first sat inside
+cestra_flash, so every transient that holds the flash paid for it: at tt in fast mode the trim
+search's path transient went from 70 to 213 CPU-s and the whole-stage transient from 148 to
+325 CPU-s (/usr/bin/time on the decks, doc/notes/dither-register-cost.rst). The register now sits
+in the top cell on a clock buffer of its own, so the path transient, which holds only the flash,
+the flip-flops and the DAC, is back at 64 CPU-s. The whole-stage transient still carries it.
+
+The model bench no longer runs a path transient of its own at 1.8 V and 27 °C, since the trim
+search's path deck now loads d0 to d3 as the stage does, and its runs on the stage's decisions
+(stage = 1) leave out the noise runs and the calibration point.
+
+CI on c3ee4b0 took 34 min 28 s: 1932 s for the stage's rows on eight cores and 57 s for its three
+planted faults. Each run's time from its start to its last line, with all eight cores busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Minutes
+   * - Leakage at the four corners, both modes
+     - 9.7 to 17.2 (ff_cold in slow mode the longest)
+   * - Leakage at 0.85 V input common mode, ss_cold
+     - 8.9 and 10.6
+   * - Model on its own flash, four corners, both modes
+     - 1.9 to 5.8
+   * - Model on the stage's decisions at tt (stage = 1)
+     - 8.8 and 10.0
+   * - The locked agreement rows' model runs
+     - under 0.1 each, since ngspice stops on the header (doc/notes/model-decisions-header.rst)
+
+The leakage runs and the model's stage-decision runs hold the whole-stage transient and set the
+CI time. A register of degree 7 would roughly halve its cost at the price of a dither with 127
+spectral lines, and was not taken. The CI time stays in signoff/pending.
