@@ -349,15 +349,19 @@ was eased.
      - medium
      - Under mismatch the output common mode spread with a sigma of 21.1 mV (fast) and 15.8 mV
        (slow) while the rows judged only the nominal netlist.
-     - Less degeneration between the error pair's tails and a larger common-mode Miller
-       capacitance (doc/ota.rst, doc/notes/cmfb-mismatch-spread.rst).
+     - A second, undegenerated error pair sees the sense node through a low-pass near 400 kHz and
+       shares the loads, which lifts the loop's gain at 10 kHz to at least 39.5 dB without moving
+       its crossover, and the pc mirror runs at 1:2.25 (doc/ota.rst,
+       doc/notes/cmfb-mismatch-spread.rst). The CI run of c3ee4b0 reads -8.3 to +8.4 mV at 3 sigma.
      - The sampled row output_cm_mismatch in the residue offset bench.
    * - 35
      - medium
      - One clkbuf_4 drives the whole flash, and the path delay moved from 1.206 to 1.738 ns between
        typical and ss_cold while the trim search times it at 27 °C only.
-     - The dither register has a clock buffer of its own, so the flash's clock net keeps its load.
-       The flash's own clkbuf_4 is not resized yet (signoff/pending, flash_clock_buffer).
+     - The dither register has a clock buffer of its own, so the flash's clock net does not carry
+       it. The flash's own clkbuf_4 is not resized yet: the path delay moves by 389 ps (fast) and
+       590 ps (slow) between tt and ss_cold in the CI run of c3ee4b0 (signoff/pending,
+       flash_clock_buffer).
      - The leakage bench's printed path delay at each corner.
    * - 36
      - low
@@ -409,5 +413,7 @@ was eased.
      - medium
      - Ten leakage runs of up to 12 minutes, eight model runs of up to 8.7 minutes and the rest do
        not pack into 8 cores within 30 minutes.
-     - Model runs of 3 to 6 CPU-minutes, and path transients without the dither register.
+     - Model runs of 2 to 6 CPU-minutes on the model's own flash, and path transients without the
+       dither register. CI on c3ee4b0 still took 34 min 28 s, because the whole-stage transients
+       carry the register (signoff/pending, ci_time).
      - CI's own duration, recorded in the README with its run.
