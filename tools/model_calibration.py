@@ -13,8 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cestra import model, model_bench, stamp  # noqa: E402
+from model_sweeps import LIMIT_DB, table, verdict  # noqa: E402
 
-LIMIT_DB = 54.0
 RECORDS = (2 ** 20, 2 ** 22, 2 ** 24, 2 ** 26, 2 ** 28)
 NAME = re.compile(r"(?P<corner>\w+?)_fast_(?P<fast>[01])\.json$")
 
@@ -40,18 +40,6 @@ def figures(path):
         "short_error": 100 * estimates[1].error(estimates[1].simulated),
         "records": records,
     }
-
-
-def verdict(value):
-    return "met" if value >= LIMIT_DB else "fails"
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def point_name(path):
