@@ -122,7 +122,7 @@ search's path deck now loads d0 to d3 as the stage does, and its runs on the sta
 (stage = 1) leave out the noise runs and the calibration point.
 
 CI on c3ee4b0 took 34 min 28 s: 1932 s for the stage's rows on eight cores and 57 s for its three
-planted faults. Each run's time from its start to its last line, with all eight cores busy:
+planted faults. CI on 1252ee9, with the same benches, took 32 min 14 s. Each run's time from its start to its last line, with all eight cores busy:
 
 .. list-table::
    :header-rows: 1

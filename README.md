@@ -58,8 +58,10 @@ Every figure below comes from one CI run, `bash .ci/run` with an empty HOME in a
 commit c3ee4b0 on the 8-core machine, with shared/ beside it and no other simulation on the
 machine. That run ended SIGNOFF FAIL on signoff/cestra.toml for one reason only: the pending list
 still held sndr_fast and sndr_slow, which the run met at every corner, and signoff refuses a
-pending row under which nothing fails. The next commit removed those two rows and changed nothing
-else that a bench reads. signoff/ota.toml ended SIGNOFF PASS. Every bench that contains the
+pending row under which nothing fails. The next commit, 1252ee9, removed those two rows and
+changed nothing else that a bench reads. CI on 1252ee9, run the same way, exited 0 in 32 min 14 s
+with every figure in values.csv equal to those below, SIGNOFF OPEN on signoff/cestra.toml (every
+failure in signoff/pending) and SIGNOFF PASS on signoff/ota.toml. Every bench that contains the
 residue amplifier (leakage, loop, hd3, power-up, common-mode recovery, residue offset, model)
 simulated its netlist extracted by Magic from the drawn layout, with parallel fingers merged
 (doc/ota_layout.rst), and the other blocks as schematics. signoff labels such rows "met on the
@@ -135,7 +137,8 @@ and 1.8 pF in the bias generator, 79.8 pF by area alone against the budget of 80
 with the kit's perimeter term. The delay line's fit counts its own 72.5 pF with an edge allowance
 (doc/lattice.rst).
 
-CI took 34 min 28 s in all in the run above, against the specification's aim of 30 minutes; the
+CI took 34 min 28 s in all in the run above and 32 min 14 s on 1252ee9, against the
+specification's aim of 30 minutes. In the first, the
 stage's configuration took 1932 s for its rows on eight cores and 57 s for its three planted
 faults, and signoff/ota.toml ran beside it on one core. The whole-stage transients carry the
 dither register, whose fifteen flip-flops doubled their CPU time, while the model runs fell from
