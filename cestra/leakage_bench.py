@@ -243,14 +243,17 @@ def stimulus(mode, vdd, code, source_peak=None):
     return "\n".join(lines) + "\n"
 
 
-STAGE = f"""xstage vinp vinn voutp voutn clkpin rstb fast trim0 trim1 trim2 d0 d1 d2 d3 dither vdd 0 cestra
-cloadp voutp 0 {LOAD_FARADS}
-cloadn voutn 0 {LOAD_FARADS}
-cdigital0 d0 0 10f
+# the back end's input on each retimed output, in the stage and in the path deck alike
+OUTPUT_LOADS = """cdigital0 d0 0 10f
 cdigital1 d1 0 10f
 cdigital2 d2 0 10f
 cdigital3 d3 0 10f
-cdigitaldither dither 0 10f
+"""
+
+STAGE = f"""xstage vinp vinn voutp voutn clkpin rstb fast trim0 trim1 trim2 d0 d1 d2 d3 dither vdd 0 cestra
+cloadp voutp 0 {LOAD_FARADS}
+cloadn voutn 0 {LOAD_FARADS}
+{OUTPUT_LOADS}cdigitaldither dither 0 10f
 """
 
 
@@ -266,11 +269,7 @@ xditherclock clkpin 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_2
 cw_clkf clkf 0 30f
 xflash vinp vinn clkf ibflash d0 d1 d2 d3 dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 vdd 0 cestra_flash
 xdac sp sn dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 0 0 ibdac vdd 0 cestra_dac
-cdigital0 d0 0 10f
-cdigital1 d1 0 10f
-cdigital2 d2 0 10f
-cdigital3 d3 0 10f
-"""
+{OUTPUT_LOADS}"""
 
 
 def path_transient(simulator, mode, source_peak):

@@ -283,19 +283,6 @@ def path_figures(path, mode, thresholds):
     }
 
 
-def output_loads():
-    """The stage bench's loads on the retimed outputs that the trim search's path deck lacks.
-
-    The stage bench loads d0 to d3 with the back end's input. Without that load the flip-flops
-    switch the DAC 108 ps sooner on a rising bit and 51 ps sooner on a falling one at tt in fast
-    mode, and the model's leakage read 0.735 of the stage's.
-    """
-    loads = [line for line in bench.STAGE.splitlines()
-             if len(line.split()) > 1 and line.split()[0].lower().startswith("c") and line.split()[1] in stage_nodes()
-             and line.split()[1] in bench.PATH_CIRCUIT.split()]
-    return [line for line in loads if line not in bench.PATH_CIRCUIT.splitlines()]
-
-
 def phased_path(simulator, mode, vdd, temp, source_peak, phase, name="model_path"):
     """The trim search's flash, flip-flop and DAC path transient at a supply and temperature, with
     the source at the given peak and sine phase (radians) and the stage's loads on d0 to d3,
@@ -308,7 +295,7 @@ def phased_path(simulator, mode, vdd, temp, source_peak, phase, name="model_path
               for line in lines]
     if sum(old != new for old, new in zip(lines, phased)) != 2:
         raise ModelBenchError("the stimulus's sources are not where the bench sets their phase")
-    body = "\n".join(phased + [bench.PATH_CIRCUIT] + output_loads())
+    body = "\n".join(phased + [bench.PATH_CIRCUIT])
     control = f"""option temp={temp}
 tran 20p {stop} {start} {mode.max_step}
 set wr_singlescale
@@ -380,11 +367,6 @@ def simulate(directory, header, netlist, mode, vdd, temp, decisions=None):
     search_peak = bench.pin_peak()
     source_peak = search_peak * search_peak / calibration_path["pin_peak"]
     source_phase = math.atan2(pins.imag, pins.real) - calibration_path["pin_phase"]
-    if output_loads() and (same_point or decisions != "stage"):
-        # the search's transient lacks the stage's output loads, so the calibration point gets its own
-        calibration_path = path_figures(
-            phased_path(simulator, mode, CALIBRATION_VDD, CALIBRATION_TEMP, source_peak, source_phase,
-                        "model_path_calibration"), mode, thresholds["calibration"])
     if same_point:
         corner_path = calibration_path
     else:
