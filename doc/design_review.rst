@@ -417,3 +417,9 @@ was eased.
        dither register. CI on c3ee4b0 still took 34 min 28 s, because the whole-stage transients
        carry the register (signoff/pending, ci_time).
      - CI's own duration, recorded in the README with its run.
+   * - 44
+     - medium
+     - Documents gave a typical leakage from the kit cells' plain netlists as the part's, and a 20 MHz
+       tone the bench does not use.
+     - Sources name the netlists; the tone is 25/128 of the clock.
+     - README; datasheet.

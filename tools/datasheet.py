@@ -20,6 +20,14 @@ CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 EXTRACTED = {"leakage", "loop", "hd3", "powerup", "powerup_stage", "residue_offset", "cm_recovery", "dac_noise"}
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic, OpenROAD"}
 
+# the leakage benches' tone, named once above the table
+LEAKAGE_TONE = "the -1 dBFS tone at 25/128 of the clock (19.53 MHz fast, 9.77 MHz slow)"
+# said beside a figure that the kit cells' plain netlists and one decision can move
+CELL_NOTES = {
+    ("leakage_fast", "tt"): "holds for the kit cells' plain netlists only, within the step of one decision near a threshold",
+    ("leakage_fast_tt", "tt"): "holds for the kit cells' plain netlists only, within the step of one decision near a threshold",
+}
+
 PORTS = [
     ("vinp, vinn", "input", "Analog input, 1 Vppd full scale, common mode 0.90 V ± 50 mV from the driver"),
     ("voutp, voutn", "output", "Amplified residue, 1 Vppd full scale for stage 2, common mode vdd/2"),
@@ -231,7 +239,10 @@ def render(values, ota_values, run_name, rows, goals, corners, pending, plots, c
         f"This page is written by tools/datasheet.py from the figures of {run_name}. Edit the script,",
         "not the page. A figure's source says whether it comes from transistors with every block as a",
         "schematic, from transistors with the residue amplifier extracted from its drawn layout and",
-        "the other blocks as schematics, from the error model, or from the logic.",
+        "the other blocks as schematics, from the error model, or from the logic. In every bench the",
+        "kit's standard cells (the flash's clock buffer, the retiming flip-flops, the DAC drivers and",
+        "the dither register) ran from the kit's SPICE netlists, which carry no junction areas and no",
+        "layout parasitics.",
         "",
         "Ports",
         "-----",
@@ -248,13 +259,18 @@ def render(values, ota_values, run_name, rows, goals, corners, pending, plots, c
     corner_names = [corner["name"] for corner in corners]
     lines += ["Specification", "-------------", "",
               "Each cell lists the figures at that corner, by mode and input common mode where the row",
-              "has them. An empty cell was not run there. Rows of the project's own are marked (own).", ""]
+              "has them. An empty cell was not run there. Rows of the project's own are marked (own).",
+              f"Every leakage row takes {LEAKAGE_TONE}.", ""]
     header = ("Row", "Limit") + tuple(corner_names) + ("Source",)
     body = []
     for row in rows:
         figures = (ota_values if row["config"] == "ota" else values).get(row["name"], [])
         own = "" if row["name"] in LOCKED else " (own)"
         cells = corner_cells(figures, corner_names)
+        for name in corner_names:
+            note = CELL_NOTES.get((row["name"], name))
+            if note and cells[name]:
+                cells[name] += f" ({note})"
         label = f"{row.get('about', row['name'])} [{row['name']}]{own}"
         if not figures:
             label += ", not measured"

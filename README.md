@@ -66,13 +66,15 @@ residue amplifier (leakage, loop, hd3, power-up, common-mode recovery, residue o
 simulated its netlist extracted by Magic from the drawn layout, with parallel fingers merged
 (doc/ota_layout.rst), and the other blocks as schematics. signoff labels such rows "met on the
 schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
-benches contain no amplifier and ran on schematics. Worst means the worst of tt (1.8 V, 27 °C),
+benches contain no amplifier and ran on schematics. In every bench the kit's standard cells (the
+flash's clock buffer, the retiming flip-flops, the DAC drivers and the dither register) ran from
+the kit's SPICE netlists, which carry no junction areas and no layout parasitics. Worst means the worst of tt (1.8 V, 27 °C),
 ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
 named. doc/datasheet.rst lists every row at every corner, generated from the same run.
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
-| Residue leakage at typical, -1 dBFS band-edge tone, after trim | ≤ 30 % | 0.56 % (code 3) | 6.48 % (code 3) | extracted amplifier, leakage bench |
+| Residue leakage at typical, -1 dBFS tone at 25/128 of the clock (19.53 MHz fast, 9.77 MHz slow), after trim | ≤ 30 % | 0.56 % (code 3; holds for the kit cells' plain netlists only, and lies within the step of one decision near a threshold) | 6.48 % (code 3) | extracted amplifier, leakage bench |
 | Residue leakage, worst corner | ≤ 30 % | 5.96 % (ff_cold) | 11.47 % (ff_cold) | extracted amplifier, leakage bench |
 | Residue leakage, stretch | ≤ 20 % | 5.96 % | | extracted amplifier, leakage bench |
 | Residue leakage at 0.85 V input common mode, ss_cold (own row) | ≤ 30 % | 5.46 % | 8.48 % | extracted amplifier, leakage bench |
@@ -118,8 +120,9 @@ The locked agreement rows model_leakage_fast and model_leakage_slow cannot run: 
 their word value decisions = "stage" into the deck header as a .param that ngspice rejects. They
 stand in signoff/pending as a fault of the sign-off command, and the project's own rows run the
 same bench with the number stage = 1 (doc/notes/model-decisions-header.rst). On those, slow mode
-is within the 1.5 dB window and fast mode misses it by 0.02 dB at a leakage of 0.56 %, where the
-window is about 0.45 mV of residue wide.
+is within the 1.5 dB window and fast mode misses it by 0.02 dB at a leakage of 0.56 % (for the kit cells' plain netlists only,
+and within the step of one decision near a threshold), where the window is about 0.45 mV of
+residue wide.
 
 SNDR is judged as the product would run: one calibration set per process corner and mode at
 1.8 V and 27 °C, then the background estimator on the dither converged at the corner over its
