@@ -70,7 +70,12 @@ benches contain no amplifier and ran on schematics. In every bench the kit's sta
 flash's clock buffer, the retiming flip-flops, the DAC drivers and the dither register) ran from
 the kit's SPICE netlists, which carry no junction areas and no layout parasitics. Worst means the worst of tt (1.8 V, 27 °C),
 ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
-named. doc/datasheet.rst lists every row at every corner, generated from the same run.
+named. doc/datasheet.rst lists every row at every corner, generated from a later CI run of
+cc02784, which changed documents only, run the same way on an 8-core machine on which the same
+model decks took 1.5 to 2.3 times their earlier CPU time. It exited 0 in 57 min 16 s, SIGNOFF
+OPEN on signoff/cestra.toml and SIGNOFF PASS on signoff/ota.toml, with every figure equal to the
+earlier run's at the datasheet's four digits except two model SNDR figures outside the table
+below: sndr_fast at ff_cold 55.82 dB (55.83 before) and sndr_slow at ss_cold 56.19 dB (56.06).
 
 | Row | Limit | Fast mode | Slow mode | Source |
 |---|---|---|---|---|
@@ -141,7 +146,8 @@ with the kit's perimeter term. The delay line's fit counts its own 72.5 pF with 
 (doc/lattice.rst).
 
 CI took 34 min 28 s in all in the run above and 32 min 14 s on 1252ee9, against the
-specification's aim of 30 minutes. In the first, the
+specification's aim of 30 minutes, and 57 min 16 s on cc02784 on the slower machine, where the
+stage's rows took 3166 s. In the first, the
 stage's configuration took 1932 s for its rows on eight cores and 57 s for its three planted
 faults, and signoff/ota.toml ran beside it on one core. The whole-stage transients carry the
 dither register, whose fifteen flip-flops doubled their CPU time, while the model runs fell from
