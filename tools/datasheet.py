@@ -23,10 +23,8 @@ SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic, Op
 # the leakage benches' tone, named once above the table
 LEAKAGE_TONE = "the -1 dBFS tone at 25/128 of the clock (19.53 MHz fast, 9.77 MHz slow)"
 # said beside a figure that the kit cells' plain netlists and one decision can move
-CELL_NOTES = {
-    ("leakage_fast", "tt"): "holds for the kit cells' plain netlists only, within the step of one decision near a threshold",
-    ("leakage_fast_tt", "tt"): "holds for the kit cells' plain netlists only, within the step of one decision near a threshold",
-}
+TYPICAL_FAST_NOTE = "holds for the kit cells' plain netlists only, within the step of one decision near a threshold"
+CELL_NOTES = {(row, "tt"): TYPICAL_FAST_NOTE for row in ("leakage_fast", "leakage_fast_tt", "leakage_fast_stretch")}
 
 PORTS = [
     ("vinp, vinn", "input", "Analog input, 1 Vppd full scale, common mode 0.90 V ± 50 mV from the driver"),
