@@ -245,10 +245,10 @@ At tt the held set is already within 0.6 dB of the converged one, since the cali
 the corner. Matching the DAC's rising and falling steps (9 ps apart in fast mode against 118 ps
 before) and cutting the DAC reference's noise at the end codes (109 nV/√Hz at 1 MHz against 333)
 lifted sndr_db in fast mode from 52.55 to 55.18 dB. The leakage at tt in fast mode fell from
-2.31 % to 0.56 % with the matched edges (a figure that holds for the kit cells' plain netlists only
-and lies within the step of one decision near a threshold), so the agreement window of 1.5 dB is now
-about 0.45 mV of residue wide. The model reads 0.469 %, 0.02 dB outside it, with two decisions of its own flash
-different from the stage's. Slow mode agrees within 0.09 dB.
+2.31 % to 0.56 % with the matched edges (a figure that holds for the kit cells' plain netlists
+only and lies within the step of one decision near a threshold), so the agreement window of 1.5 dB
+is now about 0.45 mV of residue wide. The model reads 0.469 %, 0.02 dB outside it, with two
+decisions of its own flash different from the stage's. Slow mode agrees within 0.09 dB.
 
 Run time
 --------

@@ -12,7 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cestra import stamp  # noqa: E402
+from cestra import measure, stamp  # noqa: E402
+from cestra.leakage_bench import MEASURED_CYCLES, TONE_BINS, Mode  # noqa: E402
 CONFIGS = ("signoff/cestra.toml", "signoff/ota.toml")
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
@@ -20,11 +21,13 @@ CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 EXTRACTED = {"leakage", "loop", "hd3", "powerup", "powerup_stage", "residue_offset", "cm_recovery", "dac_noise"}
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic, OpenROAD"}
 
-# the leakage benches' tone, named once above the table
-LEAKAGE_TONE = "the -1 dBFS tone at 25/128 of the clock (19.53 MHz fast, 9.77 MHz slow)"
-# said beside a figure that the kit cells' plain netlists and one decision can move
+# the leakage bench's own tone
+LEAKAGE_TONE = (f"the {measure.PIN_LEVEL_DBFS:g} dBFS tone at {TONE_BINS}/{MEASURED_CYCLES} of the clock "
+                f"({Mode(1).tone / 1e6:.2f} MHz fast, {Mode(0).tone / 1e6:.2f} MHz slow)")
+
+# the typical fast-mode figure moves with the kit cells' parasitics and with one decision
+TYPICAL_FAST_ROWS = {"leakage_fast", "leakage_fast_tt", "leakage_fast_stretch"}
 TYPICAL_FAST_NOTE = "holds for the kit cells' plain netlists only, within the step of one decision near a threshold"
-CELL_NOTES = {(row, "tt"): TYPICAL_FAST_NOTE for row in ("leakage_fast", "leakage_fast_tt", "leakage_fast_stretch")}
 
 PORTS = [
     ("vinp, vinn", "input", "Analog input, 1 Vppd full scale, common mode 0.90 V ± 50 mV from the driver"),
@@ -169,14 +172,11 @@ def residue_plot(run, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    sys.path.insert(0, str(ROOT))
-    from cestra import measure
-
     path = run / "cestra/spec/leakage/tt_fast_1/stage.txt"
     table_ = measure.read_table(path)
     time = table_["time"]
-    # two tone periods of the 25-in-128 pattern
-    keep = time < time[0] + 2 * 128 / 25 * 10e-9
+    # two tone periods
+    keep = time < time[0] + 2 / Mode(1).tone
     pins = table_["v(vinp)"] - table_["v(vinn)"]
     residue = table_["v(voutp)"] - table_["v(voutn)"]
     figure, axes = plt.subplots(figsize=(6, 2.6), dpi=100)
@@ -265,10 +265,8 @@ def render(values, ota_values, run_name, rows, goals, corners, pending, plots, c
         figures = (ota_values if row["config"] == "ota" else values).get(row["name"], [])
         own = "" if row["name"] in LOCKED else " (own)"
         cells = corner_cells(figures, corner_names)
-        for name in corner_names:
-            note = CELL_NOTES.get((row["name"], name))
-            if note and cells[name]:
-                cells[name] += f" ({note})"
+        if row["name"] in TYPICAL_FAST_ROWS and cells.get("tt"):
+            cells["tt"] += f" ({TYPICAL_FAST_NOTE})"
         label = f"{row.get('about', row['name'])} [{row['name']}]{own}"
         if not figures:
             label += ", not measured"

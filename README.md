@@ -68,9 +68,9 @@ simulated its netlist extracted by Magic from the drawn layout, with parallel fi
 schematic", because not every cell in them is drawn. The comparator, offset, bias, flash and DAC
 benches contain no amplifier and ran on schematics. In every bench the kit's standard cells (the
 flash's clock buffer, the retiming flip-flops, the DAC drivers and the dither register) ran from
-the kit's SPICE netlists, which carry no junction areas and no layout parasitics. Worst means the worst of tt (1.8 V, 27 °C),
-ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold (1.89 V, -40 °C), with the corner
-named. doc/datasheet.rst lists every row at every corner, generated from a later CI run of
+the kit's SPICE netlists, which carry no junction areas and no layout parasitics. Worst means the
+worst of tt (1.8 V, 27 °C), ss_cold (1.71 V, -40 °C), ss_hot (1.71 V, 105 °C) and ff_cold
+(1.89 V, -40 °C), with the corner named. doc/datasheet.rst lists every row at every corner, generated from a later CI run of
 cc02784, which changed documents only, run the same way on an 8-core machine on which the same
 model decks took 1.5 to 2.3 times their earlier CPU time. It exited 0 in 57 min 16 s, SIGNOFF
 OPEN on signoff/cestra.toml and SIGNOFF PASS on signoff/ota.toml, with every figure equal to the
@@ -125,9 +125,9 @@ The locked agreement rows model_leakage_fast and model_leakage_slow cannot run: 
 their word value decisions = "stage" into the deck header as a .param that ngspice rejects. They
 stand in signoff/pending as a fault of the sign-off command, and the project's own rows run the
 same bench with the number stage = 1 (doc/notes/model-decisions-header.rst). On those, slow mode
-is within the 1.5 dB window and fast mode misses it by 0.02 dB at a leakage of 0.56 % (for the kit cells' plain netlists only,
-and within the step of one decision near a threshold), where the window is about 0.45 mV of
-residue wide.
+is within the 1.5 dB window and fast mode misses it by 0.02 dB at a leakage of 0.56 % (for the
+kit cells' plain netlists only, and within the step of one decision near a threshold), where the
+window is about 0.45 mV of residue wide.
 
 SNDR is judged as the product would run: one calibration set per process corner and mode at
 1.8 V and 27 °C, then the background estimator on the dither converged at the corner over its
@@ -147,9 +147,8 @@ with the kit's perimeter term. The delay line's fit counts its own 72.5 pF with 
 
 CI took 34 min 28 s in all in the run above and 32 min 14 s on 1252ee9, against the
 specification's aim of 30 minutes, and 57 min 16 s on cc02784 on the slower machine, where the
-stage's rows took 3166 s. In the first, the
-stage's configuration took 1932 s for its rows on eight cores and 57 s for its three planted
-faults, and signoff/ota.toml ran beside it on one core. The whole-stage transients carry the
+stage's rows took 3166 s. In the first, the stage's configuration took 1932 s for its rows on
+eight cores and 57 s for its three planted faults, and signoff/ota.toml ran beside it on one core. The whole-stage transients carry the
 dither register, whose fifteen flip-flops doubled their CPU time, while the model runs fell from
 6.5 to 8.7 minutes to 2 to 10 CPU-minutes (doc/notes/bench-run-times.rst). The CI time stays in
 signoff/pending.
