@@ -172,6 +172,7 @@ def residue_plot(run, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
     path = run / "cestra/spec/leakage/tt_fast_1/stage.txt"
     table_ = measure.read_table(path)
     time = table_["time"]
