@@ -151,9 +151,9 @@ stage's rows took 3166 s. On the same machine CI on dabf17f failed after 68 min 
 model run passed its bench's 20-minute time-out. The leakage and model benches now allow 40
 minutes (doc/notes/bench-time-outs.rst). In the run of c3ee4b0 the stage's configuration took
 1932 s for its rows on eight cores and 57 s for its three planted faults, and signoff/ota.toml ran
-beside it on one core. The whole-stage transients carry the dither register, whose fifteen flip-flops doubled their CPU time, while the model runs fell from
-6.5 to 8.7 minutes to 2 to 10 CPU-minutes (doc/notes/bench-run-times.rst). The CI time stays in
-signoff/pending.
+beside it on one core. The whole-stage transients carry the dither register, whose fifteen
+flip-flops doubled their CPU time, while the model runs fell from 6.5 to 8.7 minutes to 2 to 10
+CPU-minutes (doc/notes/bench-run-times.rst). The CI time stays in signoff/pending.
 
 Other recorded runs:
 
