@@ -149,7 +149,9 @@ CI took 34 min 28 s in all in the run above and 32 min 14 s on 1252ee9, against 
 specification's aim of 30 minutes, and 57 min 16 s on cc02784 on the slower machine, where the
 stage's rows took 3166 s. On the same machine CI on dabf17f failed after 68 min 42 s, because a
 model run passed its bench's 20-minute time-out. The leakage and model benches now allow 40
-minutes (doc/notes/bench-time-outs.rst). In the run of c3ee4b0 the stage's configuration took
+minutes (doc/notes/bench-time-outs.rst), and CI on 1d99dd3 exited 0 there in 67 min 28 s with
+values.csv equal to cc02784's, its longest leakage run taking 29 minutes and its longest model
+run 19. In the run of c3ee4b0 the stage's configuration took
 1932 s for its rows on eight cores and 57 s for its three planted faults, and signoff/ota.toml ran
 beside it on one core. The whole-stage transients carry the dither register, whose fifteen
 flip-flops doubled their CPU time, while the model runs fell from 6.5 to 8.7 minutes to 2 to 10
